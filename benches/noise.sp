@@ -1,0 +1,66 @@
+Input-referred noise of the sense path
+.include spice/sense_amp.spice
+
+* supplies
+vdd vdd 0 {vdd}
+
+* controls through kit inverters; az_input sets the phase
+vcontrol_low low 0 0
+vcontrol_high high 0 {vdd}
+vaz_input az_input 0 0
+xisolate high 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
+xaz az_input 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
+xpa_en low 0 0 vdd vdd pa_en sky130_fd_sc_hd__inv_1
+xsae high 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xpre_n low 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
+xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
+
+* bitlines: the selected pair is driven differentially through the cell-side load
+vbitline bitline_drive 0 dc {vdd} ac 0.5
+vbitlineb bitlineb_drive 0 dc {vdd} ac 0.5 180
+rbitline bitline_drive bl 20k
+rbitlineb bitlineb_drive blb 20k
+cbitline bl 0 40f
+cbitlineb blb 0 40f
+xprecharge bl blb pre_n vdd precharge
+xprecharge_dummy bl1 blb1 high vdd precharge
+cdummy bl1 0 40f
+cdummyb blb1 0 40f
+xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
+xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
+
+.control
+let supply = @vdd[dc]
+
+* Integrate from 1 MHz: auto-zero cancels what changes little between the store and the decision,
+* 4 ns apart, so slower flicker noise leaves no error.
+
+* sample the gates in the auto-zero phase
+noise v(xsense.inp, xsense.inn) vbitline dec 20 1meg 100g
+set sampled_v = "$&onoise_total"
+
+* amplify: the switches are open, their leakage holds the operating point far below 1 kHz
+alter vaz_input dc = $&supply
+ac dec 20 1k 100g
+* take the gains at 10 MHz, above the corner that the switches' leakage makes with Cs when hot
+let alpha_curve = abs(v(xsense.inp) - v(xsense.inn))
+let gain_curve = abs(v(xsense.outp) - v(xsense.outn))
+meas ac alpha find alpha_curve at=10meg
+meas ac gain find gain_curve at=10meg
+set alpha_value = "$&alpha"
+set gain_value = "$&gain"
+noise v(xsense.outp, xsense.outn) vbitline dec 20 1meg 100g
+set amplify_v = "$&onoise_total"
+
+let sampled_mv = $sampled_v / $alpha_value * 1e3
+let amplify_mv = $amplify_v / $gain_value * 1e3
+let total_mv = sqrt(sampled_mv^2 + amplify_mv^2)
+echo "alpha = $alpha_value"
+echo "gain_bitline_to_output = $gain_value"
+echo "sampled_ktc_mv = $&sampled_mv"
+echo "amplify_mv = $&amplify_mv"
+echo "noise_mv = $&total_mv"
+echo "note: noise_mv is an estimate from .noise, the gate noise sampled in the auto-zero phase and the amplify phase's output noise over the gain"
+.endc
+.end

@@ -1,0 +1,75 @@
+Residual offset of the sense path by binary search
+.include spice/sense_amp.spice
+.param t=2.5n start=1.25n step=0
+
+* supplies
+vdd vdd 0 {vdd}
+
+* read sequence after a write's control state, through kit inverters (sources give the inverse)
+vpa_en_b pa_en_b 0 pwl(0 {vdd} {start} {vdd} {start+50p} 0)
+visolate_b isolate_b 0 pwl(0 0 {start+0.5*t} 0 {start+0.5*t+50p} {vdd})
+vpre_n_b pre_n_b 0 pwl(0 {vdd} {start+t} {vdd} {start+t+50p} 0)
+vaz_b az_b 0 pwl(0 0 {start+1.5*t} 0 {start+1.5*t+50p} {vdd})
+vsae_b sae_b 0 pwl(0 {vdd} {start+3*t} {vdd} {start+3*t+50p} 0)
+vlow low 0 0
+vhigh high 0 {vdd}
+xpa_en pa_en_b 0 0 vdd vdd pa_en sky130_fd_sc_hd__inv_1
+xisolate isolate_b 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
+xpre_n pre_n_b 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
+xaz az_b 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
+xsae sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
+
+* bitline signal: a charge step through 10 fF at the wordline time, opposite on each side
+vinjp injp 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {step/2})
+vinjn injn 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {-step/2})
+cinjp injp bl 10f
+cinjn injn blb 10f
+
+* bitlines with the junctions and wire of 16 cells, and the unselected pair
+cbitline bl 0 35f
+cbitlineb blb 0 35f
+xprecharge bl blb pre_n vdd precharge
+xprecharge_dummy bl1 blb1 pre_n vdd precharge
+cdummy bl1 0 35f
+cdummyb blb1 0 35f
+xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
+xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
+xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1
+
+* start the output latch low; each step must be able to set it
+.ic v(dout)=0 v(dout_n)={vdd}
+
+.control
+save v(bl) v(blb) v(dout) v(xsense.inp) v(xsense.inn)
+let low_bound = -0.5
+let high_bound = 0.5
+let steps = 10
+let signal_low = 0
+let signal_high = 0
+let count = 0
+while count < steps
+  let middle = (low_bound + high_bound) / 2
+  alterparam step = $&middle
+  reset
+  tran 10p 13.5n
+  let bitline_difference = v(bl) - v(blb)
+  meas tran bitline_az find bitline_difference at=5.0n
+  meas tran bitline_sae find bitline_difference at=8.75n
+  meas tran decision find v(dout) at=13.4n
+  let signal = bitline_sae - bitline_az
+  if decision > 0.9
+    let high_bound = middle
+    let signal_high = signal
+  else
+    let low_bound = middle
+    let signal_low = signal
+  end
+  echo "step $&count: source $&middle V, bitline signal $&signal V, dout $&decision"
+  let count = count + 1
+end
+let offset_mv = (signal_low + signal_high) / 2 * 1e3
+echo "offset_mv = $&offset_mv"
+.endc
+.end

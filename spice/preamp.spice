@@ -1,0 +1,54 @@
+* Auto-zeroed preamplifier
+* FBP and FBN are the far ends of the auto-zero switches. Join FBP to OUTN and FBN to OUTP
+* in the level above, so that a testbench can break the loop there.
+.subckt preamp SBL SBLB CAPP CAPN INP INN OUTP OUTN FBP FBN ISOLATE AZ PA_EN VDD VSS
+
+* control inverters
+xisolatep isolate_n ISOLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives two keeper gates only
+xisolaten isolate_n ISOLATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum device
+xazp az_n AZ VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94                $ drives the AZ PMOS halves and NMOS dummies, edge under 100 ps
+xazn az_n AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ half the PMOS width
+
+* isolation switches
+xisop CAPP ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ about 3 kOhm near VDD, tau with Cs under 0.3 ns
+xison CAPN ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ same as xisop
+
+* plate keepers
+xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the plate against junction leakage only
+xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xkeepp
+
+* input pair
+xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ gm/ID about 15 at 6 uA, V_az 0.64 V at sf_cold
+xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xinp
+
+* diode loads
+xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ long, so the pair keeps the overdrive and V_az stays up
+xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xloadp
+
+* cross-coupled helpers
+xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.63 of the diode's gm, A about 8 with the load still positive
+xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xhelpp
+
+* switched tail
+xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ triode switch, VDS under 20 mV at ff_hot
+
+* auto-zero switches
+xazpn INP AZ FBP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ lvt, conducts at V_az of 0.6 V at the cold corners
+xazpp INP az_n FBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt, keeps the switch under 25 kOhm at ff_hot's high V_az
+xaznn INN AZ FBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ same as xazpn
+xaznp INN az_n FBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xazpp
+
+* charge injection dummies
+xdumpn INP az_n INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of xazpn, takes back the channel charge it leaves on INP
+xdumpp INP AZ INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ half of xazpp
+xdumnn INN az_n INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xdumpn
+xdumnp INN AZ INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ same as xdumpp
+
+* estimated wiring
+cinp INP VSS 1.0f      $ gate node strap from Cs plate B to the pair, about 8 um of met1
+cinn INN VSS 1.0f      $ same as cinp
+coutp OUTP VSS 1.5f    $ output strap to the latch inputs, about 12 um of met1
+coutn OUTN VSS 1.5f    $ same as coutp
+ccapp CAPP VSS 0.5f    $ switch to Cs plate A
+ccapn CAPN VSS 0.5f    $ same as ccapp
+.ends preamp
