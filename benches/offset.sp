@@ -43,11 +43,14 @@ xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(bl) v(blb) v(dout) v(xsense.inp) v(xsense.inn)
+let half = @vdd[dc] / 2
 let low_bound = -0.5
 let high_bound = 0.5
 let steps = 10
 let signal_low = 0
 let signal_high = 0
+let found_low = 0
+let found_high = 0
 let count = 0
 while count < steps
   let middle = (low_bound + high_bound) / 2
@@ -57,19 +60,30 @@ while count < steps
   let bitline_difference = v(bl) - v(blb)
   meas tran bitline_az find bitline_difference at=5.0n
   meas tran bitline_sae find bitline_difference at=8.75n
+  let decision = -1
   meas tran decision find v(dout) at=13.4n
+  if decision < 0
+    echo "error: no decision"
+    break
+  end
   let signal = bitline_sae - bitline_az
-  if decision > 0.9
+  if decision > half
     let high_bound = middle
     let signal_high = signal
+    let found_high = 1
   else
     let low_bound = middle
     let signal_low = signal
+    let found_low = 1
   end
   echo "step $&count: source $&middle V, bitline signal $&signal V, dout $&decision"
   let count = count + 1
 end
-let offset_mv = (signal_low + signal_high) / 2 * 1e3
-echo "offset_mv = $&offset_mv"
+if found_low & found_high
+  let offset_mv = (signal_low + signal_high) / 2 * 1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "error: the decision never changed, so the offset is outside the search range"
+end
 .endc
 .end

@@ -25,9 +25,16 @@ while index < points
 end
 let loop_gain_dc = real(loop_gain[0])
 echo "loop_gain_dc = $&loop_gain_dc"
+let usable = 1
+if loop_gain_dc <= 0
+  echo "error: the feedback is positive at low frequency"
+  let usable = 0
+end
 if crossings = 0
   echo "error: the loop gain never crosses unity"
-else
+  let usable = 0
+end
+if usable
   let phase_margin = 180 + crossing_phase
   echo "crossover_hz = $&crossover"
   echo "phase_margin_deg = $&phase_margin"

@@ -1,0 +1,47 @@
+# Bamvel build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sequencer benches check-benches main signoff test clean
+
+all: tables sequencer check-benches
+
+# gm/ID tables
+tables:
+	$(PYTHON) scripts/gmid.py build
+
+# sequencer gate netlist as SPICE
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	mkdir -p build/sequencer
+	TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c scripts/synth_sequencer.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/sequencer/sequencer.v --top sequencer \
+		--output build/sequencer/sequencer.spice --cells build/sequencer/cells.txt
+
+# whole-path testbenches
+benches:
+	$(PYTHON) scripts/write_benches.py
+
+# fail when a committed bench differs from what its generator writes
+check-benches:
+	mkdir -p build/benches
+	$(PYTHON) scripts/write_benches.py --output build/benches
+	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
+
+# a write and read-back of four words through the whole path at typical
+main: sequencer
+	$(SIGNOFF) sim signoff/bamvel.toml function --corner tt
+
+signoff: all
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

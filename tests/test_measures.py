@@ -1,0 +1,107 @@
+"""Bench measurements against known answers"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_ngspice(deck_text, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    print(f"running ngspice on {deck}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+\d.eE]+)\s*$", output, re.M)}
+
+
+def loop_case(transconductance):
+    text = (CASES / "loop_two_pole.sp").read_text()
+    return text.replace("gp yp 0 gp 0 1m", f"gp yp 0 gp 0 {transconductance}").replace(
+        "gn yn 0 gn 0 1m", f"gn yn 0 gn 0 {transconductance}")
+
+
+def exact_margin(transconductance):
+    """Return ratio of the two-pole case, worked in closed form."""
+    frequency = np.logspace(3, 11, 400001)
+    s = 2j * np.pi * frequency
+    output = 1 / (1 / 100e3 + s * 100e-15)
+    series = 10e3 + 1 / (s * 100e-15)
+    node = 1 / (1 / output + 1 / series)
+    loop = transconductance * node * (1 / (s * 100e-15)) / series
+    index = np.argmax(np.abs(loop) < 1)
+    return frequency[index], 180 + np.angle(loop[index], deg=True)
+
+
+def test_loop_gain_matches_closed_form(tmp_path):
+    values = figures(run_ngspice(loop_case("1m"), tmp_path))
+    crossover, margin = exact_margin(1e-3)
+    print(f"phase margin {values['phase_margin_deg']:.2f} deg against {margin:.2f} deg")
+    assert values["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert values["crossover_hz"] == pytest.approx(crossover, rel=0.02)
+    assert values["loop_gain_dc"] == pytest.approx(100, rel=0.01)
+
+
+def test_loop_gain_lower_gain_has_more_margin(tmp_path):
+    values = figures(run_ngspice(loop_case("0.2m"), tmp_path))
+    crossover, margin = exact_margin(0.2e-3)
+    assert values["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert values["loop_gain_dc"] == pytest.approx(20, rel=0.01)
+
+
+def test_loop_gain_positive_feedback_prints_no_margin(tmp_path):
+    output = run_ngspice(loop_case("-1m"), tmp_path)
+    assert "phase_margin_deg" not in figures(output)
+    assert "feedback is positive" in output
+
+
+def test_loop_gain_below_unity_prints_no_margin(tmp_path):
+    output = run_ngspice(loop_case("5u"), tmp_path)
+    assert "phase_margin_deg" not in figures(output)
+    assert "never crosses unity" in output
+
+
+def offset_control():
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def comparator_case(threshold):
+    """Offset search around a comparator whose threshold is known, with the bench's own stimulus."""
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    stimulus = [line for line in text.splitlines() if line.startswith(("vinjp", "vinjn", "cinjp", "cinjn", "cbitline"))]
+    return "\n".join([
+        "Offset search around a known comparator",
+        ".param t=2.5n start=1.25n step=0 vdd=1.8",
+        "vdd vdd 0 {vdd}",
+        *stimulus,
+        "rbl bl 0 1g",
+        "rblb blb 0 1g",
+        f"bdecision dout 0 v = (v(bl) - v(blb) > {threshold}) ? {{vdd}} : 0",
+        "rdout dout 0 1k",
+        offset_control(),
+        ".end",
+    ]) + "\n"
+
+
+@pytest.mark.parametrize("threshold", [3e-3, -7e-3])
+def test_offset_search_finds_known_threshold(tmp_path, threshold):
+    values = figures(run_ngspice(comparator_case(threshold), tmp_path))
+    print(f"offset {values['offset_mv']:.3f} mV against {threshold * 1e3:.3f} mV")
+    assert values["offset_mv"] == pytest.approx(threshold * 1e3, abs=0.3)
+
+
+def test_offset_search_outside_range_prints_no_offset(tmp_path):
+    output = run_ngspice(comparator_case(0.5), tmp_path)
+    assert "offset_mv" not in figures(output)
+    assert "never changed" in output
