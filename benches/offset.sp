@@ -62,7 +62,7 @@ while count < steps
   meas tran bitline_sae find bitline_difference at=8.75n
   let decision = -1
   meas tran decision find v(dout) at=13.4n
-  if decision < 0
+  if decision < -0.5
     echo "error: no decision"
     break
   end

@@ -15,7 +15,7 @@ DECISION_TIME = 3 * PERIOD + 2.0e-9   # SAE rises at 3 T, DOUT is valid 2 ns lat
 ROWS = 16
 ROW_ONE = 3                   # cell that holds 1 for the first read
 ROW_ZERO = 12                 # cell that holds 0 for the first read
-SEARCH_STEPS = 10
+SEARCH_STEPS = 14
 
 
 @dataclass
@@ -35,6 +35,10 @@ def start_time(position):
 
 def end_time(operations):
     return start_time(len(operations)) + PERIOD
+
+
+def wordline_time(position):
+    return start_time(position) + 2 * PERIOD + WORDLINE_DELAY
 
 
 def pwl(points, name, node):
@@ -88,7 +92,7 @@ def wordline_source(operations, row):
     for position, operation in enumerate(operations):
         if operation.row != row:
             continue
-        rise = start_time(position) + 2 * PERIOD + WORDLINE_DELAY
+        rise = wordline_time(position)
         if operation.kind == "write":
             width = f"{WRITE_PULSE:.4g}"
         else:
@@ -196,11 +200,11 @@ def read_checks(operations):
         lines += [
             f"let dout_{position} = -1",
             f"meas tran dout_{position} find v(dout) at={time:.4g}",
-            f"if dout_{position} < 0",
+            f"if dout_{position} < -0.5",
             f"  echo \"error: no DOUT for the read at {time:.4g} s\"",
             f"  let errors = errors + 100",
             "end",
-            f"if (dout_{position} > half) <> {operation.value}",
+            f"if dout_{position} {'<' if operation.value else '>'} half",
             "  let errors = errors + 1",
             f"  echo \"read {position} of row {operation.row} gave the wrong value\"",
             "end",
@@ -208,78 +212,92 @@ def read_checks(operations):
     return lines
 
 
-def swing_search(operations, target):
+def swing_search(operations):
     """Secant search on each polarity's wordline width until the swing at SAE is within 1 mV."""
-    first_one = next(position for position, operation in enumerate(operations)
-                     if operation.kind == "read" and operation.value == 1)
-    first_zero = next(position for position, operation in enumerate(operations)
-                      if operation.kind == "read" and operation.value == 0)
-    search_end = start_time(max(first_one, first_zero)) + 4 * PERIOD
-    lines = [
-        "let target = @vswing[dc]",
-        "let half = @vdd[dc] / 2",
-        "let width = vector(2)",
-        "let width[0] = 0.2n",
-        "let width[1] = 0.2n",
-        "let last_width = vector(2)",
-        "let last_swing = vector(2)",
-        "let swing = vector(2)",
+    positions = {}
+    for value in (1, 0):
+        positions[value] = next(position for position, operation in enumerate(operations)
+                                if operation.kind == "read" and operation.value == value)
+    search_end = start_time(max(positions.values())) + 4 * PERIOD
+    names = {1: "one", 0: "zero"}
+    lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2"]
+    for name in names.values():
+        lines += [f"let width_{name}_now = 80p", f"let width_{name}_last = 80p",
+                  f"let swing_{name}_now = 0", f"let swing_{name}_last = 0",
+                  f"let low_{name} = 0", f"let high_{name} = 0", f"let low_swing_{name} = 0",
+                  f"let high_swing_{name} = 0", f"let found_low_{name} = 0", f"let found_high_{name} = 0"]
+    lines += [
         "let converged = 0",
         "let step = 0",
-        f"while step < {SEARCH_STEPS} & converged = 0",
-        "  alterparam width_one = $&width[1]",
-        "  alterparam width_zero = $&width[0]",
+        f"while (step < {SEARCH_STEPS}) & (converged = 0)",
+        "  alterparam width_one = $&width_one_now",
+        "  alterparam width_zero = $&width_zero_now",
         "  reset",
         f"  tran 50p {search_end:.4g}",
         "  let bitline_difference = v(xdut.bl0) - v(xdut.blb0)",
     ]
-    for value, position in ((1, first_one), (0, first_zero)):
-        sae_rise = 1 + sum(1 for operation in operations[:position] if operation.kind == "read")
+    for value, name in names.items():
+        rise = 1 + sum(1 for operation in operations[:positions[value]] if operation.kind == "read")
         lines += [
-            f"  let sae_{value} = -1",
-            f"  meas tran sae_{value} when v(xdut.sae)=half rise={sae_rise}",
-            f"  if sae_{value} < 0",
+            f"  let sae_{name} = -1",
+            f"  meas tran sae_{name} when v(xdut.sae)=half rise={rise}",
+            f"  if sae_{name} < -0.5",
             "    echo \"error: SAE did not rise\"",
             "    break",
             "  end",
-            f"  meas tran difference_{value} find bitline_difference at=$&sae_{value}",
-            f"  let swing[{value}] = abs(difference_{value})",
+            f"  meas tran difference_{name} find bitline_difference at=$&sae_{name}",
+            f"  meas tran before_{name} find bitline_difference at={wordline_time(positions[value]):.4g}",
+            f"  let swing_{name}_now = abs(difference_{name} - before_{name})",
         ]
     lines += [
-        "  let converged = (abs(swing[0] - target) < 1e-3) & (abs(swing[1] - target) < 1e-3)",
-        "  let polarity = 0",
-        "  while polarity < 2",
-        "    let slope = swing[polarity] / width[polarity]",
-        "    if step > 0 & abs(width[polarity] - last_width[polarity]) > 1e-13",
-        "      let slope = (swing[polarity] - last_swing[polarity]) / (width[polarity] - last_width[polarity])",
+        "  if abs(swing_one_now - target) < 1e-3",
+        "    if abs(swing_zero_now - target) < 1e-3",
+        "      let converged = 1",
         "    end",
-        "    if slope < 1e6",
-        "      let slope = 1e6",
-        "    end",
-        "    let next = width[polarity] + (target - swing[polarity]) / slope",
-        "    if next < 20e-12",
-        "      let next = 20e-12",
-        "    end",
-        "    if next > 1.1e-9",
-        "      let next = 1.1e-9",
-        "    end",
-        "    let last_width[polarity] = width[polarity]",
-        "    let last_swing[polarity] = swing[polarity]",
-        "    if abs(swing[polarity] - target) >= 1e-3",
-        "      let width[polarity] = next",
-        "    end",
-        "    let polarity = polarity + 1",
         "  end",
-        "  echo \"search $&step: width $&width[1] s, $&width[0] s, swing $&swing[1] V, $&swing[0] V\"",
+    ]
+    # Regula falsi, kept 10 % inside the bracket so that the bracket always shrinks
+    for name in names.values():
+        lines += [
+            f"  if abs(swing_{name}_now - target) >= 1e-3",
+            f"    if swing_{name}_now < target",
+            f"      let low_{name} = width_{name}_now",
+            f"      let low_swing_{name} = swing_{name}_now",
+            f"      let found_low_{name} = 1",
+            "    else",
+            f"      let high_{name} = width_{name}_now",
+            f"      let high_swing_{name} = swing_{name}_now",
+            f"      let found_high_{name} = 1",
+            "    end",
+            f"    let next = width_{name}_now * 1.5",
+            f"    if found_high_{name}",
+            f"      let next = width_{name}_now * 0.7",
+            "    end",
+            f"    if found_low_{name} & found_high_{name}",
+            f"      let span = high_{name} - low_{name}",
+            f"      let next = low_{name} + (target - low_swing_{name}) / (high_swing_{name} - low_swing_{name}) * span",
+            f"      if next < low_{name} + 0.1 * span",
+            f"        let next = low_{name} + 0.1 * span",
+            "      end",
+            f"      if next > high_{name} - 0.1 * span",
+            f"        let next = high_{name} - 0.1 * span",
+            "      end",
+            "    end",
+            f"    let width_{name}_last = width_{name}_now",
+            f"    let width_{name}_now = next",
+            "  end",
+            f"  let swing_{name}_last = swing_{name}_now",
+        ]
+    lines += [
+        "  echo \"search $&step: widths $&width_one_last s and $&width_zero_last s, swings $&swing_one_last V and $&swing_zero_last V\"",
         "  let step = step + 1",
         "end",
         "if converged = 0",
         "  echo \"error: the wordline search did not reach the swing\"",
-        "else",
-        "  alterparam width_one = $&last_width[1]",
-        "  alterparam width_zero = $&last_width[0]",
-        "  reset",
         "end",
+        "alterparam width_one = $&width_one_now",
+        "alterparam width_zero = $&width_zero_now",
+        "reset",
     ]
     return lines
 
@@ -330,27 +348,35 @@ def control(bench):
     lines = ["", ".control", "save v(dout) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.pre_n) v(xdut.we)"
              " v(xdut.xsense.inp) v(xdut.xsense.inn) v(xdut.xsense.outp) v(xdut.xsense.outn) i(vdd)"]
     if bench.searched:
-        lines += swing_search(operations, "{swing}")
+        lines += swing_search(operations)
     else:
         lines.append("let half = @vdd[dc] / 2")
-    lines.append(f"tran 50p {end_time(operations):.4g}")
-    lines += getattr(sys.modules[__name__], f"measure_{bench.name}")(operations)
+    measures = [f"tran 50p {end_time(operations):.4g}"]
+    measures += getattr(sys.modules[__name__], f"measure_{bench.name}")(operations)
+    if bench.searched:
+        # Print no figure unless the swing was reached
+        lines.append("if converged")
+        lines += ["  " + line for line in measures]
+        lines.append("end")
+    else:
+        lines += measures
     lines += [".endc", ".end"]
     return lines
 
 
 def measure_swings(operations):
-    """Print the cell-side swing at each read's SAE, in mV."""
+    """Print the swing that each read's cell develops from its wordline to SAE, in mV."""
     lines = ["let bitline_difference = v(xdut.bl0) - v(xdut.blb0)"]
     rise = 0
-    for operation in operations:
+    for position, operation in enumerate(operations):
         if operation.kind != "read":
             continue
         rise += 1
         lines += [
             f"meas tran sae_time_{rise} when v(xdut.sae)=half rise={rise}",
             f"meas tran swing_{rise} find bitline_difference at=$&sae_time_{rise}",
-            f"let swing_mv_{rise} = abs(swing_{rise}) * 1e3",
+            f"meas tran before_{rise} find bitline_difference at={wordline_time(position):.4g}",
+            f"let swing_mv_{rise} = abs(swing_{rise} - before_{rise}) * 1e3",
             f"echo \"swing_mv = $&swing_mv_{rise}\"",
         ]
     return lines
@@ -397,10 +423,14 @@ def measure_delay(operations):
 def measure_kickback(operations):
     """Largest move of either cell-side bitline from SAE rising to PRE_N falling."""
     lines = measure_swings(operations)
-    lines.append("let peak = 0")
+    lines += [
+        "* End the window where PRE_N starts to fall, before the precharge devices conduct",
+        "let precharge_level = 0.9 * @vdd[dc]",
+        "let peak = 0",
+    ]
     for rise in (1, 2):
         lines += [
-            f"meas tran precharge_{rise} when v(xdut.pre_n)=half fall=1 from=$&sae_time_{rise}",
+            f"meas tran precharge_{rise} when v(xdut.pre_n)=$&precharge_level fall=1 from=$&sae_time_{rise}",
             f"meas tran bl_start_{rise} find v(xdut.bl0) at=sae_time_{rise}",
             f"meas tran blb_start_{rise} find v(xdut.blb0) at=sae_time_{rise}",
         ]

@@ -18,15 +18,15 @@ xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xkeepp
 
 * input pair
-xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ gm/ID about 15 at 6 uA, V_az 0.64 V at sf_cold
+xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 16 uA/um at tt gives gm/ID 8 and VGS 0.74 V (gm/ID table, L 0.5), V_az 0.64 V at sf_cold
 xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xinp
 
 * diode loads
-xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ long, so the pair keeps the overdrive and V_az stays up
+xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 9.9 uA/um with the helper, gm/ID 3.8 (gm/ID table, L 1), so the load takes the overdrive
 xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xloadp
 
 * cross-coupled helpers
-xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.63 of the diode's gm, A about 8 with the load still positive
+xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.63 of the diode's gm: A = (8 / 3.8) (1.63 / 0.37), about 9, with the load still positive
 xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xhelpp
 
 * switched tail

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of the sense path was reviewed before design by reading and hand calculation, and a second
+reading of the plan against the specification added three cases. The table keeps every finding that
+held, with its fix and the bench or run in this project that covers it. In this PDK's continuous
+models the ``sf`` corner is fast NMOS with slow PMOS and ``fs`` the reverse, so ``sf_cold`` is the
+worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preamplifier's gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Auto-zero at ``ss_cold`` and ``sf_cold`` (1.62 V, -40 C) with standard or plain lvt loads
+       needs 1.7 to 2.2 V of headroom, so the tail starves the branch and the gain falls to 2 to 4.
+     - serious
+     - lvt input pair and lvt diode loads with a cross-coupled helper at 0.63 of the diode's
+       width, and a triode tail switch under 20 mV.
+     - ``stability`` prints ``v_az_v``, ``branch_current_ua``, ``tail_vds_mv`` and the loop gain at
+       every corner. The cold-corner operating point is recorded in ``doc/notes/cold-corner-operating-point.md``.
+   * - 2
+     - At ``ss_cold`` the StrongARM inputs sit near a standard device's threshold, the latch does
+       not decide before the bitlines restore, and DOUT keeps its old value.
+     - serious
+     - lvt StrongARM input pair, driven by the preamplifier's own outputs.
+     - ``delay`` prints ``latch_input_common_v`` and ``delay_ns`` at every corner, and the
+       cold-corner note records both.
+   * - 3
+     - A write swings SBL rail to rail, which Cs couples to the gates, forward-biasing the
+       auto-zero switch junctions, so the first read after a write starts off.
+     - serious
+     - PMOS isolation switch and plate keeper between each sense bitline and its Cs, off from a
+       write until 0.5 T into the next operation.
+     - ``read`` writes the opposite value just before a read. ``function`` prints the gate node's
+       ``gate_min_v`` and ``gate_max_v`` over writes at every corner.
+   * - 4
+     - A minimum auto-zero switch is off at the cold corners, so the loop settles far slower than
+       the 3.75 ns window. A bench that starts at the operating point hides this.
+     - serious
+     - lvt transmission gate (NMOS 1 um) with half-size dummies.
+     - ``offset`` starts every search step from a write's control state, with the gates about
+       0.5 V above their operating point.
+   * - 5
+     - A fixed wordline pulse gives 35 to 95 mV across the corners, so the read row would not test
+       60 mV.
+     - serious
+     - The ``read``, ``delay``, ``kickback`` and ``energy`` benches search each polarity's
+       wordline width until the cell-side swing at SAE is within 1 mV of the target.
+     - Those benches print ``swing_mv`` for every read and print no figure when the search
+       fails.
+   * - 6
+     - The attenuation budget left out the Miller capacitance of the input pair.
+     - moderate
+     - Cs of 80 fF per side, and alpha taken from simulation, Miller included.
+     - ``noise`` prints ``alpha`` at every corner.
+   * - 7
+     - Breaking the loop at one gate leaves the other side closed, so the measured loop gain is
+       about 1.
+     - moderate
+     - The preamplifier brings out the far ends of its auto-zero switches (FBP, FBN), and the
+       bench breaks both with equal and opposite injections.
+     - ``stability``, whose measurement is tested against a two-pole loop in
+       ``tests/test_measures.py``.
+   * - 8
+     - A gate between the flops and a falling-edge output leaves no setup slack at the slow
+       corner.
+     - moderate
+     - Each falling-edge output is a gate of a rising-edge flop and its negative-edge copy, and the
+       synthesis script stops if anything sits between the two.
+     - ``function`` at ``ss_cold``. The flow's slack rows are not built yet.
+   * - 9
+     - The wordline falling edge lands in the kickback window.
+     - moderate
+     - WL_EN falls at 2.5 T and SAE rises at 3.0 T.
+     - ``kickback``. The run with SAE held low is not built yet.
+   * - 10
+     - Releasing the precharge after auto-zero adds charge and sampled bitline noise that the
+       auto-zero never sees.
+     - moderate
+     - PRE_N rises at 1.0 T while AZ is still closed.
+     - ``offset`` and ``noise`` include the precharge devices and the PRE_N edge.
+   * - 11
+     - The CI budget of 40 minutes exceeds the 30-minute aim.
+     - moderate
+     - The three offset rows share one set of runs, and the planted circuit fault aims at the
+       ``noise`` row.
+     - ``.ci/run`` prints the time of every step.
+   * - 12
+     - The assembled sense amplifier is never drawn, so no extraction holds the wiring from the
+       preamplifier to Cs and to the latch, nor the coupling between neighbouring cells. A 0.1 fF
+       imbalance from SAE moves one gate by about 4 mV.
+     - serious
+     - The sense amplifier will be a drawn cell of its own, containing the preamplifier, both
+       capacitors, the StrongARM latch and the set-reset latch, with the capacitors as black boxes
+       in LVS.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 13
+     - The offset search ran many reads in a row, so each auto-zero continued from the last and a
+       poor first read after a write was hidden.
+     - serious
+     - Every step of the search first holds the sense amplifier in a write's control state
+       (ISOLATE and AZ high, PA_EN low) and then runs one whole read.
+     - ``offset``.
+   * - 14
+     - DIN was used unlatched during a write, so a DIN change after the sampling edge could pull
+       both bitlines low.
+     - moderate
+     - The sequencer captures DIN in WDATA at the edge that samples WRITE, and the write driver
+       takes WDATA.
+     - ``function`` and ``pattern`` change DIN to the opposite value 0.5 T after every write's
+       sampling edge.

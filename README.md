@@ -1,0 +1,68 @@
+# Bamvel
+
+Bamvel is an offset-cancelling SRAM column sense path for SKY130 with 1.8 V devices. One pair of
+bitlines with sixteen 6T cells is precharged and equalized by PMOS devices, and a 2:1
+transmission-gate mux passes the selected pair to the sense amplifier. The sense amplifier stores
+its own input offset on two VPP coupling capacitors drawn in met1 to met4, amplifies the bitline
+difference with a diode-loaded preamplifier, and decides with a StrongARM latch and a NAND
+set-reset latch that holds DOUT. A SystemVerilog sequencer, synthesised to sky130_fd_sc_hd cells,
+makes the precharge, offset-store, wordline and sense-enable phases from a 400 MHz clock, so one
+read or write takes four cycles.
+
+```
+           WL[15:0]                 SEL0/SEL1        ISOLATE  AZ  PA_EN       SAE
+              |                         |                 |    |    |          |
+   +----------v---------+ BL0/BLB0 +----v------+ SBL/SBLB +v----v----v---+  +----v------+  +---------+
+   | 16 bitcells        |--------->|           |--+------>| isolation,   |  | strongarm |  | srlatch |--> DOUT
+   | precharge, equal.  |          | colmux    |  |       | Cs x2 (VPP), |->| (NMOS in) |->| (NAND)  |
+   +--------------------+ BL1/BLB1 | 2:1 T-gate|  |       | preamp       |  +-----------+  +---------+
+   | dummy pair, WL low |--------->|           |  +-- wdriver (WE, WDATA)                   |
+   +--------------------+          +-----------+                                   dfxtp_1 load
+   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
+```
+
+## Results
+
+Every figure below comes from the transistor schematics with estimated wire loads. No block is
+drawn yet, so no figure is from an extracted layout. The worst corner is given unless the row is
+at typical only.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and every part that is not built yet, are listed in
+`signoff/pending` with the reason.
+
+## Getting started
+
+You need the machine's `signoff`, `ngspice`, `yosys` and the sky130A PDK under `$PDK_ROOT`. From
+the project's root, this command builds the sequencer netlist and writes and reads back four
+words through the whole path at typical:
+
+    make main
+
+This command installs the Python packages, builds everything from source, runs the whole sign-off
+and the project's own tests, and prints the pending list:
+
+    bash .ci/run
+
+The tests alone run with `make test`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool. `signoff run signoff/bamvel.toml` runs every bench at
+every corner of the locked limits in `signoff/bamvel.limits.toml`, runs the offset rows on 50
+fixed-seed mismatch samples, and holds each figure to its row. Only a last line of SIGNOFF PASS
+means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | leaf cells, one hand-written subcircuit each, and the levels `column`, `sense_amp` and `bamvel` |
+| `benches/` | one ngspice testbench for each row; six of them are written by `scripts/write_benches.py` |
+| `rtl/` | the sequencer |
+| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer |
+| `model/` | VPP capacitance estimate |
+| `signoff/` | sign-off configuration, locked limits copy and pending list |
+| `tests/` | the project's own tests, planted faults and test inputs |
+| `doc/` | design review, design notes and plots |
