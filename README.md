@@ -27,7 +27,20 @@ Every figure below comes from the transistor schematics with estimated wire load
 drawn yet, so no figure is from an extracted layout. The worst corner is given unless the row is
 at typical only.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | `signoff run`, schematic |
+| function: four words written and read back | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.48 mV | ss_cold (3.82 mV at tt) | `signoff run`, schematic |
+| offset_stretch | at most 3 mV | 4.48 mV, missed | ss_cold | `signoff run`, schematic |
+| noise: input-referred, estimate from .noise | at most 1.2 mV | 1.18 mV | fs_hot | `signoff run`, schematic |
+| read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
+| read_40mv (stretch) | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.48 ns | ss_cold | `signoff run`, schematic |
+| kickback: peak at the cell side | at most 10 mV | 2.77 mV | fs_hot | `signoff run`, schematic |
+| energy per read | at most 1 pJ | 0.65 pJ | tt | `signoff run`, schematic |
+| stability: auto-zero loop phase margin | at least 60 deg | 104 deg | fs_hot | `signoff run`, schematic |
+| model_offset, logic, flow rows | | not built yet | | |
 
 The rows that are not met yet, and every part that is not built yet, are listed in
 `signoff/pending` with the reason.
