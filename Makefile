@@ -4,9 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sequencer benches check-benches main signoff test clean
+.PHONY: all setup tables sequencer benches check-benches main signoff test clean
 
 all: tables sequencer check-benches
+
+# Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib pytest
 
 # gm/ID tables
 tables:
@@ -34,13 +38,13 @@ check-benches:
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
 # a write and read-back of four words through the whole path at typical
-main: sequencer
+main: setup sequencer
 	$(SIGNOFF) sim signoff/bamvel.toml function --corner tt
 
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

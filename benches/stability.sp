@@ -53,4 +53,9 @@ ac dec 40 1k 100g
 set current_plot = $curplot
 .endc
 .include benches/measure/loop_gain.ctl
+
+* The gates are capacitive, so the loop gain at DC is the preamplifier's gain A
+.control
+echo "preamp_gain = $&loop_gain_dc"
+.endc
 .end

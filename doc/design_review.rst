@@ -45,7 +45,7 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - serious
      - lvt transmission gate (NMOS 1 um) with half-size dummies.
      - ``offset`` starts every search step from a write's control state, with the gates about
-       0.5 V above their operating point.
+       1 V above their operating point (1.78 V against 0.78 V at tt).
    * - 5
      - A fixed wordline pulse gives 35 to 95 mV across the corners, so the read row would not test
        60 mV.

@@ -382,11 +382,29 @@ def measure_swings(operations):
     return lines
 
 
+def keep_extreme(extreme, value, comparison):
+    """Control lines that replace extreme by value where value is beyond it."""
+    return [f"if {value} {comparison} {extreme}", f"  let {extreme} = {value}", "end"]
+
+
 def measure_function(operations):
+    """Count wrong reads, and print how far the gate nodes move while a write swings the bitlines."""
     lines = read_checks(operations)
+    lines += ["let gate_min = 10", "let gate_max = -10"]
+    for position, operation in enumerate(operations):
+        if operation.kind != "write":
+            continue
+        start = start_time(position)
+        for gate in ("inp", "inn"):
+            lines += [
+                f"meas tran low_{gate}_{position} min v(xdut.xsense.{gate}) from={start:.4g} to={start + 4 * PERIOD:.4g}",
+                f"meas tran high_{gate}_{position} max v(xdut.xsense.{gate}) from={start:.4g} to={start + 4 * PERIOD:.4g}",
+            ]
+            lines += keep_extreme("gate_min", f"low_{gate}_{position}", "<")
+            lines += keep_extreme("gate_max", f"high_{gate}_{position}", ">")
     lines += [
-        "meas tran gate_min_v min v(xdut.xsense.inp)",
-        "meas tran gate_max_v max v(xdut.xsense.inp)",
+        "echo \"gate_min_v = $&gate_min\"",
+        "echo \"gate_max_v = $&gate_max\"",
         "echo \"errors = $&errors\"",
     ]
     return lines
@@ -431,17 +449,15 @@ def measure_kickback(operations):
     for rise in (1, 2):
         lines += [
             f"meas tran precharge_{rise} when v(xdut.pre_n)=$&precharge_level fall=1 from=$&sae_time_{rise}",
-            f"meas tran bl_start_{rise} find v(xdut.bl0) at=sae_time_{rise}",
-            f"meas tran blb_start_{rise} find v(xdut.blb0) at=sae_time_{rise}",
+            f"meas tran bl_start_{rise} find v(xdut.bl0) at=$&sae_time_{rise}",
+            f"meas tran blb_start_{rise} find v(xdut.blb0) at=$&sae_time_{rise}",
         ]
         for line in ("bl", "blb"):
             lines += [
                 f"let excursion_{line} = abs(v(xdut.{line}0) - {line}_start_{rise})",
                 f"meas tran peak_{line}_{rise} max excursion_{line} from=$&sae_time_{rise} to=$&precharge_{rise}",
-                f"if peak_{line}_{rise} > peak",
-                f"  let peak = peak_{line}_{rise}",
-                "end",
             ]
+            lines += keep_extreme("peak", f"peak_{line}_{rise}", ">")
     lines += ["let peak_mv = peak * 1e3", "echo \"peak_mv = $&peak_mv\""]
     return lines
 

@@ -5,7 +5,7 @@
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 2x the pair's width, so the pair sets the current
 
 * input pair
-xinp drainp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt for 0.1 V overdrive at V_az 0.64 V, 0.5 um2 for sigma near 10 mV
+xinp drainp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt: Vth about 0.65 V at ss_cold between the table's L 0.15 and 0.5, 0.1 V under the inputs; 0.5 um2 for sigma near 10 mV
 xinn drainn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xinp
 
 * cross-coupled inverters

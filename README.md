@@ -47,18 +47,20 @@ The rows that are not met yet, and every part that is not built yet, are listed 
 
 ## Getting started
 
-You need the machine's `signoff`, `ngspice`, `yosys` and the sky130A PDK under `$PDK_ROOT`. From
-the project's root, this command builds the sequencer netlist and writes and reads back four
+You need `signoff`, `ngspice`, `yosys` and the sky130A PDK under `$PDK_ROOT`, as this machine has
+them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
+installs the Python packages, builds the sequencer's gate netlist and writes and reads back four
 words through the whole path at typical:
 
     make main
 
-This command installs the Python packages, builds everything from source, runs the whole sign-off
-and the project's own tests, and prints the pending list:
+The second runs the project's own tests:
 
-    bash .ci/run
+    make test
 
-The tests alone run with `make test`.
+`bash .ci/run` runs everything that CI runs: it builds the gm/ID tables and the sequencer from
+source, checks the generated testbenches, runs `signoff run` on every configuration in `signoff/`,
+runs the tests and prints the pending list with the time of each step.
 
 ## Sign-off
 
