@@ -394,11 +394,13 @@ def measure_function(operations):
     for position, operation in enumerate(operations):
         if operation.kind != "write":
             continue
-        start = start_time(position)
+        # Skip the first half cycle, where the gate still recovers from the read before
+        begin = start_time(position) + PERIOD / 2
+        end = start_time(position) + 4.5 * PERIOD
         for gate in ("inp", "inn"):
             lines += [
-                f"meas tran low_{gate}_{position} min v(xdut.xsense.{gate}) from={start:.4g} to={start + 4 * PERIOD:.4g}",
-                f"meas tran high_{gate}_{position} max v(xdut.xsense.{gate}) from={start:.4g} to={start + 4 * PERIOD:.4g}",
+                f"meas tran low_{gate}_{position} min v(xdut.xsense.{gate}) from={begin:.4g} to={end:.4g}",
+                f"meas tran high_{gate}_{position} max v(xdut.xsense.{gate}) from={begin:.4g} to={end:.4g}",
             ]
             lines += keep_extreme("gate_min", f"low_{gate}_{position}", "<")
             lines += keep_extreme("gate_max", f"high_{gate}_{position}", ">")

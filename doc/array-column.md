@@ -46,7 +46,7 @@ With the junctions, the cell side of a bitline is about 16 fF, and the selected 
 
 ## Measured behaviour
 
-The figures below come from a transient testbench with a column, a dummy column whose wordlines stay low, the mux, the write driver and 15 fF on each sense bitline, driven through sky130_fd_sc_hd__inv_2 cells with 80 ps input edges and the 2.5 ns operation timing. It writes 1 and reads, writes 0 and reads, on cells 0 and 5, and then reads each cell with a 1.25 ns wordline. Every cell starts from a defined state, and the initial transient solution converged at each corner. Every write and read gave the expected state and polarity.
+The figures below come from a design-time transient testbench, run once at each corner through `signoff sim` and not kept in the project, with a column, a dummy column whose wordlines stay low, the mux, the write driver and 15 fF on each sense bitline, driven through sky130_fd_sc_hd__inv_2 cells with 80 ps input edges and the 2.5 ns operation timing. It writes 1 and reads, writes 0 and reads, on cells 0 and 5, and then reads each cell with a 1.25 ns wordline. Every cell starts from a defined state, and the initial transient solution converged at each corner. Every write and read gave the expected state and polarity. In CI the column is covered by the `function`, `pattern` and `read` benches.
 
 | Figure | tt | ss_cold | sf_cold | fs_hot | ff_hot |
 |---|---|---|---|---|---|

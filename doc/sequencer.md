@@ -66,7 +66,7 @@ List the sequencer as a `[[cell]]` with `schematic = "build/sequencer/sequencer.
 
 ## Results
 
-The gate netlist was simulated at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) with the clock and the controls driven through kit buffers and 5 fF on each output. The sequence was reset, a write, two reads, an idle request with READ and WRITE both high, a write and a read. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2 and no excursion of more than 0.5 mV from a rail away from the edges. The table gives the delay after the nominal time, from the 50 % crossing of the buffered clock to that of the output.
+The gate netlist was simulated once at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) through `signoff sim`, with a design-time testbench that is not kept in the project, the clock and the controls driven through kit buffers and 5 fF on each output. The sequence was reset, a write, two reads, an idle request with READ and WRITE both high, a write and a read. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2 and no excursion of more than 0.5 mV from a rail away from the edges. In CI the sequencer acts in every whole-path bench, and its own self-checking bench and flow are not built yet. The table gives the delay after the nominal time, from the 50 % crossing of the buffered clock to that of the output.
 
 | Edge | tt (ps) | ss_cold (ps) |
 |---|---|---|

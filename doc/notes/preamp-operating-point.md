@@ -17,7 +17,7 @@ and at sf_cold the fast NMOS and slow PMOS move V_az down further.
 
 The pair was narrowed to 0.8/0.5 and the loads to 0.8/1, and the helper width raised to 0.63 of
 the diode's, so the PMOS loads take most of the overdrive while the helper keeps the gain. The
-`stability` bench then gives, on the schematic:
+`stability` bench (`signoff sim signoff/bamvel.toml stability --corner C`, schematic) then gives:
 
 | Corner | V_az (V) | Branch current (uA) | Tail VDS (mV) | Loop gain at DC |
 |---|---|---|---|---|

@@ -8,7 +8,7 @@ when the first read's width changed.
 
 ## Cause
 
-At tt the cell builds 60 mV in about 62 ps of wordline, close to the wordline's own edge, so the
+In the `delay` bench at tt the cell builds 60 mV in about 62 ps of wordline, close to the wordline's own edge, so the
 swing rises by about 6 mV/ps and a secant step overshoots. The bitline differential at SAE also
 held a few millivolts that reach the floating bitlines through Cs while the auto-zero loop
 settles after the previous read.
