@@ -28,12 +28,13 @@ cinjp injp bl 10f
 cinjn injn blb 10f
 
 * bitlines with the junctions and wire of 16 cells, and the unselected pair
-cbitline bl 0 35f
-cbitlineb blb 0 35f
+* Keep each line's capacitor at what scripts/bitline_load.py measures on the column without its precharge.
+cbitline bl 0 12.9f    $ 12.85 fF at tt, 12.5 to 13.2 fF over the corners
+cbitlineb blb 0 12.9f  $ same as cbitline
 xprecharge bl blb pre_n vdd precharge
 xprecharge_dummy bl1 blb1 pre_n vdd precharge
-cdummy bl1 0 35f
-cdummyb blb1 0 35f
+cdummy bl1 0 12.9f    $ same as cbitline
+cdummyb blb1 0 12.9f  $ same as cbitline
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1

@@ -16,8 +16,8 @@ xpre_n high 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 
 * sense bitlines, precharged, with the selected column's load
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 50f
-cbitlineb sblb 0 50f
+cbitline sbl 0 22.5f    $ column and mux seen from SBL without the precharge, 22.54 fF at tt (scripts/bitline_load.py)
+cbitlineb sblb 0 22.5f  $ same as cbitline
 
 * preamplifier with both feedback paths broken: xp/xn feed the switches, yp/yn are the outputs
 xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en vdd_preamp 0 preamp

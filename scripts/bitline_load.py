@@ -1,0 +1,119 @@
+"""Bitline loads for the block benches
+
+The offset, noise and stability benches stand in for the sixteen cells with one capacitor per
+line. This script measures those loads on the column and mux subcircuits by a small-signal probe
+at 1 MHz, C = Im(I) / (2 pi f V), so that the benches' capacitors follow the cells.
+"""
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gmid  # noqa: E402
+
+FREQUENCY = 1e6
+SUPPLY = 1.8
+
+
+class LoadError(Exception):
+    pass
+
+
+def probe_deck(corner, circuit, includes):
+    """A deck that drives node probe with 1 V ac at VDD and prints its capacitance in F."""
+    lines = ["Bitline load probe", gmid.model_header(corner).rstrip()]
+    lines += [f".include {ROOT / 'spice' / name}.spice" for name in includes]
+    lines += [
+        f"vdd vdd 0 {SUPPLY}",
+        f"vhigh high 0 {SUPPLY}",
+        f"vprobe probe 0 dc {SUPPLY} ac 1",
+        f"vother other 0 dc {SUPPLY}",
+        circuit,
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"let capacitance = -imag(i(vprobe)) / (2 * pi * {FREQUENCY:g})",
+        "echo \"capacitance_f = $&capacitance\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_capacitance(output):
+    """Read the probe's figure; a missing or unparsed figure is an error."""
+    match = re.search(r"^capacitance_f = (\S+)\s*$", output, re.M)
+    if not match:
+        raise LoadError("the probe printed no capacitance_f")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise LoadError(f"unparsed capacitance_f {match.group(1)!r}") from error
+    if not math.isfinite(value) or value <= 0:
+        raise LoadError(f"capacitance_f of {value} is not a positive capacitance")
+    return value
+
+
+def measure(corner, circuit, includes, folder):
+    if shutil.which("ngspice") is None:
+        raise LoadError("ngspice is not installed")
+    deck = Path(folder) / "probe.sp"
+    deck.write_text(probe_deck(corner, circuit, includes))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise LoadError(f"ngspice failed on {deck}:\n{result.stderr[-2000:]}")
+    return parse_capacitance(result.stdout)
+
+
+# Circuits around node probe; the wordlines are low, PRE_N is high and pair 0 is selected
+LOW_WORDLINES = " ".join(["0"] * 16)
+COLUMN = f"xcolumn probe other {LOW_WORDLINES} high vdd 0 column"
+PRECHARGE = "xprecharge probe other high vdd precharge"
+COLUMN_AND_MUX = "\n".join([
+    f"xcolumn bl other {LOW_WORDLINES} high vdd 0 column",
+    f"xdummy bl1 blb1 {LOW_WORDLINES} high vdd 0 column",
+    "xcolmux bl other bl1 blb1 high 0 0 high probe sblb vdd 0 colmux",
+])
+COLUMN_FILES = ["bitcell", "precharge", "column"]
+
+
+def loads(corner, folder):
+    """Cell-side load without the precharge, and the same seen through the mux, in F."""
+    folder = Path(folder)
+    figures = {}
+    for name, circuit, includes in (
+        ("column", COLUMN, COLUMN_FILES),
+        ("precharge", PRECHARGE, ["precharge"]),
+        ("column_and_mux", COLUMN_AND_MUX, COLUMN_FILES + ["colmux"]),
+    ):
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        print(f"probing {name} at {corner}", flush=True)
+        figures[name] = measure(corner, circuit, includes, run_folder)
+    return {
+        "cells_and_wire": figures["column"] - figures["precharge"],
+        "through_mux": figures["column_and_mux"] - figures["precharge"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(argv)
+    with tempfile.TemporaryDirectory() as folder:
+        figures = loads(options.corner, folder)
+    print(f"cells and wire per line, beside a precharge instance: {figures['cells_and_wire'] * 1e15:.2f} fF")
+    print(f"column and mux seen from SBL, beside a precharge instance: {figures['through_mux'] * 1e15:.2f} fF")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoadError, gmid.GmidError) as error:
+        sys.exit(f"error: {error}")

@@ -31,9 +31,9 @@ at typical only.
 |---|---|---|---|---|
 | function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | `signoff run`, schematic |
 | function: four words written and read back | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.48 mV | ss_cold (3.82 mV at tt) | `signoff run`, schematic |
-| offset_stretch | at most 3 mV | 4.48 mV, missed | ss_cold | `signoff run`, schematic |
-| noise: input-referred, estimate from .noise | at most 1.2 mV | 1.18 mV | fs_hot | `signoff run`, schematic |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.14 mV | ss_cold (3.71 mV at tt) | `signoff run`, schematic |
+| offset_stretch | at most 3 mV | 4.14 mV, missed | ss_cold | `signoff run`, schematic |
+| noise: input-referred, estimate from .noise | at most 1.2 mV | 1.19 mV | fs_hot | `signoff run`, schematic |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
 | read_40mv (stretch) | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
 | delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.48 ns | ss_cold | `signoff run`, schematic |
@@ -76,7 +76,7 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | `spice/` | leaf cells, one hand-written subcircuit each, and the levels `column`, `sense_amp` and `bamvel` |
 | `benches/` | one ngspice testbench for each row; six of them are written by `scripts/write_benches.py` |
 | `rtl/` | the sequencer |
-| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer |
+| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe |
 | `model/` | VPP capacitance estimate |
 | `signoff/` | sign-off configuration, locked limits copy and pending list |
 | `tests/` | the project's own tests, planted faults and test inputs |

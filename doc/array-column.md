@@ -42,7 +42,7 @@ Until the cells are drawn, their schematics carry wire capacitors to VSS (to VDD
 | SBL, SBLB in the mux | 0.8 fF each | strap joining both pairs |
 | DIN_N | 0.5 fF | inverter to the SBL stack |
 
-With the junctions, the cell side of a bitline is about 16 fF, and the selected bitline with 15 fF of sense amplifier load is about 33 fF.
+With the junctions, the column with its precharge loads each bitline with 14.9 fF at tt, and with 24.6 fF seen from SBL through the mux, as `scripts/bitline_load.py` measures by a 1 MHz probe. The offset, noise and stability benches stand in for the cells with capacitors of that size, and `tests/test_bitline_load.py` holds them to the column.
 
 ## Measured behaviour
 
@@ -63,6 +63,6 @@ The mux resistance is the same from BL and from BLB. With both ends at mid-suppl
 
 Note that the bitlines float above VDD after PRE_N rises, by about 50 mV on the selected pair at tt, 60 mV at ff_hot, and up to 120 mV on the lighter dummy pair, because the PRE_N edge couples through the gate capacitance of the precharge devices. The step is common mode and is stored with the offset while AZ is still closed.
 
-The rates are above the 2 mV/ps that a 45 fF bitline would give at the fast corners, because the estimated selected bitline is about 33 fF. The wordline pulse that gives 60 mV is then only about 60 ps past the wordline's 50% point at sf_cold and ff_hot, which is comparable to the wordline's own 10 to 90% edge of about 50 ps, so the swing there is sensitive to the wordline pulse's shape.
+The rates at sf_cold and ff_hot are above the 2 mV/ps that the architecture estimates for a 45 fF bitline, because the bitline in that testbench was lighter. The wordline pulse that gives 60 mV is then only about 60 ps past the wordline's 50% point at sf_cold and ff_hot, which is comparable to the wordline's own 10 to 90% edge of about 50 ps, so the swing there is sensitive to the wordline pulse's shape.
 
 With all 16 cells storing 0 on the selected pair, leakage moves the differential by at most 0.03 mV (ff_hot) from PRE_N rising to the sense time.

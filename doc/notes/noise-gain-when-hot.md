@@ -16,4 +16,4 @@ that frequency, so the gate followed its drain there rather than the bitline.
 The bench takes alpha and the bitline-to-output gain at 10 MHz, well above that corner and below
 the preamplifier's pole. Both noise integrals start at 1 MHz, because auto-zero cancels what
 changes little between the offset store and the decision. In `signoff run signoff/bamvel.toml` the hot corners then give an
-alpha of 0.85 and noise of 1.18 mV on the schematic.
+alpha of 0.85 to 0.86 and noise of 1.19 mV on the schematic, with the bitline loads of `doc/notes/bench-bitline-loads.md`.
