@@ -90,7 +90,7 @@ module sequencer (
     if (!reset_n) begin
       precharge_off    <= 1'b0;
       isolate_off_rise <= 1'b0;
-      offset_held_rise    <= 1'b0;
+      offset_held_rise <= 1'b0;
       amplifier_rise   <= 1'b0;
       wordline_rise    <= 1'b0;
       sense_rise       <= 1'b0;
@@ -99,7 +99,7 @@ module sequencer (
     end else begin
       precharge_off    <= busy_next && phase_next != 2'd0;
       isolate_off_rise <= start_read || (isolate_off_rise && !start_write);
-      offset_held_rise    <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
+      offset_held_rise <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
       amplifier_rise   <= in_read;
       wordline_rise    <= busy_next && phase_next == 2'd2;
       sense_rise       <= in_read && phase_next == 2'd3;
@@ -120,14 +120,14 @@ module sequencer (
   always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       isolate_off_fall <= 1'b0;
-      offset_held_fall    <= 1'b0;
+      offset_held_fall <= 1'b0;
       amplifier_fall   <= 1'b0;
       wordline_fall    <= 1'b0;
       sense_fall       <= 1'b0;
       write_fall       <= 1'b0;
     end else begin
       isolate_off_fall <= isolate_off_rise;
-      offset_held_fall    <= offset_held_rise;
+      offset_held_fall <= offset_held_rise;
       amplifier_fall   <= amplifier_rise;
       wordline_fall    <= wordline_rise;
       sense_fall       <= sense_rise;

@@ -213,7 +213,7 @@ def read_checks(operations):
 
 
 def swing_search(operations):
-    """Secant search on each polarity's wordline width until the swing at SAE is within 1 mV."""
+    """Bracketed regula falsi on each polarity's wordline width until the swing at SAE is within 1 mV."""
     positions = {}
     for value in (1, 0):
         positions[value] = next(position for position, operation in enumerate(operations)

@@ -1,7 +1,7 @@
 * NAND set-reset latch
 .subckt srlatch S_N R_N Q QB VDD VSS
 * set side: Q = NAND(S_N, QB)
-xpq1 Q S_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the NMOS width, equal rise and fall
+xpq1 Q S_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the 0.42 um unit NMOS for the hole mobility; each pull-up drives alone
 xpq2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ same as xpq1
 xnq1 Q S_N nq VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12    $ two in series, twice the inverter's 0.42
 xnq2 nq QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26   $ same as xnq1

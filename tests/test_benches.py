@@ -1,25 +1,13 @@
 """Generated whole-path testbenches"""
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-import pytest
+from ngspice_runner import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import write_benches as benches  # noqa: E402
-
-
-def run_ngspice(text, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
 
 
 def dout_source(levels, operations):

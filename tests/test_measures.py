@@ -1,24 +1,13 @@
 """Bench measurements against known answers"""
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from ngspice_runner import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def run_ngspice(deck_text, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    return result.stdout + result.stderr
 
 
 def figures(output):
