@@ -1,8 +1,9 @@
 """Bitline loads for the block benches
 
-The offset, noise and stability benches stand in for the sixteen cells with one capacitor per
-line. This script measures those loads on the column and mux subcircuits by a small-signal probe
-at 1 MHz, C = Im(I) / (2 pi f V), so that the benches' capacitors follow the cells.
+The offset, noise, stability and mux benches stand in for the sixteen cells, and the mux bench
+for the sense amplifier, with one capacitor per line. This script measures those loads on the
+subcircuits by a small-signal probe at 1 MHz, C = Im(I) / (2 pi f V), so that the benches'
+capacitors follow the circuits.
 """
 import argparse
 import math
@@ -25,8 +26,11 @@ class LoadError(Exception):
     pass
 
 
-def probe_deck(corner, circuit, includes):
-    """A deck that drives node probe with 1 V ac at VDD and prints its capacitance in F."""
+def probe_deck(corner, circuit, includes, prepare=()):
+    """A deck that drives node probe with 1 V ac at VDD and prints its capacitance in F.
+
+    The control lines in prepare run before the ac analysis, to set the circuit's state.
+    """
     lines = ["Bitline load probe", gmid.model_header(corner).rstrip()]
     lines += [f".include {ROOT / 'spice' / name}.spice" for name in includes]
     lines += [
@@ -37,6 +41,7 @@ def probe_deck(corner, circuit, includes):
         circuit,
         ".control",
         "set num_threads=1",
+        *prepare,
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         f"let capacitance = -imag(i(vprobe)) / (2 * pi * {FREQUENCY:g})",
         "echo \"capacitance_f = $&capacitance\"",
@@ -60,11 +65,11 @@ def parse_capacitance(output):
     return value
 
 
-def measure(corner, circuit, includes, folder):
+def measure(corner, circuit, includes, folder, prepare=()):
     if shutil.which("ngspice") is None:
         raise LoadError("ngspice is not installed")
     deck = Path(folder) / "probe.sp"
-    deck.write_text(probe_deck(corner, circuit, includes))
+    deck.write_text(probe_deck(corner, circuit, includes, prepare))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0:
         raise LoadError(f"ngspice failed on {deck}:\n{result.stderr[-2000:]}")
@@ -82,23 +87,45 @@ COLUMN_AND_MUX = "\n".join([
 ])
 COLUMN_FILES = ["bitcell", "precharge", "column"]
 
+# Sense amplifier and write driver in the read phase: ISOLATE, AZ, SAE and WE low, PA_EN high
+# The gate nodes float in the read phase, so an operating point would leave them wherever leakage
+# puts them. Hold each at its auto-zero level through 1 GOhm instead, which is under 1 % of the
+# gate node's admittance at 1 MHz.
+SENSE = "\n".join([
+    f"vaz az 0 dc {SUPPLY}",
+    "vgate gate 0 dc 0",
+    "xsense probe other 0 az high 0 dout dout_n vdd 0 sense_amp",
+    "rholdp xsense.inp gate 1g",
+    "rholdn xsense.inn gate 1g",
+    "xwdriver probe other 0 0 vdd 0 wdriver",
+])
+SENSE_FILES = ["preamp", "vppcap", "strongarm", "srlatch", "sense_amp", "wdriver"]
+SENSE_PREPARE = (
+    "op",
+    "let gate_level = v(xsense.inp)",
+    "alter vgate dc = $&gate_level",
+    "alter vaz dc = 0",
+)
+
 
 def loads(corner, folder):
-    """Cell-side load without the precharge, and the same seen through the mux, in F."""
+    """Cell-side load without the precharge, the same seen through the mux, and the sense input, in F."""
     folder = Path(folder)
     figures = {}
-    for name, circuit, includes in (
-        ("column", COLUMN, COLUMN_FILES),
-        ("precharge", PRECHARGE, ["precharge"]),
-        ("column_and_mux", COLUMN_AND_MUX, COLUMN_FILES + ["colmux"]),
+    for name, circuit, includes, prepare in (
+        ("column", COLUMN, COLUMN_FILES, ()),
+        ("precharge", PRECHARGE, ["precharge"], ()),
+        ("column_and_mux", COLUMN_AND_MUX, COLUMN_FILES + ["colmux"], ()),
+        ("sense_input", SENSE, SENSE_FILES, SENSE_PREPARE),
     ):
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
         print(f"probing {name} at {corner}", flush=True)
-        figures[name] = measure(corner, circuit, includes, run_folder)
+        figures[name] = measure(corner, circuit, includes, run_folder, prepare)
     return {
         "cells_and_wire": figures["column"] - figures["precharge"],
         "through_mux": figures["column_and_mux"] - figures["precharge"],
+        "sense_input": figures["sense_input"],
     }
 
 
@@ -110,6 +137,7 @@ def main(argv=None):
         figures = loads(options.corner, folder)
     print(f"cells and wire per line, beside a precharge instance: {figures['cells_and_wire'] * 1e15:.2f} fF")
     print(f"column and mux seen from SBL, beside a precharge instance: {figures['through_mux'] * 1e15:.2f} fF")
+    print(f"sense amplifier and write driver seen from SBL in the read phase: {figures['sense_input'] * 1e15:.2f} fF")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,12 @@ def test_probe_reads_a_known_capacitor(tmp_path):
         assert figure == pytest.approx(value, rel=0.01)
 
 
+def test_probe_runs_its_preparation_before_the_ac_analysis(tmp_path):
+    progress("probe on 10 fF changed to 25 fF before the analysis")
+    figure = bitline_load.measure("tt", "cknown probe 0 10f", [], tmp_path, prepare=["alter cknown 25f"])
+    assert figure == pytest.approx(25e-15, rel=0.01)
+
+
 def test_probe_rejects_missing_and_garbled_output():
     progress("probe output without its figure")
     with pytest.raises(bitline_load.LoadError, match="no capacitance_f"):
@@ -39,10 +45,13 @@ def test_probe_rejects_missing_and_garbled_output():
 
 
 def test_bench_capacitors_follow_the_column(tmp_path):
-    progress("column and mux at tt")
+    progress("column, mux and sense input at tt")
     loads = bitline_load.loads("tt", tmp_path)
     for bench, name in (("offset", "cbitline"), ("offset", "cbitlineb"), ("offset", "cdummy"),
-                        ("noise", "cbitline"), ("noise", "cbitlineb"), ("noise", "cdummy")):
+                        ("noise", "cbitline"), ("noise", "cbitlineb"), ("noise", "cdummy"),
+                        ("mux", "cbl0"), ("mux", "cblb0"), ("mux", "cbl1"), ("mux", "cblb1")):
         assert bench_capacitor(bench, name) == pytest.approx(loads["cells_and_wire"], rel=0.05), (bench, name)
     for name in ("cbitline", "cbitlineb"):
         assert bench_capacitor("stability", name) == pytest.approx(loads["through_mux"], rel=0.05), name
+    for name in ("csense", "csenseb"):
+        assert bench_capacitor("mux", name) == pytest.approx(loads["sense_input"], rel=0.05), name
