@@ -4,13 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches main signoff test clean
+.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff test clean
 
-all: tables sequencer check-benches
+all: tables sequencer check-benches layout
 
 # Python packages that the scripts and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib pytest gdstk
 
 # gm/ID tables
 tables:
@@ -37,8 +37,20 @@ check-benches:
 	$(PYTHON) scripts/write_benches.py --output build/benches
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
+# drawn cells, with their devices from Magic's generators
+layout: build/layout/colmux.gds
+
+build/layout/colmux.gds build/layout/vppcap.gds &: layout/draw.py
+	$(PYTHON) layout/draw.py --output build/layout
+
+# plots of the drawn cells for the docs
+layout-plots: doc/plots/colmux_layout.png
+
+doc/plots/colmux_layout.png: build/layout/colmux.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/colmux.gds -rd png=$@
+
 # a write and read-back of four words through the whole path at typical
-main: setup sequencer
+main: setup sequencer layout
 	$(SIGNOFF) sim signoff/bamvel.toml function --corner tt
 
 signoff: all

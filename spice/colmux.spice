@@ -12,8 +12,4 @@ xpass_n_bl1 BL1 SEL1 SBL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpass_p_bl1 BL1 SEL1_N SBL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ same as xpass_p_bl0
 xpass_n_blb1 BLB1 SEL1 SBLB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ same as xpass_n_bl0
 xpass_p_blb1 BLB1 SEL1_N SBLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ same as xpass_p_bl0
-
-* estimated wiring
-csbl SBL VSS 0.8f      $ SBL strap joining both pairs, about 4 um of met1
-csblb SBLB VSS 0.8f    $ same as csbl
 .ends colmux
