@@ -60,6 +60,7 @@ let sense_split = v(sbl) - v(sblb)
 let pair0_split = v(bl0) - v(blb0)
 let pair1_split = v(bl1) - v(blb1)
 let errors = 0
+let measured = 0
 let smallest = 1
 let count = 0
 
@@ -82,6 +83,7 @@ while count < 4
     echo "case $&count: error: a measure failed"
     let errors = errors + 1
   else
+    let measured = measured + 1
     if signed_sense < swing / 2
       let errors = errors + 1
       echo "case $&count: error: sense split $&sense_v V against a cell-side split of $&cell_v V"
@@ -94,8 +96,10 @@ while count < 4
   end
   let count = count + 1
 end
-let smallest_split_mv = smallest * 1e3
-echo "smallest_split_mv = $&smallest_split_mv"
+if measured = 4
+  let smallest_split_mv = smallest * 1e3
+  echo "smallest_split_mv = $&smallest_split_mv"
+end
 echo "errors = $&errors"
 .endc
 .end

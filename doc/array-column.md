@@ -39,10 +39,11 @@ Until the cells are drawn, their schematics carry wire capacitors to VSS (to VDD
 | Q, QB | 0.3 fF each | about 2 um of li1 strap and cross-coupling |
 | WL | 0.5 fF per cell | about 3 um of poly and met2 across the cell |
 | PRE_N | 1.0 fF | strap across the three precharge gates |
-| SBL, SBLB in the mux | 0.8 fF each | strap joining both pairs |
 | DIN_N | 0.5 fF | inverter to the SBL stack |
 
-With the junctions, the column with its precharge loads each bitline with 14.9 fF at tt, and with 24.6 fF seen from SBL through the mux, as `scripts/bitline_load.py` measures by a 1 MHz probe. The offset, noise and stability benches stand in for the cells with capacitors of that size, and `tests/test_bitline_load.py` holds them to the column.
+The mux is drawn (see `doc/layout.md`), so its schematic carries no wire capacitor, and every simulation of the whole path uses its extraction.
+
+With the junctions, the column with its precharge loads each bitline with 14.9 fF at tt, and with 23.8 fF seen from SBL through the schematic mux, as `scripts/bitline_load.py` measures by a 1 MHz probe. The same script measures the sense amplifier and write driver seen from SBL in the read phase (18.9 fF at tt). The offset, noise, stability and mux benches stand in for the cells and the sense amplifier with capacitors of those sizes, and `tests/test_bitline_load.py` holds them to the circuits.
 
 ## Measured behaviour
 
