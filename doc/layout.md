@@ -40,7 +40,7 @@ Every port is a met1 or met2 shape of the top cell with a pin shape and a text l
 
 The bench runs four cases of 3 ns in one transient. Each case precharges all four lines for 1 ns, splits them 0.25 ns later, and is judged 1.25 ns after the split. With SEL0 high, pair 0 is split positive and then negative. With SEL1 high, pair 1 is split the same way. The other pair always holds the opposite split, so a mux that passes the wrong pair, or both, gives the wrong sign or a small split. A case is an error when SBL - SBLB has the wrong sign or is less than half the swing (30 mV at 60 mV, six times the 5 mV offset sigma of the sense path), and a failed measure counts as an error too. The bench prints `errors` and, when every case was measured, `smallest_split_mv`. `tests/test_mux_bench.py` runs the bench's own control block on known waveforms.
 
-`signoff run signoff/colmux.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, and `mux_read` met at every corner on the extracted netlist.
+`signoff run signoff/colmux.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, `mux_read` met at every corner on the extracted netlist, and the planted layout fault caught. The fault, `tests/faults/crossed_select_lines.patch`, wires the NMOS gates of the mirrored half to each other's select lines, and LVS reports the two devices wired differently.
 
 | Corner | errors | smallest sense split (mV) |
 |---|---|---|
@@ -50,7 +50,7 @@ The bench runs four cases of 3 ns in one transient. Each case precharges all fou
 | sf_cold | 0 | 59.22 |
 | fs_hot | 0 | 59.25 |
 
-In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml function --corner tt` gives 0 errors with it. The other whole-path rows have not been run on the extracted mux yet.
+In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml function --corner tt` gives 0 errors with it, and `signoff sim signoff/bamvel.toml read -j 2` gives 0 errors for `read` and `read_40mv` at all five corners. The offset, noise, delay, kickback, energy and stability rows have not been run on the extracted mux yet.
 
 ## VPP capacitor
 
