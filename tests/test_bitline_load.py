@@ -21,6 +21,13 @@ def bench_capacitor(bench, name):
     return float(match.group(1)) * 1e-15
 
 
+def injection_capacitor(bench, name):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    match = re.search(rf"^{name} \S+ \S+ ([\d.]+)f\b", text, re.M)
+    assert match, f"no capacitor {name} in benches/{bench}.sp"
+    return float(match.group(1)) * 1e-15
+
+
 def test_probe_reads_a_known_capacitor(tmp_path):
     progress("probe on 10 fF and 25 fF")
     for value in (10e-15, 25e-15):
@@ -46,3 +53,6 @@ def test_bench_capacitors_follow_the_column(tmp_path):
         assert bench_capacitor(bench, name) == pytest.approx(loads["cells_and_wire"], rel=0.05), (bench, name)
     for name in ("cbitline", "cbitlineb"):
         assert bench_capacitor("stability", name) == pytest.approx(loads["through_mux"], rel=0.05), name
+    for line, injection in (("cbitline", "cinjectp"), ("cbitlineb", "cinjectn")):
+        total = bench_capacitor("sense", line) + injection_capacitor("sense", injection)
+        assert total == pytest.approx(loads["through_mux"], rel=0.05), line
