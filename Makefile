@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches main signoff test clean
+.PHONY: all setup tables sequencer benches check-benches main signoff crossings test clean
 
 all: tables sequencer check-benches
 
@@ -43,6 +43,11 @@ main: setup sequencer
 
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# shortest bench of each block at the crossings of the corner ranges
+CROSSINGS_JOBS ?= 2
+crossings: all
+	$(SIGNOFF) run signoff/crossings.toml -j $(CROSSINGS_JOBS) --out build/signoff/crossings
 
 test: setup
 	$(PYTHON) -m pytest -q tests

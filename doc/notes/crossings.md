@@ -1,0 +1,78 @@
+# Crossings of the corner ranges
+
+The locked corners pair slow transistors with cold, low supply and high passives, and fast
+transistors with hot, high supply and low passives. `signoff/crossings.toml` runs the shortest
+bench of each block at the three crossings that the specification's ranges also allow, with rows
+at the specification's limits. These rows are the project's own and are not locked.
+
+| Corner | Process | Supply (V) | Temperature (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.62 | -40 | low |
+| ff_hot_1v62 | ff | 1.62 | 105 | typical |
+| ff_hot_high | ff | 1.98 | 105 | high |
+
+Every circuit is still a schematic whose resistors and capacitors are ideal elements, and no kit
+resistor or capacitor is used, so the res and cap settings change nothing in these runs. The
+stability figures at ss_cold_low agree with those at the locked ss_cold corner in the five
+digits that `signoff sim` prints. The
+passives against transistors crossing therefore only takes effect after extraction.
+
+## Run
+
+The figures below come from one run on the schematics, which took 853 s with two jobs on a
+shared 8-core machine:
+
+    signoff run signoff/crossings.toml -j 2 --out build/signoff/crossings
+
+`make crossings` runs the same command. The verdict was SIGNOFF FAIL, with the noise row missed at
+ff_hot_1v62 and every other row met.
+
+| Bench (block) | Figure | Limit | ss_cold_low | ff_hot_1v62 | ff_hot_high |
+|---|---|---|---|---|---|
+| function (column, bitcell, precharge, write driver) | errors | 0 | 0 | 0 | 0 |
+| | gate_min_v | | 0.698 | 0.724 | 0.850 |
+| | gate_max_v | | 1.356 | 1.621 | 1.980 |
+| stability (preamplifier) | phase_margin_deg | at least 60 | 105.2 | 107.0 | 109.5 |
+| | v_az_v | | 0.707 | 0.735 | 0.862 |
+| | branch_current_ua | | 3.46 | 13.50 | 25.82 |
+| | tail_vds_mv | | 1.75 | 8.48 | 13.72 |
+| | preamp_gain | | 7.69 | 8.04 | 6.85 |
+| | crossover_hz | | 76.4e6 | 127.9e6 | 167.5e6 |
+| sense (sense amplifier) | delay_ns | at most 2.0 | 0.594 | 0.288 | 0.208 |
+| | delay_one_ns | | 0.525 | 0.237 | 0.174 |
+| | split_mv, both polarities | | 60.04 | 60.06 | 60.06 |
+| noise | noise_mv | at most 1.2 | 0.962 | **1.201, missed** | 1.188 |
+| | sampled_ktc_mv | | 0.796 | 1.038 | 1.027 |
+| | amplify_mv | | 0.539 | 0.604 | 0.596 |
+| | alpha | | 0.867 | 0.856 | 0.858 |
+| | gain_bitline_to_output | | 6.17 | 7.73 | 7.94 |
+| read | errors | 0 | 0 | 0 | 0 |
+| | swing_mv, six reads | | 59.45 to 59.55 | 59.78 to 60.69 | 59.70 to 61.14 |
+| delay (whole path) | delay_ns | at most 2.0 | 0.477 | 0.248 | 0.187 |
+| | swing_mv, two reads | | 59.50, 59.49 | 60.10, 60.10 | 60.05, 60.38 |
+| kickback | peak_mv | at most 10 | 0.90 | 2.35 | 2.55 |
+
+## Noise at fast and hot, low supply
+
+### Seen
+
+The noise row gave 1.2008 mV at ff_hot_1v62 against at most 1.2 mV.
+
+### Cause
+
+The sampled kT/C term is about 1.03 mV at every 105 C corner, against the 0.6 mV of the plan's
+budget, and leaves under 1 % of margin there. `signoff sim signoff/bamvel.toml noise` gave
+1.188 mV at ff_hot and 1.189 mV at fs_hot. At 1.62 V the fast corner's sampled term rises to
+1.038 mV, which is enough to cross the limit.
+
+### Fix
+
+None yet. The preamplifier and its storage capacitors are being resized, and the case stays in
+`signoff/crossings.toml` as the noise row at ff_hot_1v62.
+
+## Not run
+
+The column mux's own bench, `benches/mux.sp`, is not in the project yet, so the mux is covered
+here only inside the function, read, delay and kickback benches. Its bench and row join
+`signoff/crossings.toml` when it lands. The offset rows (50 mismatch samples each) and the energy
+row (specified at typical only) were not run at the crossings.
