@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff test clean
+.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff crossings test clean
 
 all: tables sequencer check-benches layout
 
@@ -55,6 +55,11 @@ main: setup sequencer layout
 
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# shortest bench of each block at the crossings of the corner ranges
+CROSSINGS_JOBS ?= 2
+crossings: all
+	$(SIGNOFF) run signoff/crossings.toml -j $(CROSSINGS_JOBS) --out build/signoff/crossings
 
 test: setup
 	$(PYTHON) -m pytest -q tests
