@@ -21,10 +21,27 @@ cbitlineb sblb 0 22.5f  $ same as cbitline
 
 * preamplifier with both feedback paths broken: xp/xn feed the switches, yp/yn are the outputs
 xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en vdd_preamp 0 preamp
-xcapp capp inp 0 vppcap
-xcapn capn inn 0 vppcap
+xcapp capp inp 0 vppcap_estimate
+xcapn capn inn 0 vppcap_estimate
 xlatch yn yp sae latchp latchn vdd 0 strongarm
 xhold latchn latchp dout dout_n vdd 0 srlatch
+
+* wiring of the drawn sense amplifier, which this bench cannot use because it breaks the loop
+* Values are from build/extracted/sense_amp.spice less the capacitors' own; nets that are
+* quiet in the auto-zero phase are taken as ground.
+cwireinp inp 0 2.28f        $ gate node to VSS, VDD and the clocks
+cwireinn inn 0 2.28f        $ same as cwireinp
+cwirefbp inp yp 0.82f       $ gate node to its own preamplifier output
+cwirefbn inn yn 0.82f       $ same as cwirefbp
+cwireoutp yn 0 11.1f        $ output strap to the latch inputs and the clock tracks beside it
+cwireoutn yp 0 11.1f        $ same as cwireoutp
+cwireout yn yp 2.61f        $ the two outputs, which cross in the latch input channel
+cwirecapp capp 0 1.13f      $ plate A strap to the isolation switch and keeper
+cwirecapn capn 0 1.13f      $ same as cwirecapp
+cwirelatchp latchp 0 13.2f  $ StrongARM outputs, which run to the set-reset latch
+cwirelatchn latchn 0 13.2f  $ same as cwirelatchp
+cwiredout dout 0 5.2f       $ set-reset latch outputs
+cwiredoutn dout_n 0 5.2f    $ same as cwiredout
 
 * injection, differential
 vinjp xp yp dc 0 ac 1

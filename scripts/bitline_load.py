@@ -92,6 +92,10 @@ COLUMN_FILES = ["bitcell", "precharge", "column"]
 # puts them. Hold each at its auto-zero level through 1 GOhm instead, which is under 1 % of the
 # gate node's admittance at 1 MHz.
 SENSE = "\n".join([
+    # spice/vppcap.spice is the drawn capacitor's pins only, so stand its extracted estimate in for it
+    ".subckt vppcap A B VSS",
+    "xestimate A B VSS vppcap_estimate",
+    ".ends vppcap",
     f"vaz az 0 dc {SUPPLY}",
     "vgate gate 0 dc 0",
     "xsense probe other 0 az high 0 dout dout_n vdd 0 sense_amp",
@@ -99,7 +103,7 @@ SENSE = "\n".join([
     "rholdn xsense.inn gate 1g",
     "xwdriver probe other 0 0 vdd 0 wdriver",
 ])
-SENSE_FILES = ["preamp", "vppcap", "strongarm", "srlatch", "sense_amp", "wdriver"]
+SENSE_FILES = ["preamp", "vppcap_estimate", "strongarm", "srlatch", "sense_amp", "wdriver"]
 SENSE_PREPARE = (
     "op",
     "let gate_level = v(xsense.inp)",

@@ -43,12 +43,4 @@ xdumpn INP az_n INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.1
 xdumpp INP AZ INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ half of xazpp
 xdumnn INN az_n INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xdumpn
 xdumnp INN AZ INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ same as xdumpp
-
-* estimated wiring
-cinp INP VSS 1.0f      $ gate node strap from Cs plate B to the pair, about 8 um of met1
-cinn INN VSS 1.0f      $ same as cinp
-coutp OUTP VSS 1.5f    $ output strap to the latch inputs, about 12 um of met1
-coutn OUTN VSS 1.5f    $ same as coutp
-ccapp CAPP VSS 0.5f    $ switch to Cs plate A
-ccapn CAPN VSS 0.5f    $ same as ccapp
 .ends preamp

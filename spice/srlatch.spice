@@ -11,8 +11,4 @@ xpb1 QB R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xpb2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ mirror of xpq2
 xnb1 QB R_N nb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12   $ mirror of xnq1
 xnb2 nb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26    $ mirror of xnq2
-
-* estimated wiring
-cq Q VSS 1.0f    $ cross-coupling and output strap, about 10 um of met1
-cqb QB VSS 1.0f  $ same as cq
 .ends srlatch

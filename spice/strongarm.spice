@@ -19,8 +19,4 @@ xresetop OUTP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xreseton OUTN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ same as xresetop
 xresetdp drainp SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the pair's drains, so no decision is remembered
 xresetdn drainn SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xresetdp
-
-* estimated wiring
-coutp OUTP VSS 1.0f    $ output strap to the set-reset latch, about 8 um of met1
-coutn OUTN VSS 1.0f    $ same as coutp
 .ends strongarm

@@ -17,7 +17,7 @@ def spice_values(text):
     for name in ("ccouple", "cbottoma", "cbottomb"):
         match = re.search(rf"^{name}\s+\S+\s+\S+\s+([\d.]+)f\b", text, re.M)
         if match is None:
-            raise ValueError(f"{name} is missing from the vppcap netlist")
+            raise ValueError(f"{name} is missing from the vppcap estimate")
         values[name] = float(match.group(1))
     return values
 
@@ -36,12 +36,21 @@ def test_coupling_grows_with_fingers_and_falls_with_spacing():
     assert vpp.coupling_capacitance(wide) < 0.6 * vpp.coupling_capacitance(base)
 
 
-def test_netlist_matches_model():
-    values = spice_values((ROOT / "spice" / "vppcap.spice").read_text())
+def test_capacitor_is_a_black_box():
+    text = (ROOT / "spice" / "vppcap.spice").read_text()
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    print(f"vppcap netlist: {lines}")
+    assert lines == [".subckt vppcap A B VSS", ".ends vppcap"]
+
+
+def test_estimate_stays_near_the_model():
+    values = spice_values((ROOT / "spice" / "vppcap_estimate.spice").read_text())
     geometry = vpp.Geometry()
-    print(f"netlist {values} against model {vpp.coupling_capacitance(geometry):.2f} fF")
-    assert values["ccouple"] == pytest.approx(vpp.coupling_capacitance(geometry), rel=0.005)
-    assert values["cbottoma"] == pytest.approx(vpp.bottom_plate_capacitance(geometry), rel=0.005)
+    coupling, bottom = vpp.coupling_capacitance(geometry), vpp.bottom_plate_capacitance(geometry)
+    print(f"estimate {values} against model {coupling:.2f} fF and {bottom:.2f} fF")
+    # extraction adds 9 to 14 % of coupling and counts fringe that the model leaves out (doc/notes/vpp-bottom-plate.md)
+    assert 1.0 <= values["ccouple"] / coupling <= 1.2
+    assert 2.0 <= values["cbottoma"] / bottom <= 3.0
     assert values["cbottomb"] == pytest.approx(values["cbottoma"], rel=1e-6)
     assert values["ccouple"] >= 25.0
 

@@ -43,7 +43,7 @@ Until the cells are drawn, their schematics carry wire capacitors to VSS (to VDD
 
 The mux is drawn (see `doc/layout.md`), so its schematic carries no wire capacitor, and every simulation of the whole path uses its extraction.
 
-With the junctions, the column with its precharge loads each bitline with 14.9 fF at tt, and with 23.8 fF seen from SBL through the schematic mux, as `scripts/bitline_load.py` measures by a 1 MHz probe. The same script measures the sense amplifier and write driver seen from SBL in the read phase (18.9 fF at tt). The offset, noise, stability and mux benches stand in for the cells and the sense amplifier with capacitors of those sizes, and `tests/test_bitline_load.py` holds them to the circuits.
+With the junctions, the column with its precharge loads each bitline with 14.9 fF at tt, and with 23.8 fF seen from SBL through the schematic mux, as `scripts/bitline_load.py` measures by a 1 MHz probe. The same script measures the sense amplifier and write driver seen from SBL in the read phase (27.9 fF at tt, with the extracted capacitor estimate). The offset, noise, stability and mux benches stand in for the cells and the sense amplifier with capacitors of those sizes, and `tests/test_bitline_load.py` holds them to the circuits.
 
 ## Measured behaviour
 

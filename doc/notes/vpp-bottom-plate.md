@@ -24,7 +24,23 @@ one dielectric constant for the whole stack.
 
 ## Fix
 
-None yet. `spice/vppcap.spice` keeps the model's values until the sense amplifier is drawn, when
-the capacitors' values come from its extraction. The bottom plate on the gate side is about 10 %
-of the coupling rather than 5 %, so the attenuation alpha of the offset budget will fall when the
-sense amplifier is extracted.
+`spice/vppcap.spice` is now the pins-only box that the drawn sense amplifier needs, and the values
+come from extraction. Both spines of the cell now run its full width (doc/notes/capacitor-edges.md),
+and a VSS shield of met1 to met4 stands beside each capacitor in `sense_amp`. A scratch cell, not
+kept in the project, held the capacitor block exactly as `storage()` in `layout/draw.py` draws it,
+with one nfet_01v8 for LVS, and was extracted with `signoff extract`. The shield spacing was
+chosen from these figures:
+
+| Shield spacing (um) | Plate to plate (fF) | Each plate to VSS (fF) |
+|---|---|---|
+| 0.6 | 87.75 | 11.13 |
+| 1.2 | 87.75 | 10.18 |
+| 2.0 | 87.75 | 9.76 |
+
+The layout uses 2.0 um, and `spice/vppcap_estimate.spice` holds 87.75 fF and 9.76 fF per plate for
+the benches that place the capacitor outside the drawn cell. In `sense_amp` the gate node carries
+10.9 fF to VSS in all, so alpha at tt fell from about 0.86 on the schematic to 0.76.
+
+The larger bottom plates also load the sense bitlines more. `scripts/bitline_load.py`, with the
+estimate, measures 27.9 fF from SBL in the read phase (27.1 to 28.1 fF over the corners) against
+18.9 fF with the model's values, and `benches/mux.sp` now loads SBL and SBLB with 27.9 fF.
