@@ -38,16 +38,16 @@ check-benches:
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
 # drawn cells, with their devices from Magic's generators
-layout: build/layout/colmux.gds
+layout: build/layout/colmux.gds build/layout/sense_amp.gds
 
-build/layout/colmux.gds build/layout/vppcap.gds &: layout/draw.py
+build/layout/colmux.gds build/layout/vppcap.gds build/layout/sense_amp.gds &: layout/draw.py
 	$(PYTHON) layout/draw.py --output build/layout
 
 # plots of the drawn cells for the docs
-layout-plots: doc/plots/colmux_layout.png
+layout-plots: doc/plots/colmux_layout.png doc/plots/sense_amp_layout.png
 
-doc/plots/colmux_layout.png: build/layout/colmux.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=build/layout/colmux.gds -rd png=$@
+doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # a write and read-back of four words through the whole path at typical
 main: setup sequencer layout

@@ -92,3 +92,151 @@ def test_colmux_is_mirrored_and_labels_every_port(tmp_path):
 
     header = re.search(r"^\.subckt colmux (.*)$", (ROOT / "spice" / "colmux.spice").read_text(), re.M)
     assert {label.text for label in cell.labels} == set(header.group(1).split())
+
+
+# sense amplifier
+# schematic instances of each drawn role
+ROLES = {
+    "keeper": ("preamp", ["xkeepp", "xkeepn"]),
+    "isolation": ("preamp", ["xisop", "xison"]),
+    "isolate_inverter_p": ("preamp", ["xisolatep"]),
+    "isolate_inverter_n": ("preamp", ["xisolaten"]),
+    "az_inverter_p": ("preamp", ["xazp"]),
+    "az_inverter_n": ("preamp", ["xazn"]),
+    "switch_n": ("preamp", ["xazpn", "xaznn"]),
+    "switch_p": ("preamp", ["xazpp", "xaznp"]),
+    "dummy_n": ("preamp", ["xdumpn", "xdumnn"]),
+    "dummy_p": ("preamp", ["xdumpp", "xdumnp"]),
+    "pair": ("preamp", ["xinp", "xinn"]),
+    "load": ("preamp", ["xloadp", "xloadn"]),
+    "helper": ("preamp", ["xhelpp", "xhelpn"]),
+    "tail": ("preamp", ["xtail"]),
+    "latch_tail": ("strongarm", ["xtail"]),
+    "latch_pair": ("strongarm", ["xinp", "xinn"]),
+    "latch_n": ("strongarm", ["xnp", "xnn"]),
+    "latch_p": ("strongarm", ["xpp", "xpn"]),
+    "reset": ("strongarm", ["xresetop", "xreseton", "xresetdp", "xresetdn"]),
+    "nand_n": ("srlatch", ["xnq1", "xnq2", "xnb1", "xnb2"]),
+    "nand_p": ("srlatch", ["xpq1", "xpq2", "xpb1", "xpb2"]),
+}
+
+
+def schematic_devices(name):
+    """Model, width and length of each MOS instance of spice/NAME.spice."""
+    devices = {}
+    for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x") and any(word.startswith("w=") for word in words):
+            values = dict(word.split("=") for word in words if "=" in word)
+            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            devices[words[0]] = (model, float(values["w"]), float(values["l"]))
+    return devices
+
+
+@pytest.fixture(scope="module")
+def sense(tmp_path_factory):
+    progress("sense amplifier from Magic's devices")
+    cells = draw.generate(draw.sense_devices(), tmp_path_factory.mktemp("devices"))
+    layout = draw.SenseAmp(cells, draw.vppcap())
+    layout.draw()
+    return layout
+
+
+def test_sense_sizes_match_the_schematics():
+    progress("sense amplifier sizes against spice/preamp, strongarm and srlatch")
+    covered = set()
+    for role, (generator, width, length, _, _) in draw.SENSE_SIZES.items():
+        name, instances = ROLES[role]
+        devices = schematic_devices(name)
+        for instance in instances:
+            assert devices[instance] == (f"sky130_fd_pr__{generator}", width, length), (role, instance)
+            covered.add((name, instance))
+    every = {(name, instance) for name in ("preamp", "strongarm", "srlatch") for instance in schematic_devices(name)}
+    assert every == covered
+
+
+def test_sense_draws_each_schematic_width_once(sense):
+    progress("drawn fingers add up to the schematic widths")
+    for role, (_, width, _, fingers, _) in draw.SENSE_SIZES.items():
+        rail = draw.rail(role)
+        drawn = [device for row in sense.placed.values() for device in row
+                 if device.role == role and set(device.nets) != {rail}]
+        assert len(drawn) * width / fingers == pytest.approx(width * len(ROLES[role][1])), role
+
+
+def test_sense_halves_mirror_with_p_and_n_exchanged(sense):
+    progress("sense amplifier halves")
+    for row in sense.placed.values():
+        found = {(round(device.x, 4), device.role, device.nets) for device in row}
+        for x, role, (left, gate, right) in found:
+            swap = [draw.MIRROR.get(net, net) for net in (right, gate, left)]
+            assert (round(-x, 4), role, tuple(swap)) in found or x == 0, (role, x)
+
+
+def test_sense_input_pairs_have_dummies_at_their_ends(sense):
+    progress("input pairs interdigitated between dummies")
+    for row, role in (("switches", "pair"), ("latch", "latch_pair")):
+        gates = [device.nets[1] for device in sense.placed[row] if device.role == role]
+        pattern = {"pair": ["VSS", "inp", "inn", "VSS"],
+                   "latch_pair": ["VSS", "outp", "outn", "outp", "outn", "VSS"]}[role]
+        assert gates == pattern, row
+
+
+def shapes(layout, net, mirrored=False):
+    found = set()
+    for layer, owner, (x0, y0, x1, y1) in layout.router.shapes:
+        if owner == net:
+            if mirrored:
+                x0, x1 = -x1, -x0
+            found.add((layer, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return found
+
+
+def test_sense_gate_nodes_and_plates_are_routed_as_mirror_images(sense):
+    progress("gate node and plate routes")
+    for net, other in (("inp", "inn"), ("capp", "capn"), ("SBL", "SBLB")):
+        assert shapes(sense, net) and shapes(sense, net) == shapes(sense, other, mirrored=True), net
+
+
+def test_sense_clocks_are_symmetric_about_the_axis(sense):
+    progress("clock routes")
+    for net in ("AZ", "az_n", "PA_EN", "SAE", "ISOLATE"):
+        assert shapes(sense, net) and shapes(sense, net) == shapes(sense, net, mirrored=True), net
+
+
+def test_sense_capacitors_share_one_orientation(sense):
+    progress("capacitor instances")
+    capacitors = [reference for reference in sense.cell.references if reference.cell.name == "vppcap"]
+    assert len(capacitors) == 2
+    first, second = capacitors
+    assert (first.rotation, first.x_reflection) == (second.rotation, second.x_reflection) == (0, False)
+    assert first.origin[1] == second.origin[1] and first.origin[0] != second.origin[0]
+
+
+def test_sense_labels_every_port(sense):
+    progress("sense amplifier ports")
+    header = re.search(r"^\.subckt sense_amp (.*)$", (ROOT / "spice" / "sense_amp.spice").read_text(), re.M)
+    assert {label.text for label in sense.cell.labels} == set(header.group(1).split())
+
+
+def test_sense_refuses_fingers_it_cannot_draw(monkeypatch):
+    progress("sense amplifier sizes that cannot be drawn")
+    sizes = dict(draw.SENSE_SIZES)
+    sizes["tail"] = ("nfet_01v8", 3.0, 0.15, 3, "split")
+    monkeypatch.setattr(draw, "SENSE_SIZES", sizes)
+    with pytest.raises(draw.LayoutError, match="even number"):
+        draw.per_half("tail")
+    sizes["pair"] = ("nfet_01v8_lvt", 0.8, 0.5, 2, "side")
+    with pytest.raises(draw.LayoutError, match="under the 0.42 um minimum"):
+        draw.sense_devices()
+
+
+def test_router_refuses_two_nets_too_close():
+    progress("routing check")
+    router = draw.Router(gdstk.Cell("scratch"))
+    router.add(draw.MET2, "inp", 0, 0, 1, 0.32)
+    router.add(draw.MET2, "inp", 0, 0.4, 1, 0.72)
+    router.check()
+    router.add(draw.MET2, "AZ", 0, 0.82, 1, 1.14)
+    with pytest.raises(draw.LayoutError, match="inp and AZ"):
+        router.check()

@@ -1,11 +1,11 @@
 # Layout
 
-The drawn cells come from one gdstk script, `layout/draw.py`. It takes its transistors from Magic's own sky130 generators, run once in a batch Magic session, places them, and draws every wire at coordinates chosen by hand. Each cell is one function of the script, so the sense amplifier is added beside the column mux and the VPP capacitor. You build the layouts and their plot with:
+The drawn cells come from one gdstk script, `layout/draw.py`. It takes its transistors from Magic's own sky130 generators, run once in a batch Magic session, places them, and draws every wire at coordinates chosen by hand. Each cell has its own part of the script: the column mux, the VPP capacitor and the sense amplifier. You build the layouts and their plots with:
 
-    make layout          # build/layout/colmux.gds and build/layout/vppcap.gds
-    make layout-plots    # doc/plots/colmux_layout.png, through klayout -zz and layout/plot.py
+    make layout          # build/layout/colmux.gds, vppcap.gds and sense_amp.gds
+    make layout-plots    # doc/plots/colmux_layout.png and sense_amp_layout.png, through klayout -zz and layout/plot.py
 
-The generated device GDS files stay under `build/layout/devices/`. `make setup` installs gdstk, and CI runs `make layout` before the sign-off runs, because `signoff/bamvel.toml` simulates the extracted mux.
+The generated device GDS files stay under `build/layout/devices/`. `make setup` installs gdstk, and CI runs `make layout` before the sign-off runs, because `signoff/bamvel.toml` simulates the extracted mux and sense amplifier.
 
 ## Column mux
 
@@ -35,26 +35,26 @@ Every port is a met1 or met2 shape of the top cell with a pin shape and a text l
 |---|---|---|
 | each bitline | 12.9 fF beside one precharge instance per pair | cells and wire of the column, `scripts/bitline_load.py` |
 | split source | PWL through 5 kOhm on every line, 100 ps edges | leaves each line within 1 mV of its split at the decision |
-| SBL, SBLB | 18.9 fF each | sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
+| SBL, SBLB | 27.9 fF each | sense amplifier and write driver in the read phase, `scripts/bitline_load.py` with the extracted capacitor estimate |
 | PRE_N, SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 from 50 ps PWL edges | |
 
 The bench runs four cases of 3 ns in one transient. Each case precharges all four lines for 1 ns, splits them 0.25 ns later, and is judged 1.25 ns after the split. With SEL0 high, pair 0 is split positive and then negative. With SEL1 high, pair 1 is split the same way. The other pair always holds the opposite split, so a mux that passes the wrong pair, or both, gives the wrong sign or a small split. A case is an error when SBL - SBLB has the wrong sign or is less than half the swing (30 mV at 60 mV, six times the 5 mV offset sigma of the sense path), and a failed measure counts as an error too. The bench prints `errors` and, when every case was measured, `smallest_split_mv`. `tests/test_mux_bench.py` runs the bench's own control block on known waveforms.
 
-`signoff run signoff/colmux.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, `mux_read` met at every corner on the extracted netlist, and the planted layout fault caught. The fault, `tests/faults/crossed_select_lines.patch`, wires the NMOS gates of the mirrored half to each other's select lines, and LVS reports the two devices wired differently.
+`signoff run signoff/colmux.toml -j 1` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, `mux_read` met at every corner on the extracted netlist, and the planted layout fault caught. The fault, `tests/faults/crossed_select_lines.patch`, wires the NMOS gates of the mirrored half to each other's select lines, and LVS reports the two devices wired differently.
 
 | Corner | errors | smallest sense split (mV) |
 |---|---|---|
-| tt | 0 | 59.37 |
-| ss_cold | 0 | 59.21 |
-| ff_hot | 0 | 59.38 |
-| sf_cold | 0 | 59.22 |
-| fs_hot | 0 | 59.25 |
+| tt | 0 | 58.51 |
+| ss_cold | 0 | 58.17 |
+| ff_hot | 0 | 58.61 |
+| sf_cold | 0 | 58.18 |
+| fs_hot | 0 | 58.35 |
 
-In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml function --corner tt` gives 0 errors with it, and `signoff sim signoff/bamvel.toml read -j 2` gives 0 errors for `read` and `read_40mv` at all five corners. The offset, noise, delay, kickback, energy and stability rows have not been run on the extracted mux yet.
+In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml read -j 2`, run before the sense amplifier was drawn, gave 0 errors for `read` and `read_40mv` at all five corners. The whole-path runs on both extracted cells are listed in doc/sense-amp-signoff.md.
 
 ## VPP capacitor
 
-`vppcap(fingers, length)` draws the offset-storage capacitor as one GDS cell named `vppcap`, which the sense amplifier will hold twice. Plate A is the comb of even fingers with its spine below the finger field, and plate B the comb of odd fingers with its spine above it. Every finger and spine is drawn in met1, met2, met3 and met4, and the fingers are joined along their length by stacked via, via2 and via3. The cell has no li1, mcon or device. `length` is the facing length of neighbouring fingers, as in `model/vpp.py`, and the default of 24 fingers of 9.7 um gives a cell of 16.5 by 11.1 um.
+`vppcap(fingers, length)` draws the offset-storage capacitor as one GDS cell named `vppcap`, which the sense amplifier holds twice. Plate A is the comb of even fingers with its spine below the finger field, and plate B the comb of odd fingers with its spine above it. Both spines run the full width of the cell, so that its two edges look alike to the wiring around it. Every finger and spine is drawn in met1, met2, met3 and met4, and the fingers are joined along their length by stacked via, via2 and via3. The cell has no li1, mcon or device. `length` is the facing length of neighbouring fingers, as in `model/vpp.py`, and the default of 24 fingers of 9.7 um gives a cell of 16.5 by 11.1 um.
 
 | Constant | Value (um) | Rules |
 |---|---|---|
@@ -71,4 +71,86 @@ A layout that holds the capacitor must follow these conventions:
 - VSS has no shape in the cell. The plates' capacitance to VSS is the capacitance to the substrate under the cell, so the parent must tie the substrate around it.
 - LVS sees the capacitor as a black box, so a plate left unconnected is not caught there. Only the capacitances between the plate nets in the extracted netlist show it.
 
-`spice/vppcap.spice` still holds the coupling and bottom-plate values of `model/vpp.py`. It becomes a pins-only subcircuit when the sense amplifier is drawn.
+`spice/vppcap.spice` is the pins-only subcircuit that LVS sees. `spice/vppcap_estimate.spice` holds the extracted coupling and bottom-plate capacitances (doc/notes/vpp-bottom-plate.md) for the benches that place the capacitor outside the drawn sense amplifier.
+
+## Sense amplifier
+
+![sense_amp layout](plots/sense_amp_layout.png)
+
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 45.6 by 52.6 um (2398 um2). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+
+The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
+
+| Part | Height (um) | Contents, outer to axis in each half |
+|---|---|---|
+| bottom channel | 0 to 1.3 | ISOLATE and `isolate_n` |
+| isolation row | 1.3 to 4.1 | keeper, isolation switch and ISOLATE inverter PMOS; the inverter's NMOS on the axis |
+| bitline channel | 4.1 to 5.4 | SBL, SBLB and `isolate_n`; `capp` and `capn` run straight up to plate A |
+| capacitors | 5.4 to 17.7 | the two `vppcap` cells between three VSS shields, on a substrate tap ring |
+| plate channel | 17.7 to 18.5 | `outn` and `outp` between the two halves of each auto-zero switch; `inp` and `inn` run straight down to plate B |
+| switch row | 18.5 to 21.4 | PMOS switch dummy and switch, then NMOS switch, dummy, pair dummy and input pair |
+| preamp channel | 21.4 to 23.7 | AZ, `az_n`, the outputs and `tail` |
+| load row | 23.7 to 26.9 | AZ inverter PMOS, helper and load, then AZ inverter NMOS and tail |
+| latch input channel | 26.9 to 32.7 | outputs, latch outputs and the clocks around them |
+| latch row | 32.7 to 35.3 | StrongARM `xnp`, tail, dummy and the interdigitated input pair |
+| latch node channel | 35.3 to 38.6 | StrongARM drains, outputs and tail |
+| latch load row | 38.6 to 41.5 | drain reset, output reset and `xpp` |
+| latch output channel | 41.5 to 44.8 | SAE, latch outputs, `nq`, `nb`, DOUT and DOUT_N |
+| NAND rows | 44.8 to 52.6 | the set-reset latch, NMOS below its inputs and PMOS above them |
+
+Each device sends its gate to the channel on one side and both diffusion straps to the channel on the other, in met1 stubs that cross the guard ring's li1. The tracks are met2, and met3 links join a net's tracks in different channels. A strap on the supply is tied to the guard ring beside it, a diode-connected load joins its gate to its drain in the device, and a dummy is covered by one met1 plate from ring to ring. VDD and VSS are met3 rails on both sides, fed by a met2 strap from the outer guard ring of every group and from each outer shield. The script checks every routing shape against those of other nets before it writes the cell.
+
+### Matching
+
+- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger each, because 0.8 um cannot be split into fingers of the kit's 0.42 um minimum. The StrongARM's pair is split into fingers of 1 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
+- The auto-zero switches and their charge-injection dummies, the loads, the helpers and every other side device are mirrored between the halves. The tails, the AZ inverter and the PMOS of the ISOLATE inverter are split into two fingers, one in each half.
+- Plate B of each capacitor faces the switch row, and each gate node is plate B's spine, the pair's gate stub and the switch straps' stubs straight onto it. The two routes are mirror images of the same length with the same neighbours.
+- Every clock track is symmetric about the axis. Where two nets must cross, as the outputs do in the latch input channel, their tracks are exact mirror images, and the tracks above and below the pair are mirror images of each other, so AZ, PA_EN and SAE are drawn twice there (doc/notes/crossing-tracks.md).
+- Both spines of each capacitor run its full width, and a VSS shield of met1 to met4 stands 2 um from each side, so that the two capacitors look alike to the wiring around them although they are not mirrored (doc/notes/capacitor-edges.md).
+
+### Ports
+
+Every port is a metal shape of the top cell with a pin shape and a text label.
+
+| Port | Layer | Place |
+|---|---|---|
+| SBL, SBLB | met2 | bitline channel, the upper track, above each isolation switch |
+| ISOLATE | met2 | bottom channel, the upper track |
+| AZ, PA_EN, SAE | met2 | latch input channel, the lowest three tracks |
+| DOUT, DOUT_N | met2 | top channel |
+| VSS | met3 | the outer rail on the left; the right one is joined through the cell |
+| VDD | met3 | the inner rail on the right; the left one is joined through the cell |
+
+### Extracted figures
+
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 397 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
+
+| Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
+|---|---|---|
+| its plate A, the storage capacitance | 87750 | 87750 |
+| VSS, plate B to the substrate and shields included | 10911 | 10911 |
+| its own preamplifier output | 815 | 815 |
+| VDD | 790 | 790 |
+| AZ | 166.9 | 166.1 |
+| `az_n` | 104.3 | 104.6 |
+| the other gate node | 39 | 39 |
+| `tail` | 31.5 | 31.5 |
+| PA_EN | 3.1 | 3.1 |
+| SAE, ISOLATE, `isolate_n` | 0 | 0 |
+| total | 100612 | 100610 |
+
+Without the devices' own capacitance, the wiring alone would give an attenuation of 87.75 / 100.61 = 0.872. The clocks' imbalance between the two sides is:
+
+| Clock | `inp` less `inn` (aF) | `outp` less `outn` (aF) | `latchp` less `latchn` (aF) |
+|---|---|---|---|
+| AZ | 0.8 | 2.4 | -67.9 |
+| `az_n` | -0.3 | 0.3 | 0 |
+| PA_EN | 0.0 | 7.1 | -6.1 |
+| SAE | 0 | -29.2 | -26.8 |
+| ISOLATE, `isolate_n` | 0 | 0 | 0 |
+
+A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 0.8 aF, from AZ. The StrongARM's drains carry 5.12 and 5.22 fF and its outputs 13.14 and 13.33 fF.
+
+### Resizing
+
+A change of width or length is an edit of `SENSE_SIZES` and the schematic, then `make layout`: the rings, rows and channels move with the generated pads, and `tests/test_layout.py` holds the table to `spice/preamp.spice`, `strongarm.spice` and `srlatch.spice`. A finger must be at least 0.42 um wide, and a role split between the halves needs an even number of fingers. More fingers of a side role lie side by side in each half, so a preamplifier pair of two fingers would lie as dummy, A, A | B, B, dummy. A new device or net needs its entry in `SENSE_FLOOR`, and a link that names a row entry by its index in `SENSE_LINKS` must follow it. A capacitor of another size comes from `--fingers` and `--length`, but its plate B spine must still reach every stub of the switch row, or the routing check stops the script, and `spice/vppcap_estimate.spice` must be measured again.
