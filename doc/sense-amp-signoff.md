@@ -8,42 +8,29 @@ the command bench `capacitor`. Both rows hold at the five locked corners.
 
 ## Configuration
 
-| Cell | Schematic | Why it is listed |
-|---|---|---|
-| sense_amp | `spice/sense_amp.spice` | the cell that is drawn and judged, `layout = ""` until it is drawn |
-| preamp, vppcap, strongarm, srlatch | `spice/{cell}.spice` | `spice/sense_amp.spice` includes none of its parts, so signoff takes them from these entries |
+| Cell | Layout | Schematic | Why it is listed |
+|---|---|---|---|
+| sense_amp | `build/layout/sense_amp.gds`, from `layout/draw.py` | `spice/sense_amp.spice` | the cell that is drawn and judged |
+| preamp, strongarm, srlatch | none | `spice/{cell}.spice` | `spice/sense_amp.spice` includes none of its parts, so signoff takes them from these entries |
+| vppcap | none | `spice/vppcap.spice`, pins only | each capacitor is a black box in LVS |
 
 The parts must be listed. Without them every run stops with "the schematic of sense_amp has no
-.subckt preamp". They carry `layout = ""` as well, and signoff neither asks for their layouts nor
-counts them as undrawn cells: while `sense_amp` has no layout, only `sense_amp` is reported as not
-drawn, and once it has one, the parts are printed as "not laid out, so not checked". The bench's
-own precharge is taken in by `.include spice/precharge.spice` in the deck and is not listed, so
-that it is not counted as a part of the cell.
+.subckt preamp". They carry `layout = ""`, and signoff prints them as "not laid out, so not
+checked". The bench's own precharge is taken in by `.include spice/precharge.spice` in the deck
+and is not listed, so that it is not counted as a part of the cell.
 
-Until the cell is drawn, both rows fail with "sense_amp has no layout yet" and carry the item
-`ROW/schematic`, which holds the schematic to the row. With the two rows `sense_amp:spec:sense_delay`
-and `sense_amp:spec:storage_capacitance` in `signoff/pending`, the run ends in SIGNOFF OPEN.
-
-When the cell is drawn, its configuration changes in three places. Give `sense_amp` its `layout`.
-Point the `vppcap` entry at a schematic with the pins only (`.subckt vppcap A B VSS` and `.ends`),
-because LVS sees each capacitor as a black box. Remove the estimated wire capacitors from the
-schematics of the parts, because LVS flattens the parts into the cell and refuses every ideal
-element (a trial run with a stand-in layout listed `xpreamp/cinp`, `xpreamp/cinn` and 14 more).
+The schematics of the parts hold no estimated wire capacitors, because LVS flattens the parts into
+the cell and refuses every ideal element. LVS drops the four input-pair dummies as shorted devices
+and merges the split fingers, and then matches 42 devices on 26 nets.
 
 ## Netlist seen by the benches
 
-The command bench reads `$SIGNOFF_NETLIST`, and the deck is simulated with the same cells.
-
-| State of sense_amp | `$SIGNOFF_NETLIST` holds |
-|---|---|
-| `layout = ""` | the schematic, hierarchical: the subcircuits preamp, vppcap, strongarm and srlatch, then sense_amp, with comments dropped |
-| drawn | Magic's flat extraction: one `.subckt sense_amp` with the schematic's port order, each device as an `X` line with its sizes, and every coupling as a line such as `Cw6 B mid 1.71596e-14` (farads, no suffix) |
-
-In the extraction, nets keep their schematic names, and an inner net of a part is written as in
-`x1_n`. A comb that is cut off from its pin sits on a net of Magic's own name, such as
-`net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`. These facts come from a scratch cell
-with a kit inverter and a met2 and met3 finger capacitor, run through `signoff extract` and
-`signoff sim`, and not kept in the project.
+The command bench reads `$SIGNOFF_NETLIST`, and the deck is simulated with the same cells: Magic's
+flat extraction, one `.subckt sense_amp` with the schematic's port order, each device as an `X`
+line with its sizes, and every coupling as a line such as `Cw6 capp inp 8.77497e-14` (farads, no
+suffix). Nets keep their schematic names, and an inner net of a part is written as in
+`xlatch_drainp`. A comb that is cut off from its pin would sit on a net of Magic's own name, such
+as `net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`.
 
 ## Decision delay bench
 
@@ -68,15 +55,18 @@ the lines is not counted. DOUT starts opposite to the expected value, so every r
 A wrong or missing decision prints an error line and no `delay_ns`. The deck probes only `sbl`,
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
-The figures below are from `signoff run signoff/sense_amp.toml -j 2`, on the schematic.
+The figures below are from `signoff run signoff/sense_amp.toml -j 2 --out build/signoff/senselayout`,
+on the extracted cell. The run ended in SIGNOFF PASS. The schematic's delay, before the cell was
+drawn, was 0.282 ns at tt and 0.600 ns at ss_cold. The extraction roughly doubles it, mostly
+through the 13.3 fF of wiring on each StrongARM output.
 
 | Corner | split (mV) | DOUT rising (ns) | DOUT falling (ns) | delay_ns |
 |---|---|---|---|---|
-| tt | 60.03 | 0.239 | 0.282 | 0.282 |
-| ss_cold | 60.04 | 0.537 | 0.600 | 0.600 |
-| ff_hot | 60.06 | 0.178 | 0.211 | 0.211 |
-| sf_cold | 60.01 | 0.407 | 0.449 | 0.449 |
-| fs_hot | 60.06 | 0.304 | 0.377 | 0.377 |
+| tt | 60.09 | 0.477 | 0.567 | 0.567 |
+| ss_cold | 60.21 | 1.048 | 1.177 | 1.177 |
+| ff_hot | 60.05 | 0.337 | 0.405 | 0.405 |
+| sf_cold | 60.20 | 0.797 | 0.891 | 0.891 |
+| fs_hot | 60.10 | 0.614 | 0.760 | 0.760 |
 
 ## Storage capacitance bench
 
@@ -87,13 +77,42 @@ order and with SPICE scale suffixes, and prints `capp_inp_ff`, `capn_inn_ff` and
 `smaller_ff`. It exits non-zero with an error when the netlist is missing or unreadable, when the
 cell is absent, when a value can't be parsed, or when no capacitor joins a pair.
 
-On the schematic the script reads through each vppcap instance and finds the coupling capacitor
-of the estimate in `spice/vppcap.spice`, so it prints 79.91 fF, which signoff reports as a
-schematic figure. This is the netlist's own content and not an extracted value. With the
-pins-only vppcap the schematic holds no capacitor between the plates, and the script fails with
-"no capacitor between capp and inp". No corner changes the capacitance, so the bench has
+On the extracted cell the script prints 87.75 fF for both pairs. With the pins-only vppcap the
+schematic holds no capacitor between the plates, so on the schematic the script fails with "no
+capacitor between capp and inp". No corner changes the capacitance, so the bench has
 `no_corners`. signoff still runs it at each corner and notes it as a command that simulates no
 corner.
 
 `tests/test_storage_capacitance.py` checks the script on the netlists in
 `tests/cases/storage_capacitance/`.
+
+## Whole path on the extracted cell
+
+In `signoff/bamvel.toml`, `sense_amp` has its layout and `parasitics = "c"`, as the mux has.
+signoff then extracts the cell, matches it against `spice/sense_amp.spice` with the parts listed
+in `[library]`, and puts the extracted `sense_amp` in place of the schematic that the decks
+include, so its parts are not used there. The parts stay listed for the `stability` bench, which
+breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch` directly, with
+`vppcap_estimate` for each capacitor. That bench carries the extracted wiring of the drawn cell as
+capacitors of its own. `signoff/crossings.toml` lists both drawn cells in the same way.
+
+The runs below are single benches with `signoff sim signoff/bamvel.toml BENCH --corner CORNER`,
+with the mux and the sense amplifier extracted and the column, write driver and sequencer on
+their schematics. The schematic's figures are those recorded before the cell was drawn.
+
+| Bench | Figure | Limit | Extracted | Schematic |
+|---|---|---|---|---|
+| function, tt | errors | 0 | 0 | 0 |
+| noise, tt | noise_mv | at most 1.2 | 0.914 (alpha 0.761, gain 4.79) | about 1.0 (alpha 0.86) |
+| noise, fs_hot | noise_mv | at most 1.2 | 0.989 (alpha 0.743, gain 6.31) | 1.19 |
+| stability, tt | phase_margin_deg | at least 60 | 104.5 (loop gain 7.97) | not recorded at tt |
+| stability, fs_hot | phase_margin_deg | at least 60 | 100.1 (loop gain 8.03) | 104 |
+| offset, tt, 50 samples | offset_mv, sigma | at most 5 | 4.07 (mean 0.96) | 3.71 |
+
+The offset sigma rises by about 10 %, as the attenuation falls from about 0.86 to 0.76 with
+plate B's larger bottom plate and the wiring (doc/notes/vpp-bottom-plate.md). The noise falls
+although alpha is lower: the sampled term at fs_hot is 0.87 mV on the extraction against about
+1.03 mV on the schematic (doc/notes/crossings.md). The gate nodes and the outputs are both
+heavier in the extraction, and which of them lowers the sampled noise has not been analysed. The
+offset, noise and stability rows have not been run at every corner on the extraction, and the
+read, delay, kickback and energy rows have not been run on it at all.

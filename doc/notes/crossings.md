@@ -11,8 +11,10 @@ at the specification's limits. These rows are the project's own and are not lock
 | ff_hot_1v62 | ff | 1.62 | 105 | typical |
 | ff_hot_high | ff | 1.98 | 105 | high |
 
-Every circuit is still a schematic whose resistors and capacitors are ideal elements, and no kit
-resistor or capacitor is used, so the res and cap settings change nothing in these runs. The
+The run below was made while every circuit was still a schematic whose resistors and capacitors
+were ideal elements, and no kit resistor or capacitor was used, so the res and cap settings
+changed nothing in it. `signoff/crossings.toml` now lists the drawn mux and sense amplifier with
+their layouts, as `signoff/bamvel.toml` does, and the table has not been renewed since. The
 stability figures at ss_cold_low agree with those at the locked ss_cold corner in the five
 digits that `signoff sim` prints. The
 passives against transistors crossing therefore only takes effect after extraction.
