@@ -14,7 +14,7 @@ at the specification's limits. These rows are the project's own and are not lock
 The run below was made while every circuit was still a schematic whose resistors and capacitors
 were ideal elements, and no kit resistor or capacitor was used, so the res and cap settings
 changed nothing in it. `signoff/crossings.toml` now lists the drawn mux and sense amplifier with
-their layouts, as `signoff/bamvel.toml` does, and the table has not been renewed since. The
+their layouts, as `signoff/bamvel.toml` does, and the run on the extracted cells follows it. The
 stability figures at ss_cold_low agree with those at the locked ss_cold corner in the five
 digits that `signoff sim` prints. The
 passives against transistors crossing therefore only takes effect after extraction.
@@ -53,6 +53,27 @@ ff_hot_1v62 and every other row met.
 | delay (whole path) | delay_ns | at most 2.0 | 0.477 | 0.248 | 0.187 |
 | | swing_mv, two reads | | 59.50, 59.49 | 60.10, 60.10 | 60.05, 60.38 |
 | kickback | peak_mv | at most 10 | 0.90 | 2.35 | 2.55 |
+
+## Run on the extracted cells
+
+The same configuration with the mux and the sense amplifier extracted took about 900 s with two
+jobs and ended in SIGNOFF PASS:
+
+    signoff run signoff/crossings.toml -j 2 --out build/signoff/sl.crossings
+
+| Row | Limit | ss_cold_low | ff_hot_1v62 | ff_hot_high |
+|---|---|---|---|---|
+| function errors | 0 | 0 | 0 | 0 |
+| stability phase_margin_deg | at least 60 | 101.6 | 103.4 | 105.8 |
+| sense_delay (ns) | at most 2.0 | 1.166 | 0.586 | 0.402 |
+| noise (mV) | at most 1.2 | 0.774 | 1.002 | 0.995 |
+| read errors | 0 | 0 | 0 | 0 |
+| delay (ns) | at most 2.0 | 0.792 | 0.457 | 0.341 |
+| kickback (mV) | at most 10 | 1.20 | 1.60 | 1.28 |
+
+The noise row that the schematic missed at ff_hot_1v62 is met on the extraction. The stability
+bench still runs the schematics of the preamplifier and latches, with the extracted wiring as
+capacitors of its own (doc/sense-amp-signoff.md).
 
 ## Noise at fast and hot, low supply
 
