@@ -49,8 +49,8 @@ xprecharge1 bl1 blb1 pre_n vdd precharge
 
 * mux and the sense amplifier with the write driver on the sense bitlines
 xdut bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n sbl sblb vdd 0 colmux
-csense sbl 0 27.9f    $ sense amplifier and write driver in the read phase, 27.93 fF at tt, 27.1 to 28.1 fF over the corners (scripts/bitline_load.py)
-csenseb sblb 0 27.9f  $ same as csense
+csense sbl 0 41.4f    $ sense amplifier and write driver in the read phase, 41.42 fF at tt, 40.5 to 41.6 fF over the corners (scripts/bitline_load.py)
+csenseb sblb 0 41.4f  $ same as csense
 
 .control
 save v(bl0) v(blb0) v(bl1) v(blb1) v(sbl) v(sblb)

@@ -6,7 +6,7 @@ Residual offset of the sense path by binary search
 vdd vdd 0 {vdd}
 
 * read sequence after a write's control state, through kit inverters (sources give the inverse)
-vpa_en_b pa_en_b 0 pwl(0 {vdd} {start} {vdd} {start+50p} 0)
+vpa_en_b pa_en_b 0 0
 visolate_b isolate_b 0 pwl(0 0 {start+0.5*t} 0 {start+0.5*t+50p} {vdd})
 vpre_n_b pre_n_b 0 pwl(0 {vdd} {start+t} {vdd} {start+t+50p} 0)
 vaz_b az_b 0 pwl(0 0 {start+1.5*t} 0 {start+1.5*t+50p} {vdd})
@@ -21,20 +21,22 @@ xsae sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
 xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
 xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
 
-* bitline signal: a charge step through 10 fF at the wordline time, opposite on each side
+* bitline signal: a charge step at the wordline time, opposite on each side
 vinjp injp 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {step/2})
 vinjn injn 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {-step/2})
-cinjp injp bl 10f
-cinjn injn blb 10f
 
 * bitlines with the junctions and wire of 16 cells, and the unselected pair
-* Keep each line's capacitor at what scripts/bitline_load.py measures on the column without its precharge.
-cbitline bl 0 12.9f    $ 12.85 fF at tt, 12.5 to 13.2 fF over the corners
-cbitlineb blb 0 12.9f  $ same as cbitline
+* The injection source is an AC ground, so the injection capacitor is part of the line's load.
+* Keep cinjp plus cbitline at what scripts/bitline_load.py measures on the column without its
+* precharge (12.85 fF at tt, 12.5 to 13.2 fF over the corners).
+cinjp injp bl 5f
+cinjn injn blb 5f
+cbitline bl 0 7.9f
+cbitlineb blb 0 7.9f
 xprecharge bl blb pre_n vdd precharge
 xprecharge_dummy bl1 blb1 pre_n vdd precharge
-cdummy bl1 0 12.9f    $ same as cbitline
-cdummyb blb1 0 12.9f  $ same as cbitline
+cdummy bl1 0 12.9f    $ whole load of one line, cells and wire
+cdummyb blb1 0 12.9f  $ same as cdummy
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1

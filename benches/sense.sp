@@ -8,7 +8,7 @@ vswing swing 0 {swing}
 vdd vdd 0 {vdd}
 
 * read sequence after a write's control state, through kit inverters (sources give the inverse)
-vpa_en_b pa_en_b 0 pwl(0 {vdd} {start} {vdd} {start+50p} 0)
+vpa_en_b pa_en_b 0 0
 visolate_b isolate_b 0 pwl(0 0 {start+0.5*t} 0 {start+0.5*t+50p} {vdd})
 vpre_n_b pre_n_b 0 pwl(0 {vdd} {start+t} {vdd} {start+t+50p} 0 {start+4*t} 0 {start+4*t+50p} {vdd})
 vaz_b az_b 0 pwl(0 0 {start+1.5*t} 0 {start+1.5*t+50p} {vdd})
@@ -29,8 +29,8 @@ cinjectn injectn sblb 5f
 * sense bitlines, precharged, with the column and mux seen through the mux
 * Keep cbitline plus cinjectp at what scripts/bitline_load.py measures from SBL without the precharge.
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 17.5f    $ 22.54 fF at tt less the 5 fF injection capacitor
-cbitlineb sblb 0 17.5f  $ same as cbitline
+cbitline sbl 0 16.7f    $ 21.74 fF at tt less the 5 fF injection capacitor
+cbitlineb sblb 0 16.7f  $ same as cbitline
 
 * sense amplifier, with a flop as the output load
 vhigh high 0 {vdd}

@@ -16,8 +16,8 @@ xpre_n high 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 
 * sense bitlines, precharged, with the selected column's load
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 22.5f    $ column and mux seen from SBL without the precharge, 22.54 fF at tt (scripts/bitline_load.py)
-cbitlineb sblb 0 22.5f  $ same as cbitline
+cbitline sbl 0 21.7f    $ column and mux seen from SBL without the precharge, 21.74 fF at tt (scripts/bitline_load.py)
+cbitlineb sblb 0 21.7f  $ same as cbitline
 
 * preamplifier with both feedback paths broken: xp/xn feed the switches, yp/yn are the outputs
 xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en vdd_preamp 0 preamp
@@ -27,21 +27,22 @@ xlatch yn yp sae latchp latchn vdd 0 strongarm
 xhold latchn latchp dout dout_n vdd 0 srlatch
 
 * wiring of the drawn sense amplifier, which this bench cannot use because it breaks the loop
-* Values are from build/extracted/sense_amp.spice less the capacitors' own; nets that are
+* Values are from the extraction in signoff run signoff/sense_amp.toml, less the capacitors' own
+* (13.8 fF a plate to VSS); nets that are
 * quiet in the auto-zero phase are taken as ground.
-cwireinp inp 0 2.28f        $ gate node to VSS, VDD and the clocks
-cwireinn inn 0 2.28f        $ same as cwireinp
-cwirefbp inp yp 0.82f       $ gate node to its own preamplifier output
-cwirefbn inn yn 0.82f       $ same as cwirefbp
-cwireoutp yn 0 11.1f        $ output strap to the latch inputs and the clock tracks beside it
-cwireoutn yp 0 11.1f        $ same as cwireoutp
-cwireout yn yp 2.61f        $ the two outputs, which cross in the latch input channel
-cwirecapp capp 0 1.13f      $ plate A strap to the isolation switch and keeper
-cwirecapn capn 0 1.13f      $ same as cwirecapp
-cwirelatchp latchp 0 13.2f  $ StrongARM outputs, which run to the set-reset latch
-cwirelatchn latchn 0 13.2f  $ same as cwirelatchp
-cwiredout dout 0 5.2f       $ set-reset latch outputs
-cwiredoutn dout_n 0 5.2f    $ same as cwiredout
+cwireinp inp 0 3.2f         $ gate node to VSS, VDD and the clocks
+cwireinn inn 0 3.2f         $ same as cwireinp
+cwirefbp inp yp 1.0f        $ gate node to its own preamplifier output
+cwirefbn inn yn 1.0f        $ same as cwirefbp
+cwireoutp yn 0 12.4f        $ output strap to the latch inputs and the clock tracks beside it
+cwireoutn yp 0 12.4f        $ same as cwireoutp
+cwireout yn yp 2.9f         $ the two outputs, which cross in the latch input channel
+cwirecapp capp 0 1.5f       $ plate A strap to the isolation switch and keeper
+cwirecapn capn 0 1.5f       $ same as cwirecapp
+cwirelatchp latchp 0 13.8f  $ StrongARM outputs, which run to the set-reset latch
+cwirelatchn latchn 0 13.8f  $ same as cwirelatchp
+cwiredout dout 0 4.7f       $ set-reset latch outputs
+cwiredoutn dout_n 0 4.7f    $ same as cwiredout
 
 * injection, differential
 vinjp xp yp dc 0 ac 1
@@ -54,6 +55,8 @@ op
 let v_az = (v(inp) + v(inn)) / 2
 let branch_current = -i(vpreamp) / 2 * 1e6
 let tail_vds = v(xpreamp.tail) * 1e3
+let gate_difference = v(inp) - v(inn)
+set gate_difference_v = "$&gate_difference"
 echo "v_az_v = $&v_az"
 echo "branch_current_ua = $&branch_current"
 echo "tail_vds_mv = $&tail_vds"
@@ -72,7 +75,10 @@ set current_plot = $curplot
 .include benches/measure/loop_gain.ctl
 
 * The gates are capacitive, so the loop gain at DC is the preamplifier's gain A
+* The loop holds the gates apart by A / (1 + A) of the preamplifier's own offset.
 .control
 echo "preamp_gain = $&loop_gain_dc"
+let preamp_offset_mv = $gate_difference_v * (1 + loop_gain_dc) / loop_gain_dc * 1e3
+echo "preamp_offset_mv = $&preamp_offset_mv"
 .endc
 .end

@@ -99,7 +99,9 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - The sense amplifier will be a drawn cell of its own, containing the preamplifier, both
        capacitors, the StrongARM latch and the set-reset latch, with the capacitors as black boxes
        in LVS.
-     - Not built yet. Listed in ``signoff/pending``.
+     - ``signoff/sense_amp.toml`` runs DRC, LVS and pex on the drawn cell, and
+       ``signoff/bamvel.toml`` simulates every whole-path bench on its extraction; the gate-node
+       couplings are in ``doc/layout.md``.
    * - 13
      - The offset search ran many reads in a row, so each auto-zero continued from the last and a
        poor first read after a write was hidden.
@@ -115,3 +117,87 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
        takes WDATA.
      - ``function`` and ``pattern`` change DIN to the opposite value 0.5 T after every write's
        sampling edge.
+   * - 15
+     - The noise bench drove each bitline through 20 kOhm, which put the bitline's own kT/C into
+       the integrated band, although in a read the bitline floats and its precharge noise is
+       frozen before AZ opens.
+     - moderate
+     - The bitlines hang on 1 GOhm, and the bench prints the drive's own share as
+       ``drive_share_mv`` (doc/notes/noise-gain-when-hot.md).
+     - ``noise``, and ``tests/faults/short_capacitor.patch`` must fail its row.
+   * - 16
+     - Offset and noise sat 0.86 mV and 0.01 mV under their limits on the schematic, with no room
+       for what extraction adds at the gate nodes.
+     - serious
+     - Breakdown by device group and StrongARM, then a resize to at most 4.0 mV offset and 1.0 mV
+       noise on the schematic with energy under 1 pJ; every attempt is in
+       ``doc/notes/offset-margin.md``.
+     - ``offset_shares``, ``latch_offset`` and ``signoff/schematic/bamvel.toml``; the extracted
+       figures are in the README.
+   * - 17
+     - V_az at ``sf_cold`` is 0.644 V, under the plan's 0.65 V line.
+     - moderate
+     - No change of V_az. At AZ open the switch measures 0.73 kOhm and the gate difference left
+       is under 1 uV (doc/notes/gate-common-mode.md).
+     - ``az_settling`` prints the switch resistance and the common mode and difference left at
+       AZ open.
+   * - 18
+     - The preamplifier biases itself through its auto-zero loop, so it might hold a state with
+       no current.
+     - moderate
+     - None needed: the tail is a switch, not a mirror, and the loads are diodes to VDD, so with
+       AZ closed any gate level below V_az lets the loads raise the outputs and the gates, and any
+       level above it lets the pair pull them down. V_az is the only rest point.
+     - ``startup`` on the extraction starts the gates at 0 V and at VDD: both settle within 2 mV
+       in 21.9 and 19.8 ns at ``ss_cold`` and in 11.4 and 11.7 ns at ``ff_hot``, and end within
+       0.02 mV of each other.
+   * - 19
+     - Each bitline of the offset bench carried its 12.9 fF plus the 10 fF injection capacitor,
+       about 23 fF where the column has 12.9 fF.
+     - moderate
+     - The injection and line capacitors sum to the column's measured load.
+     - ``tests/test_bitline_load.py`` holds every block bench's line load to
+       ``scripts/bitline_load.py``.
+   * - 20
+     - The read benches reach 60 mV with wordline pulses of 56 to 129 ps, near the 50 ps source
+       edges, so the wordline may not reach VDD.
+     - minor
+     - Said where the read figures are given (doc/notes/swing-search.md). ``function`` reads with
+       the sequencer's full WL_EN window at every corner.
+     - ``read`` prints its widths; ``function``.
+   * - 21
+     - With PA_EN low through a write, the gates' common mode was still about 60 mV high when AZ
+       opened at the cold corners, the StrongARM's inputs sat near its threshold, and 17 of 50
+       offset samples at ``ss_cold`` never decided on the extraction.
+     - serious
+     - The sequencer keeps PA_EN high through writes, so the loop holds the gates at V_az
+       (doc/notes/gate-common-mode.md).
+     - ``offset`` and ``az_settling`` start from the write state with PA_EN high.
+   * - 22
+     - LVS sees each VPP capacitor as a black box and passes with a comb cut off from its pin.
+     - serious
+     - The ``capacitor`` bench reads both plate-to-plate capacitances from the extraction and the
+       row ``storage_capacitance`` holds the smaller.
+     - ``signoff/sense_amp.toml``; ``tests/test_storage_capacitance.py``.
+   * - 23
+     - The planted storage-capacitor fault in met1 and met2 only no longer moved the noise row
+       once the bitlines float and the capacitor is 151 fF.
+     - moderate
+     - The fault is now a slipped digit in the capacitor's facing length, 3.5 um for 12.5 um
+       (doc/notes/storage-fault.md).
+     - The ``[[fault]]`` of ``signoff/bamvel.toml``.
+   * - 24
+     - The locked corners leave out slow and cold with low passives and fast and hot at 1.62 V or
+       with high passives.
+     - moderate
+     - ``signoff/crossings.toml`` runs the shortest bench of each block there
+       (doc/notes/crossings.md).
+     - ``make crossings``, and ``.ci/run``.
+   * - 25
+     - The tests compared capacitances in farads with ``pytest.approx`` and its default absolute
+       tolerance of 1e-12, so any value passed, and the mux bench kept 27.9 fF where the sense
+       input now measures 41.4 fF.
+     - moderate
+     - The comparisons take ``abs=0``, and the mux bench carries 41.4 fF.
+     - ``tests/test_bitline_load.py`` and ``tests/test_gmid.py``.
+

@@ -252,7 +252,7 @@ def finger(cell, x0, y0, x1, y1):
             rectangle(cell, layer, centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
 
 
-def vppcap(fingers=24, length=9.7):
+def vppcap(fingers=32, length=12.5):
     """Interdigitated combs A (even fingers, spine below) and B (odd fingers, spine above).
 
     length is the facing length of neighbouring fingers, as in model/vpp.py.
@@ -297,16 +297,16 @@ SENSE_SIZES = {
     "isolate_inverter_n": ("nfet_01v8", 0.42, 0.15, 1, "centre"), # xisolaten
     "az_inverter_p": ("pfet_01v8", 1.68, 0.15, 2, "split"),       # xazp
     "az_inverter_n": ("nfet_01v8", 0.84, 0.15, 2, "split"),       # xazn
-    "switch_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),          # xazpn, xaznn
+    "switch_n": ("nfet_01v8_lvt", 2.0, 0.15, 1, "side"),          # xazpn, xaznn
     "switch_p": ("pfet_01v8_lvt", 1.0, 0.35, 1, "side"),          # xazpp, xaznp
-    "dummy_n": ("nfet_01v8_lvt", 0.5, 0.15, 1, "side"),           # xdumpn, xdumnn
+    "dummy_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),           # xdumpn, xdumnn
     "dummy_p": ("pfet_01v8_lvt", 0.5, 0.35, 1, "side"),           # xdumpp, xdumnp
-    "pair": ("nfet_01v8_lvt", 0.8, 0.5, 1, "side"),               # xinp, xinn
-    "load": ("pfet_01v8_lvt", 0.8, 1.0, 1, "side"),               # xloadp, xloadn
-    "helper": ("pfet_01v8_lvt", 0.5, 1.0, 1, "side"),             # xhelpp, xhelpn
+    "pair": ("nfet_01v8_lvt", 1.2, 1.0, 1, "side"),               # xinp, xinn
+    "load": ("pfet_01v8_lvt", 1.2, 1.5, 1, "side"),               # xloadp, xloadn
+    "helper": ("pfet_01v8_lvt", 0.9, 1.5, 1, "side"),             # xhelpp, xhelpn
     "tail": ("nfet_01v8", 3.0, 0.15, 2, "split"),                 # xtail
-    "latch_tail": ("nfet_01v8", 2.0, 0.15, 2, "split"),           # StrongARM xtail
-    "latch_pair": ("nfet_01v8_lvt", 2.0, 0.25, 2, "split"),       # StrongARM xinp, xinn, interdigitated
+    "latch_tail": ("nfet_01v8", 4.0, 0.15, 2, "split"),           # StrongARM xtail
+    "latch_pair": ("nfet_01v8_lvt", 4.0, 0.25, 2, "split"),        # StrongARM xinp, xinn, interdigitated
     "latch_n": ("nfet_01v8", 1.0, 0.15, 1, "side"),               # xnp, xnn
     "latch_p": ("pfet_01v8", 1.0, 0.15, 1, "side"),               # xpp, xpn
     "reset": ("pfet_01v8", 0.84, 0.15, 1, "side"),                # xresetop, xreseton, xresetdp, xresetdn
@@ -363,12 +363,12 @@ SENSE_FLOOR = [
          ("latch_p", "VDD", "latchp", "latchn", UP)]]),
     ("channel", "latch_outputs", [("SAE",), ("latchp",), ("latchn",), ("SAE",), ("nq", "nb"), ("DOUT", "DOUT_N")]),
     ("row", "nand_n", [
-        [("nand_n", "VSS", "DOUT_N", "nq", UP),
-         ("nand_n", "nq", "latchn", "DOUT", UP)]]),
+        [("nand_n", "VSS", "latchn", "nq", UP),
+         ("nand_n", "nq", "DOUT_N", "DOUT", UP)]]),
     ("channel", "nand_inputs", [("latchn", "latchp"), ("DOUT_N",), ("DOUT",)]),
     ("row", "nand_p", [
-        [("nand_p", "VDD", "DOUT_N", "DOUT", DOWN),
-         ("nand_p", "DOUT", "latchn", "VDD", DOWN)]]),
+        [("nand_p", "VDD", "latchn", "DOUT", DOWN),
+         ("nand_p", "DOUT", "DOUT_N", "VDD", DOWN)]]),
     ("channel", "outputs", [("DOUT", "DOUT_N")]),
 ]
 
@@ -844,8 +844,8 @@ def write(cells, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "layout")
-    parser.add_argument("--fingers", type=int, default=24, help="VPP capacitor fingers, both plates")
-    parser.add_argument("--length", type=float, default=9.7, help="VPP capacitor facing length (um)")
+    parser.add_argument("--fingers", type=int, default=32, help="VPP capacitor fingers, both plates")
+    parser.add_argument("--length", type=float, default=12.5, help="VPP capacitor facing length (um)")
     options = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         raise LayoutError("PDK_ROOT is not set")

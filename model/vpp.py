@@ -16,8 +16,8 @@ MET1_HEIGHT = 1.376           # bottom of met1 above the substrate
 
 @dataclass
 class Geometry:
-    fingers: int = 24         # alternate between plates A and B
-    length: float = 9.7       # finger length (um)
+    fingers: int = 32         # alternate between plates A and B
+    length: float = 12.5      # finger length (um)
     width: float = 0.4        # sets by the via2 and via3 enclosures of a stacked via
     spacing: float = 0.3      # met3 and met4 minimum space, used on every layer
     via_fill: float = 0.5     # share of each via layer's height filled by the stacked vias

@@ -86,6 +86,8 @@ module sequencer (
   logic write_rise;
   logic write_data;
 
+  // Keep the preamplifier on through writes too. Its auto-zero loop then holds the gates at
+  // V_az while the bitlines swing, and the next read starts settled (doc/notes/gate-common-mode.md).
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       precharge_off    <= 1'b0;
@@ -100,7 +102,7 @@ module sequencer (
       precharge_off    <= busy_next && phase_next != 2'd0;
       isolate_off_rise <= start_read || (isolate_off_rise && !start_write);
       offset_held_rise <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
-      amplifier_rise   <= in_read;
+      amplifier_rise   <= busy_next;
       wordline_rise    <= busy_next && phase_next == 2'd2;
       sense_rise       <= in_read && phase_next == 2'd3;
       write_rise       <= in_write && (phase_next == 2'd1 || phase_next == 2'd2);

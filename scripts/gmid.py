@@ -23,7 +23,7 @@ DEVICES = {
     "nfet_01v8": ("n", (0.15, 0.5, 1.0)),
     "nfet_01v8_lvt": ("n", (0.15, 0.5, 1.0)),
     "pfet_01v8": ("p", (0.15, 0.5, 1.0)),
-    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 1.5)),
 }
 
 # Leave out the supply, because a DC sweep of one device never uses it.

@@ -18,29 +18,29 @@ xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xkeepp
 
 * input pair
-xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 16 uA/um at tt gives gm/ID 8 and VGS 0.74 V (gm/ID table, L 0.5), V_az 0.64 V at sf_cold
-xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xinp
+xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 10.7 uA/um at tt, gm/ID 7 (gm/ID table, L 1); 1.2 um2 keeps the pair's share near 2 mV at ss_cold (doc/notes/offset-margin.md)
+xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as xinp
 
 * diode loads
-xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 9.9 uA/um with the helper, gm/ID 3.8 (gm/ID table, L 1), so the load takes the overdrive
-xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ same as xloadp
+xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 6.1 uA/um at tt, gm/ID 3.7 (gm/ID table, L 1.5), so the load takes the overdrive; same W/L as the pair keeps V_az and sets 12.8 uA a branch at tt
+xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as xloadp
 
 * cross-coupled helpers
-xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.63 of the diode's gm: A = (8 / 3.8) (1.63 / 0.37), about 9, with the load still positive
-xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xhelpp
+xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ 0.75 of the diode's gm at the same L, so the differential load stays positive; A about 9.6 at tt
+xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ same as xhelpp
 
 * switched tail
 xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ triode switch, VDS under 20 mV at ff_hot
 
 * auto-zero switches
-xazpn INP AZ FBP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ lvt, conducts at V_az of 0.6 V at the cold corners
+xazpn INP AZ FBP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, conducts at V_az of 0.6 V at the cold corners; 2 um settles the loop at ss_cold before AZ opens
 xazpp INP az_n FBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt, keeps the switch under 25 kOhm at ff_hot's high V_az
-xaznn INN AZ FBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ same as xazpn
+xaznn INN AZ FBN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xazpn
 xaznp INN az_n FBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xazpp
 
 * charge injection dummies
-xdumpn INP az_n INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of xazpn, takes back the channel charge it leaves on INP
+xdumpn INP az_n INP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of xazpn, takes back the channel charge it leaves on INP
 xdumpp INP AZ INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ half of xazpp
-xdumnn INN az_n INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as xdumpn
+xdumnn INN az_n INN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as xdumpn
 xdumnp INN AZ INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ same as xdumpp
 .ends preamp

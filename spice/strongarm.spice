@@ -2,14 +2,14 @@
 .subckt strongarm INP INN SAE OUTP OUTN VDD VSS
 
 * clocked tail
-xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 2x the pair's width, so the pair sets the current
+xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as wide as one input device, so the pair sets the current; two fingers of 2
 
 * input pair
-xinp drainp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt: Vth about 0.65 V at ss_cold between the table's L 0.15 and 0.5, 0.1 V under the inputs; 0.5 um2 for sigma near 10 mV
-xinn drainn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xinp
+xinp drainp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt at L 0.25, whose lower threshold than at L 0.5 keeps sense_delay under 2 ns at ss_cold on the extraction; 1 um2, as the preamplifier's gain divides the latch's offset by about 4; two fingers of 2
+xinn drainn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as xinp
 
 * cross-coupled inverters
-xnp OUTN OUTP drainp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ regeneration gm, half the pair
+xnp OUTN OUTP drainp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ regeneration gm
 xnn OUTP OUTN drainn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ same as xnp
 xpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ holds the winning output high
 xpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ same as xpp

@@ -14,31 +14,32 @@ def progress(message):
     print(f"bitline load: {message}", flush=True)
 
 
-def bench_capacitor(bench, name):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    match = re.search(rf"^{name} \S+ 0 ([\d.]+)f\b", text, re.M)
-    assert match, f"no capacitor {name} in benches/{bench}.sp"
-    return float(match.group(1)) * 1e-15
+def bench_capacitor(bench, name, line=None, root=ROOT):
+    text = (root / "benches" / f"{bench}.sp").read_text()
+    matches = re.findall(rf"^{name} (\S+) (\S+) ([\d.]+)f\b", text, re.M)
+    assert len(matches) == 1, f"expected one capacitor {name} in benches/{bench}.sp, found {len(matches)}"
+    first, second, value = matches[0]
+    if line is not None:
+        assert line in (first, second), f"{name} in benches/{bench}.sp is not on {line}"
+    return float(value) * 1e-15
 
 
-def injection_capacitor(bench, name):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    match = re.search(rf"^{name} \S+ \S+ ([\d.]+)f\b", text, re.M)
-    assert match, f"no capacitor {name} in benches/{bench}.sp"
-    return float(match.group(1)) * 1e-15
+def line_load(bench, line, names, root=ROOT):
+    """Every capacitor on a bitline, to ground or to an AC-grounded source, summed."""
+    return sum(bench_capacitor(bench, name, line, root) for name in names)
 
 
 def test_probe_reads_a_known_capacitor(tmp_path):
     progress("probe on 10 fF and 25 fF")
     for value in (10e-15, 25e-15):
         figure = bitline_load.measure("tt", f"cknown probe 0 {value:g}", [], tmp_path)
-        assert figure == pytest.approx(value, rel=0.01)
+        assert figure == pytest.approx(value, rel=0.01, abs=0)
 
 
 def test_probe_runs_its_preparation_before_the_ac_analysis(tmp_path):
     progress("probe on 10 fF changed to 25 fF before the analysis")
     figure = bitline_load.measure("tt", "cknown probe 0 10f", [], tmp_path, prepare=["alter cknown 25f"])
-    assert figure == pytest.approx(25e-15, rel=0.01)
+    assert figure == pytest.approx(25e-15, rel=0.01, abs=0)
 
 
 def test_probe_rejects_missing_and_garbled_output():
@@ -51,17 +52,41 @@ def test_probe_rejects_missing_and_garbled_output():
         bitline_load.parse_capacitance("capacitance_f = -1.3e-14\n")
 
 
+def test_line_load_sums_every_capacitor(tmp_path):
+    progress("line load of a written bench")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "probe.sp").write_text(
+        "Probe bench\ncinjp injp bl 5f\ncbitline bl 0 7.9f\ncbitlineb blb 0 2.5f\n")
+    assert line_load("probe", "bl", ("cinjp", "cbitline"), tmp_path) == pytest.approx(12.9e-15, rel=1e-9, abs=0)
+    assert line_load("probe", "blb", ("cbitlineb",), tmp_path) == pytest.approx(2.5e-15, rel=1e-9, abs=0)
+    with pytest.raises(AssertionError, match="cmissing"):
+        line_load("probe", "bl", ("cinjp", "cmissing"), tmp_path)
+    with pytest.raises(AssertionError, match="not on blb"):
+        line_load("probe", "blb", ("cinjp",), tmp_path)
+
+
 def test_bench_capacitors_follow_the_column(tmp_path):
     progress("column, mux and sense input at tt")
     loads = bitline_load.loads("tt", tmp_path)
-    for bench, name in (("offset", "cbitline"), ("offset", "cbitlineb"), ("offset", "cdummy"),
-                        ("noise", "cbitline"), ("noise", "cbitlineb"), ("noise", "cdummy"),
-                        ("mux", "cbl0"), ("mux", "cblb0"), ("mux", "cbl1"), ("mux", "cblb1")):
-        assert bench_capacitor(bench, name) == pytest.approx(loads["cells_and_wire"], rel=0.05), (bench, name)
+    lines = {
+        ("offset", "bl"): ("cinjp", "cbitline"),
+        ("offset", "blb"): ("cinjn", "cbitlineb"),
+        ("offset", "bl1"): ("cdummy",),
+        ("offset", "blb1"): ("cdummyb",),
+        ("noise", "bl"): ("cbitline",),
+        ("noise", "blb"): ("cbitlineb",),
+        ("noise", "bl1"): ("cdummy",),
+        ("noise", "blb1"): ("cdummyb",),
+        ("mux", "bl0"): ("cbl0",),
+        ("mux", "blb0"): ("cblb0",),
+        ("mux", "bl1"): ("cbl1",),
+        ("mux", "blb1"): ("cblb1",),
+    }
+    for (bench, line), names in lines.items():
+        assert line_load(bench, line, names) == pytest.approx(loads["cells_and_wire"], rel=0.05, abs=0), (bench, line)
     for name in ("cbitline", "cbitlineb"):
-        assert bench_capacitor("stability", name) == pytest.approx(loads["through_mux"], rel=0.05), name
+        assert bench_capacitor("stability", name) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), name
     for name in ("csense", "csenseb"):
-        assert bench_capacitor("mux", name) == pytest.approx(loads["sense_input"], rel=0.05), name
-    for line, injection in (("cbitline", "cinjectp"), ("cbitlineb", "cinjectn")):
-        total = bench_capacitor("sense", line) + injection_capacitor("sense", injection)
-        assert total == pytest.approx(loads["through_mux"], rel=0.05), line
+        assert bench_capacitor("mux", name) == pytest.approx(loads["sense_input"], rel=0.05, abs=0), name
+    for line, names in (("sbl", ("cbitline", "cinjectp")), ("sblb", ("cbitlineb", "cinjectn"))):
+        assert line_load("sense", line, names) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), line

@@ -25,7 +25,7 @@ def progress(message):
 
 def test_transit_frequency_known_value():
     progress("fT formula")
-    assert gmid.transit_frequency(2.0 * math.pi * 1e-4, 1e-13) == pytest.approx(1e9, rel=1e-9)
+    assert gmid.transit_frequency(2.0 * math.pi * 1e-4, 1e-13) == pytest.approx(1e9, rel=1e-9, abs=0)
 
 
 def test_gm_over_id_is_positive_for_both_polarities():
@@ -38,9 +38,9 @@ def test_gate_capacitances_add_overlap_and_flip_sign():
     progress("gate capacitances")
     record = {"cgg": 1e-14, "cgs": -8e-15, "cgd": -1e-16, "cgso": 1e-15, "cgdo": 1e-15, "cgbo": 2e-16}
     cgg, cgs, cgd = gmid.gate_capacitances(record)
-    assert cgg == pytest.approx(1.22e-14)
-    assert cgs == pytest.approx(9e-15)
-    assert cgd == pytest.approx(1.1e-15)
+    assert cgg == pytest.approx(1.22e-14, rel=1e-9, abs=0)
+    assert cgs == pytest.approx(9e-15, rel=1e-9, abs=0)
+    assert cgd == pytest.approx(1.1e-15, rel=1e-9, abs=0)
 
 
 def test_derive_table_mirrors_pmos_sweep():
@@ -59,7 +59,7 @@ def test_derive_table_mirrors_pmos_sweep():
     assert columns["cgg_w_ff_per_um"][0] == pytest.approx(2.4)
     assert columns["cgs_w_ff_per_um"][0] == pytest.approx(1.8)
     assert columns["cgd_w_ff_per_um"][0] == pytest.approx(0.22)
-    assert columns["ft_ghz"][0] == pytest.approx(4e-4 / (2.0 * math.pi * 1.2e-14) * 1e-9)
+    assert columns["ft_ghz"][0] == pytest.approx(4e-4 / (2.0 * math.pi * 1.2e-14) * 1e-9, rel=1e-9, abs=0)
 
 
 def test_derive_table_rejects_zero_current():
@@ -78,7 +78,7 @@ def test_parse_sweep_reads_hand_written_output():
     record = gmid.parse_sweep(CASES / "gmid_sweep_nfet.txt", "nfet_01v8", rows=4)
     assert record["sweep"].tolist() == pytest.approx([0.0, 0.6, 0.8, 1.8])
     assert record["gm"][2] == pytest.approx(4e-4)
-    assert record["cgs"][2] == pytest.approx(-8e-15)
+    assert record["cgs"][2] == pytest.approx(-8e-15, rel=1e-9, abs=0)
     columns = gmid.derive_table(record, 0.9, 0.0, 5.0)
     assert columns["gm_id_per_v"][2] == pytest.approx(8.0)
     assert columns["id_w_ua_per_um"][2] == pytest.approx(10.0)

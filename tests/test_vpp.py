@@ -31,7 +31,8 @@ def test_plate_term_is_the_parallel_plate_formula():
 
 def test_coupling_grows_with_fingers_and_falls_with_spacing():
     base = vpp.Geometry()
-    assert vpp.coupling_capacitance(vpp.Geometry(fingers=47)) == pytest.approx(2 * vpp.coupling_capacitance(base), rel=0.01)
+    doubled = vpp.Geometry(fingers=2 * base.fingers - 1)
+    assert vpp.coupling_capacitance(doubled) == pytest.approx(2 * vpp.coupling_capacitance(base), rel=0.01)
     wide = vpp.Geometry(spacing=0.6)
     assert vpp.coupling_capacitance(wide) < 0.6 * vpp.coupling_capacitance(base)
 

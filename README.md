@@ -23,34 +23,47 @@ read or write takes four cycles.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads. No block is
-drawn yet, so no figure is from an extracted layout. The worst corner is given unless the row is
-at typical only.
+The figures below come from `signoff run signoff/bamvel.toml -j 8`, which ended in SIGNOFF OPEN
+with every open item in `signoff/pending`. The column mux and the sense amplifier are simulated
+from their extracted layouts, with wiring capacitance, and the bitcells, precharge, write driver
+and sequencer from their schematics. The tool's table marks each row "met on the schematic",
+because the configuration is of kind models, although its netlists hold the extracted cells. The
+worst corner is given unless the row is at typical only.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | extraction |
+| function: four words written and read back | 0 errors | 0 errors | all five corners | extraction |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.36 mV | fs_hot (3.54 mV at tt) | extraction |
+| offset_stretch | at most 3 mV | 4.36 mV, missed | fs_hot | extraction |
+| noise: input-referred, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
+| read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
+| read_40mv (stretch) | 0 errors | 1 error, missed | ss_cold | extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 1.05 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 2.20 mV | fs_hot | extraction |
+| energy per read | at most 1 pJ | 0.92 pJ | tt | extraction |
+| stability: auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic, with the extracted wiring as capacitors |
+| model_offset, logic, flow rows | | not built yet | | |
+
+The drawn cells have their own configurations, each of which ended in SIGNOFF PASS with DRC, LVS
+and pex clean:
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | `signoff run`, schematic |
-| function: four words written and read back | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.14 mV | ss_cold (3.71 mV at tt) | `signoff run`, schematic |
-| offset_stretch | at most 3 mV | 4.14 mV, missed | ss_cold | `signoff run`, schematic |
-| noise: input-referred, estimate from .noise | at most 1.2 mV | 1.19 mV | fs_hot | `signoff run`, schematic |
-| read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
-| read_40mv (stretch) | 0 errors | 0 errors | all five corners | `signoff run`, schematic |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.48 ns | ss_cold | `signoff run`, schematic |
-| kickback: peak at the cell side | at most 10 mV | 2.77 mV | fs_hot | `signoff run`, schematic |
-| energy per read | at most 1 pJ | 0.65 pJ | tt | `signoff run`, schematic |
-| stability: auto-zero loop phase margin | at least 60 deg | 104 deg | fs_hot | `signoff run`, schematic |
-| model_offset, logic, flow rows | | not built yet | | |
+| mux_read: both polarities through the mux at 60 mV | 0 errors | 0 errors | all five corners | `signoff run signoff/colmux.toml` |
+| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.96 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
+| storage_capacitance: smaller plate-to-plate Cs | at least 25 fF | 151 fF | extraction | `signoff run signoff/sense_amp.toml` |
 
-The rows that are not met yet, and every part that is not built yet, are listed in
-`signoff/pending` with the reason.
+`signoff run signoff/crossings.toml` runs the shortest bench of each block at the crossings of
+the corner ranges, and `doc/notes/crossings.md` records its figures. The rows that are not met
+yet, and every part that is not built yet, are listed in `signoff/pending` with the reason.
 
 ## Getting started
 
-You need `signoff`, `ngspice`, `yosys` and the sky130A PDK under `$PDK_ROOT`, as this machine has
-them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
-installs the Python packages, builds the sequencer's gate netlist and writes and reads back four
-words through the whole path at typical:
+You need `signoff`, `ngspice`, `yosys`, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`, as
+this machine has them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
+installs the Python packages, builds the sequencer's gate netlist and the drawn cells, and writes
+and reads back four words through the whole path at typical:
 
     make main
 
@@ -77,7 +90,8 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | `benches/` | one ngspice testbench for each row; six of them are written by `scripts/write_benches.py` |
 | `rtl/` | the sequencer |
 | `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe |
+| `layout/` | the gdstk script that draws the column mux, the VPP capacitor and the sense amplifier |
 | `model/` | VPP capacitance estimate |
-| `signoff/` | sign-off configuration, locked limits copy and pending list |
+| `signoff/` | sign-off configurations, locked limits copies and pending list; `signoff/schematic/` holds the whole path on its schematics for `signoff sim` |
 | `tests/` | the project's own tests, planted faults and test inputs |
 | `doc/` | design review, design notes and plots |

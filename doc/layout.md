@@ -54,7 +54,7 @@ In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every
 
 ## VPP capacitor
 
-`vppcap(fingers, length)` draws the offset-storage capacitor as one GDS cell named `vppcap`, which the sense amplifier holds twice. Plate A is the comb of even fingers with its spine below the finger field, and plate B the comb of odd fingers with its spine above it. Both spines run the full width of the cell, so that its two edges look alike to the wiring around it. Every finger and spine is drawn in met1, met2, met3 and met4, and the fingers are joined along their length by stacked via, via2 and via3. The cell has no li1, mcon or device. `length` is the facing length of neighbouring fingers, as in `model/vpp.py`, and the default of 24 fingers of 9.7 um gives a cell of 16.5 by 11.1 um.
+`vppcap(fingers, length)` draws the offset-storage capacitor as one GDS cell named `vppcap`, which the sense amplifier holds twice. Plate A is the comb of even fingers with its spine below the finger field, and plate B the comb of odd fingers with its spine above it. Both spines run the full width of the cell, so that its two edges look alike to the wiring around it. Every finger and spine is drawn in met1, met2, met3 and met4, and the fingers are joined along their length by stacked via, via2 and via3. The cell has no li1, mcon or device. `length` is the facing length of neighbouring fingers, as in `model/vpp.py`, and the default of 32 fingers of 12.5 um gives a cell of 22.1 by 13.9 um, about 151 fF plate to plate on the extraction.
 
 | Constant | Value (um) | Rules |
 |---|---|---|
@@ -77,32 +77,34 @@ A layout that holds the capacitor must follow these conventions:
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 
-`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 45.6 by 52.6 um (2398 um2). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 57.2 um (3251 um2). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
 
 The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
 
-| Part | Height (um) | Contents, outer to axis in each half |
-|---|---|---|
-| bottom channel | 0 to 1.3 | ISOLATE and `isolate_n` |
-| isolation row | 1.3 to 4.1 | keeper, isolation switch and ISOLATE inverter PMOS; the inverter's NMOS on the axis |
-| bitline channel | 4.1 to 5.4 | SBL, SBLB and `isolate_n`; `capp` and `capn` run straight up to plate A |
-| capacitors | 5.4 to 17.7 | the two `vppcap` cells between three VSS shields, on a substrate tap ring |
-| plate channel | 17.7 to 18.5 | `outn` and `outp` between the two halves of each auto-zero switch; `inp` and `inn` run straight down to plate B |
-| switch row | 18.5 to 21.4 | PMOS switch dummy and switch, then NMOS switch, dummy, pair dummy and input pair |
-| preamp channel | 21.4 to 23.7 | AZ, `az_n`, the outputs and `tail` |
-| load row | 23.7 to 26.9 | AZ inverter PMOS, helper and load, then AZ inverter NMOS and tail |
-| latch input channel | 26.9 to 32.7 | outputs, latch outputs and the clocks around them |
-| latch row | 32.7 to 35.3 | StrongARM `xnp`, tail, dummy and the interdigitated input pair |
-| latch node channel | 35.3 to 38.6 | StrongARM drains, outputs and tail |
-| latch load row | 38.6 to 41.5 | drain reset, output reset and `xpp` |
-| latch output channel | 41.5 to 44.8 | SAE, latch outputs, `nq`, `nb`, DOUT and DOUT_N |
-| NAND rows | 44.8 to 52.6 | the set-reset latch, NMOS below its inputs and PMOS above them |
+The parts lie bottom to top in this order:
+
+| Part | Contents, outer to axis in each half |
+|---|---|
+| bottom channel | ISOLATE and `isolate_n` |
+| isolation row | keeper, isolation switch and ISOLATE inverter PMOS; the inverter's NMOS on the axis |
+| bitline channel | SBL, SBLB and `isolate_n`; `capp` and `capn` run straight up to plate A |
+| capacitors | the two `vppcap` cells between three VSS shields, on a substrate tap ring |
+| plate channel | `outn` and `outp` between the two halves of each auto-zero switch; `inp` and `inn` run straight down to plate B |
+| switch row | PMOS switch dummy and switch, then NMOS switch, dummy, pair dummy and input pair |
+| preamp channel | AZ, `az_n`, the outputs and `tail` |
+| load row | AZ inverter PMOS, helper and load, then AZ inverter NMOS and tail |
+| latch input channel | outputs, latch outputs and the clocks around them |
+| latch row | StrongARM `xnp`, tail, dummy and the interdigitated input pair |
+| latch node channel | StrongARM drains, outputs and tail |
+| latch load row | drain reset, output reset and `xpp` |
+| latch output channel | SAE, latch outputs, `nq`, `nb`, DOUT and DOUT_N |
+| NAND rows | the set-reset latch, NMOS below its inputs and PMOS above them |
 
 Each device sends its gate to the channel on one side and both diffusion straps to the channel on the other, in met1 stubs that cross the guard ring's li1. The tracks are met2, and met3 links join a net's tracks in different channels. A strap on the supply is tied to the guard ring beside it, a diode-connected load joins its gate to its drain in the device, and a dummy is covered by one met1 plate from ring to ring. VDD and VSS are met3 rails on both sides, fed by a met2 strap from the outer guard ring of every group and from each outer shield. The script checks every routing shape against those of other nets before it writes the cell.
 
 ### Matching
 
-- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger each, because 0.8 um cannot be split into fingers of the kit's 0.42 um minimum. The StrongARM's pair is split into fingers of 1 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
+- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.2 by 1 um each. The StrongARM's pair is split into fingers of 2 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
 - The auto-zero switches and their charge-injection dummies, the loads, the helpers and every other side device are mirrored between the halves. The tails, the AZ inverter and the PMOS of the ISOLATE inverter are split into two fingers, one in each half.
 - Plate B of each capacitor faces the switch row, and each gate node is plate B's spine, the pair's gate stub and the switch straps' stubs straight onto it. The two routes are mirror images of the same length with the same neighbours.
 - Every clock track is symmetric about the axis. Where two nets must cross, as the outputs do in the latch input channel, their tracks are exact mirror images, and the tracks above and below the pair are mirror images of each other, so AZ, PA_EN and SAE are drawn twice there (doc/notes/crossing-tracks.md).
@@ -123,33 +125,33 @@ Every port is a metal shape of the top cell with a pin shape and a text label.
 
 ### Extracted figures
 
-`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 397 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 558 fF of wiring capacitance. The two gate nodes carry the same load to within 2 aF:
 
 | Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
 |---|---|---|
-| its plate A, the storage capacitance | 87750 | 87750 |
-| VSS, plate B to the substrate and shields included | 10911 | 10911 |
-| its own preamplifier output | 815 | 815 |
-| VDD | 790 | 790 |
-| AZ | 166.9 | 166.1 |
-| `az_n` | 104.3 | 104.6 |
-| the other gate node | 39 | 39 |
-| `tail` | 31.5 | 31.5 |
-| PA_EN | 3.1 | 3.1 |
+| its plate A, the storage capacitance | 150950 | 150950 |
+| VSS, plate B to the substrate and shields included | 15855 | 15856 |
+| its own preamplifier output | 1045 | 1045 |
+| VDD | 770 | 770 |
+| AZ | 182.7 | 183.9 |
+| `az_n` | 115.1 | 114.3 |
+| `tail` | 69.7 | 69.7 |
+| the other gate node | 36 | 36 |
+| PA_EN | 2.8 | 2.8 |
 | SAE, ISOLATE, `isolate_n` | 0 | 0 |
-| total | 100612 | 100610 |
+| total | 169026 | 169027 |
 
-Without the devices' own capacitance, the wiring alone would give an attenuation of 87.75 / 100.61 = 0.872. The clocks' imbalance between the two sides is:
+Without the devices' own capacitance, the wiring alone would give an attenuation of 150.95 / 169.03 = 0.893. The clocks' imbalance between the two sides is:
 
 | Clock | `inp` less `inn` (aF) | `outp` less `outn` (aF) | `latchp` less `latchn` (aF) |
 |---|---|---|---|
-| AZ | 0.8 | 2.4 | -67.9 |
-| `az_n` | -0.3 | 0.3 | 0 |
-| PA_EN | 0.0 | 7.1 | -6.1 |
-| SAE | 0 | -29.2 | -26.8 |
+| AZ | -1.2 | 2.5 | -67.9 |
+| `az_n` | 0.8 | 0.3 | 0 |
+| PA_EN | 0.0 | 6.9 | -6.1 |
+| SAE | 0 | -22.4 | -26.9 |
 | ISOLATE, `isolate_n` | 0 | 0 | 0 |
 
-A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 0.8 aF, from AZ. The StrongARM's drains carry 5.12 and 5.22 fF and its outputs 13.14 and 13.33 fF.
+A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.79 and 5.89 fF and its outputs 13.76 and 13.86 fF.
 
 ### Resizing
 

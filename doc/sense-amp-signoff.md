@@ -34,13 +34,13 @@ as `net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`.
 
 ## Decision delay bench
 
-`benches/sense.sp` holds the sense amplifier alone. Each sense bitline carries 22.5 fF, which is
+`benches/sense.sp` holds the sense amplifier alone. Each sense bitline carries 21.7 fF, which is
 what `scripts/bitline_load.py` measures from SBL through the mux without the precharge, and a
 precharge instance on the pair. DOUT drives a sky130_fd_sc_hd__dfxtp_1. PA_EN, ISOLATE, PRE_N, AZ
 and SAE come through kit inverters with 50 ps source edges, in the read sequence with T = 2.5 ns,
-starting from a write's control state.
+starting from a write's control state with PA_EN high.
 
-A 5 fF injection capacitor, part of the 22.5 fF, pulls one bitline down by a voltage step at the
+A 5 fF injection capacitor, part of the 21.7 fF, pulls one bitline down by a voltage step at the
 wordline time. The deck searches the step for each polarity until the split at SAE is the row's
 `swing` within 1 mV, and fails when it is not within 2 mV after six runs. The split is the change
 of the differential from the step to SAE's 50 % point, so what the precharge release leaves on
@@ -55,18 +55,18 @@ the lines is not counted. DOUT starts opposite to the expected value, so every r
 A wrong or missing decision prints an error line and no `delay_ns`. The deck probes only `sbl`,
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
-The figures below are from `signoff run signoff/sense_amp.toml -j 2 --out build/signoff/senselayout`,
-on the extracted cell. The run ended in SIGNOFF PASS. The schematic's delay, before the cell was
-drawn, was 0.282 ns at tt and 0.600 ns at ss_cold. The extraction roughly doubles it, mostly
-through the 13.3 fF of wiring on each StrongARM output.
+The figures below are from `signoff run signoff/sense_amp.toml -j 2 --out build/signoff/sense_amp`,
+on the extracted cell with the sizes of `doc/notes/offset-margin.md` and the write state of
+`doc/notes/gate-common-mode.md`. The run ended in SIGNOFF PASS. The extraction loads each
+StrongARM output with about 13.8 fF of wiring.
 
 | Corner | split (mV) | DOUT rising (ns) | DOUT falling (ns) | delay_ns |
 |---|---|---|---|---|
-| tt | 60.09 | 0.477 | 0.567 | 0.567 |
-| ss_cold | 60.21 | 1.048 | 1.177 | 1.177 |
-| ff_hot | 60.05 | 0.337 | 0.405 | 0.405 |
-| sf_cold | 60.20 | 0.797 | 0.891 | 0.891 |
-| fs_hot | 60.10 | 0.614 | 0.760 | 0.760 |
+| tt | 60.15 | 0.384 | 0.466 | 0.466 |
+| ss_cold | 60.24 | 0.842 | 0.962 | 0.962 |
+| ff_hot | 60.32 | 0.259 | 0.322 | 0.322 |
+| sf_cold | 60.25 | 0.667 | 0.757 | 0.757 |
+| fs_hot | 60.43 | 0.501 | 0.624 | 0.624 |
 
 ## Storage capacitance bench
 
@@ -77,7 +77,7 @@ order and with SPICE scale suffixes, and prints `capp_inp_ff`, `capn_inn_ff` and
 `smaller_ff`. It exits non-zero with an error when the netlist is missing or unreadable, when the
 cell is absent, when a value can't be parsed, or when no capacitor joins a pair.
 
-On the extracted cell the script prints 87.75 fF for both pairs. With the pins-only vppcap the
+On the extracted cell the script prints 150.95 fF for both pairs. With the pins-only vppcap the
 schematic holds no capacitor between the plates, so on the schematic the script fails with "no
 capacitor between capp and inp". No corner changes the capacitance, so the bench has
 `no_corners`. signoff still runs it at each corner and notes it as a command that simulates no
@@ -96,23 +96,5 @@ breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch
 `vppcap_estimate` for each capacitor. That bench carries the extracted wiring of the drawn cell as
 capacitors of its own. `signoff/crossings.toml` lists both drawn cells in the same way.
 
-The runs below are single benches with `signoff sim signoff/bamvel.toml BENCH --corner CORNER`,
-with the mux and the sense amplifier extracted and the column, write driver and sequencer on
-their schematics. The schematic's figures are those recorded before the cell was drawn.
-
-| Bench | Figure | Limit | Extracted | Schematic |
-|---|---|---|---|---|
-| function, tt | errors | 0 | 0 | 0 |
-| noise, tt | noise_mv | at most 1.2 | 0.914 (alpha 0.761, gain 4.79) | about 1.0 (alpha 0.86) |
-| noise, fs_hot | noise_mv | at most 1.2 | 0.989 (alpha 0.743, gain 6.31) | 1.19 |
-| stability, tt | phase_margin_deg | at least 60 | 104.5 (loop gain 7.97) | not recorded at tt |
-| stability, fs_hot | phase_margin_deg | at least 60 | 100.1 (loop gain 8.03) | 104 |
-| offset, tt, 50 samples | offset_mv, sigma | at most 5 | 4.07 (mean 0.96) | 3.71 |
-
-The offset sigma rises by about 10 %, as the attenuation falls from about 0.86 to 0.76 with
-plate B's larger bottom plate and the wiring (doc/notes/vpp-bottom-plate.md). The noise falls
-although alpha is lower: the sampled term at fs_hot is 0.87 mV on the extraction against about
-1.03 mV on the schematic (doc/notes/crossings.md). The gate nodes and the outputs are both
-heavier in the extraction, and which of them lowers the sampled noise has not been analysed. The
-offset, noise and stability rows have not been run at every corner on the extraction, and the
-read, delay, kickback and energy rows have not been run on it at all.
+The whole path's figures with both drawn cells extracted are in the results table of the README,
+with the run that made them.

@@ -28,7 +28,7 @@ Times are from the rising edge that starts the operation.
 | Output | Read | Write |
 |---|---|---|
 | PRE_N | high 1.0 T to 4.0 T | high 1.0 T to 4.0 T |
-| PA_EN | high from 0 to 4.5 T, or on into a following read | low |
+| PA_EN | high from 0 to 4.5 T, or on into a following operation | high from 0 to 4.5 T, or on into a following operation |
 | AZ | high at 0, low at 1.5 T | high at 0 |
 | ISOLATE | low at 0.5 T | high at 0 |
 | WL_EN | high 2.0 T to 2.5 T | high 2.0 T to 2.5 T |

@@ -71,31 +71,57 @@ jobs and ended in SIGNOFF PASS:
 | delay (ns) | at most 2.0 | 0.792 | 0.457 | 0.341 |
 | kickback (mV) | at most 10 | 1.20 | 1.60 | 1.28 |
 
-The noise row that the schematic missed at ff_hot_1v62 is met on the extraction. The stability
-bench still runs the schematics of the preamplifier and latches, with the extracted wiring as
-capacitors of its own (doc/sense-amp-signoff.md).
+The noise row that the schematic missed at ff_hot_1v62 was met on the extraction.
+
+## Run on the final cells
+
+After the margin resize (doc/notes/offset-margin.md), the 151 fF capacitors and the sequencer's
+write state with PA_EN high (doc/notes/gate-common-mode.md), the run was made again on the
+extracted mux and sense amplifier. It took 213 s with eight jobs and ended in SIGNOFF PASS:
+
+    signoff run signoff/crossings.toml -j 8 --out build/signoff/crossings
+
+| Bench (block) | Figure | Limit | ss_cold_low | ff_hot_1v62 | ff_hot_high |
+|---|---|---|---|---|---|
+| function (column, bitcell, precharge, write driver) | errors | 0 | 0 | 0 | 0 |
+| | gate_min_v | | 0.660 | 0.717 | 0.854 |
+| | gate_max_v | | 1.205 | 1.205 | 1.316 |
+| mux (column mux) | errors | 0 | 0 | 0 | 0 |
+| | smallest_split_mv | | 55.96 | 56.54 | 56.87 |
+| stability (preamplifier) | phase_margin_deg | at least 60 | 101.6 | 102.4 | 104.3 |
+| | v_az_v | | 0.699 | 0.751 | 0.893 |
+| | branch_current_ua | | 3.96 | 12.74 | 24.18 |
+| | loop_gain_dc | | 10.50 | 9.18 | 7.99 |
+| sense (sense amplifier) | delay_ns | at most 2.0 | 0.954 | 0.488 | 0.319 |
+| noise | noise_mv | at most 1.2 | 0.611 | 0.874 | 0.880 |
+| | sampled_ktc_mv | | 0.562 | 0.720 | 0.741 |
+| | amplify_mv | | 0.241 | 0.495 | 0.475 |
+| | alpha | | 0.775 | 0.805 | 0.804 |
+| read | errors | 0 | 0 | 0 | 0 |
+| delay (whole path) | delay_ns | at most 2.0 | 1.051 | 0.426 | 0.302 |
+| kickback | peak_mv | at most 10 | 1.05 | 1.91 | 1.86 |
+
+The figures at ss_cold_low and ff_hot_high equal those of `signoff run signoff/bamvel.toml` at
+ss_cold and ff_hot in every digit printed, as in the schematic run: the extraction's capacitors
+are fixed values, so the res and cap settings still change nothing here. The offset rows (50
+mismatch samples each) and the energy row (specified at typical only) were not run at the
+crossings.
 
 ## Noise at fast and hot, low supply
 
 ### Seen
 
-The noise row gave 1.2008 mV at ff_hot_1v62 against at most 1.2 mV.
+The first run, on the schematics, gave 1.2008 mV for the noise row at ff_hot_1v62 against at most
+1.2 mV.
 
 ### Cause
 
-The sampled kT/C term is about 1.03 mV at every 105 C corner, against the 0.6 mV of the plan's
-budget, and leaves under 1 % of margin there. `signoff sim signoff/bamvel.toml noise` gave
-1.188 mV at ff_hot and 1.189 mV at fs_hot. At 1.62 V the fast corner's sampled term rises to
-1.038 mV, which is enough to cross the limit.
+The sampled kT/C term was about 1.03 mV at every 105 C corner, against the 0.6 mV of the plan's
+budget, and left under 1 % of margin there. At 1.62 V the fast corner's sampled term rose to
+1.038 mV, which was enough to cross the limit.
 
 ### Fix
 
-None yet. The preamplifier and its storage capacitors are being resized, and the case stays in
-`signoff/crossings.toml` as the noise row at ff_hot_1v62.
-
-## Not run
-
-The column mux's own bench, `benches/mux.sp`, is not in the project yet, so the mux is covered
-here only inside the function, read, delay and kickback benches. Its bench and row join
-`signoff/crossings.toml` when it lands. The offset rows (50 mismatch samples each) and the energy
-row (specified at typical only) were not run at the crossings.
+The noise bench now lets the bitlines float (doc/notes/noise-gain-when-hot.md), and the storage
+capacitors grew from 87.75 fF to 151 fF. The run on the final cells gives 0.874 mV at
+ff_hot_1v62, with a sampled term of 0.720 mV.

@@ -44,3 +44,9 @@ the benches that place the capacitor outside the drawn cell. In `sense_amp` the 
 The larger bottom plates also load the sense bitlines more. `scripts/bitline_load.py`, with the
 estimate, measures 27.9 fF from SBL in the read phase (27.1 to 28.1 fF over the corners) against
 18.9 fF with the model's values, and `benches/mux.sp` now loads SBL and SBLB with 27.9 fF.
+
+The capacitor is now 32 fingers of 12.5 um (doc/notes/offset-margin.md). Its extraction in
+`sense_amp` gives 150.95 fF plate to plate and 13.82 fF from plate A to VSS, which
+`spice/vppcap_estimate.spice` now holds for both plates, and `scripts/bitline_load.py` measures
+41.42 fF from SBL in the read phase (40.5 to 41.6 fF over the corners), which `benches/mux.sp`
+now carries.
