@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff crossings test clean
+.PHONY: all setup tables sequencer benches check-benches layout layout-plots density offset-histogram main signoff crossings test clean
 
 all: tables sequencer check-benches layout
 
@@ -48,6 +48,14 @@ layout-plots: doc/plots/colmux_layout.png doc/plots/sense_amp_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# VPP density against finger spacing, and the VPP capacitor against cap_mim_m3_1, for the datasheet
+density: setup
+	$(PYTHON) scripts/capacitor_density.py
+
+# offset histogram at the worst corner, from the mismatch samples of signoff run signoff/bamvel.toml
+offset-histogram:
+	$(PYTHON) scripts/offset_histogram.py
 
 # a write and read-back of four words through the whole path at typical
 main: setup sequencer layout

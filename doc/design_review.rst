@@ -78,7 +78,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - The wordline falling edge lands in the kickback window.
      - moderate
      - WL_EN falls at 2.5 T and SAE rises at 3.0 T.
-     - ``kickback``. The run with SAE held low is not built yet.
+     - ``kickback``, and ``kickback_latch``, which repeats the read with SAE held low
+       (doc/notes/kickback-split.md).
    * - 10
      - Releasing the precharge after auto-zero adds charge and sampled bitline noise that the
        auto-zero never sees.

@@ -252,18 +252,20 @@ def finger(cell, x0, y0, x1, y1):
             rectangle(cell, layer, centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
 
 
-def vppcap(fingers=32, length=12.5):
+def vppcap(fingers=32, length=12.5, spacing=FINGER_SPACE, name="vppcap"):
     """Interdigitated combs A (even fingers, spine below) and B (odd fingers, spine above).
 
     length is the facing length of neighbouring fingers, as in model/vpp.py.
     """
     if fingers < 2 or length < 2 * VIA_END + 0.2:
         raise LayoutError(f"a VPP capacitor needs two fingers and a length of at least {2 * VIA_END + 0.2} um")
-    pitch = FINGER_WIDTH + FINGER_SPACE
-    field_bottom = SPINE_WIDTH + FINGER_SPACE
+    if spacing < FINGER_SPACE:
+        raise LayoutError(f"a VPP capacitor's fingers must be at least {FINGER_SPACE} um apart")
+    pitch = FINGER_WIDTH + spacing
+    field_bottom = SPINE_WIDTH + spacing
     field_top = field_bottom + length
-    spine_b = field_top + FINGER_SPACE
-    cell = gdstk.Cell("vppcap")
+    spine_b = field_top + spacing
+    cell = gdstk.Cell(name)
 
     # fingers, each reaching past the field to its own spine
     for index in range(fingers):
