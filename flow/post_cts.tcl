@@ -1,0 +1,9 @@
+# Sequencer timing repair after the tree
+
+# Read the SDC again so that the port budgets follow the built tree
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement
