@@ -88,7 +88,9 @@ delay.
 The reader fails on a missing report, an unparsed line, a missing or non-numeric metric, a check
 or corner missing from the slack report, an unexpected corner, an error count above zero in the
 routing or final step, and a DRC database of another top cell. The worst slack of each check must
-also agree within 1 ps with the flow's own worst slack in `6_report.json`.
+also agree within 1 ps with the flow's own worst slack in `6_report.json`. The test inputs `route.json`,
+`final.json`, `corner_slack.rpt` and `drc.lyrdb` in `tests/cases/flow/` are excerpts of the run
+below, and the other cases there are edited copies of them.
 
 ## Results
 
