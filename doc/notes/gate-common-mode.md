@@ -49,5 +49,17 @@ In `signoff run signoff/bamvel.toml` the stretch row `read_40mv` missed one read
 first read of the `read` bench, the first operation after reset, gave 0 where the cell held 1 at
 a 39.5 mV swing. Every later read at 40 mV, and every read at 60 mV, was right. The sequencer holds
 PA_EN low through reset, so the first operation after reset still starts with the gates pulled
-up, as every read after a write did before the fix above. That is taken to be the cause; no bench
-isolates it yet. No fix is made for the stretch row, which stays in `signoff/pending`.
+up, as every read after a write did before the fix above. In a scratch copy the sequencer was changed to hold PA_EN high
+from the release of reset (`amplifier_rise <= 1'b1`), and `signoff sim signoff/bamvel.toml read
+--corner ss_cold --at swing=0.04` still gave the same wrong first read. The `read` bench releases
+reset at 5 ns and starts the first read at 8.75 ns, while `startup` needs 20 to 22 ns at ss_cold
+to settle the loop from either rail, so a first read that soon after the preamplifier is first
+enabled starts unsettled whether PA_EN rises with reset or with the operation.
+
+| Attempt | First read after reset at 40 mV, ss_cold |
+|---|---|
+| PA_EN low in idle and reset (the design) | wrong |
+| PA_EN high from reset release, in a scratch copy | wrong |
+
+No fix is made for the stretch row, which stays in `signoff/pending` with its best figure of one
+wrong read.

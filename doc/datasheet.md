@@ -1,0 +1,132 @@
+# Bamvel datasheet
+
+Bamvel is an offset-cancelling sense path for one SRAM column on SKY130, built from 1.8 V
+devices. Sixteen 6T cells sit on one bitline pair with a PMOS precharge and equalizer, and a
+2:1 transmission-gate mux passes the selected pair to the sense amplifier. The sense amplifier
+stores its preamplifier's input offset on two VPP capacitors drawn in met1 to met4 (input offset
+storage), amplifies the bitline difference, and decides with a StrongARM latch whose result a NAND
+set-reset latch holds on DOUT. A synthesised sequencer makes every phase from a 400 MHz clock, so
+a read or a write takes four cycles.
+
+```
+           WL[15:0]                 SEL0/SEL1        ISOLATE  AZ  PA_EN       SAE
+              |                         |                 |    |    |          |
+   +----------v---------+ BL0/BLB0 +----v------+ SBL/SBLB +v----v----v---+  +----v------+  +---------+
+   | 16 bitcells        |--------->|           |--+------>| isolation,   |  | strongarm |  | srlatch |--> DOUT
+   | precharge, equal.  |          | colmux    |  |       | Cs x2 (VPP), |->| (NMOS in) |->| (NAND)  |
+   +--------------------+ BL1/BLB1 | 2:1 T-gate|  |       | preamp       |  +-----------+  +---------+
+   | dummy pair, WL low |--------->|           |  +-- wdriver (WE, WDATA)
+   +--------------------+          +-----------+
+   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
+```
+
+## Ports
+
+The top level is the subcircuit `bamvel` in `spice/bamvel.spice`.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 400 MHz clock, T = 2.5 ns |
+| RST_N | input | reset, active low, asserted asynchronously and released through two flops |
+| READ, WRITE | input | operation request, sampled at a rising edge; both high is no operation |
+| DIN | input | write data, sampled with WRITE |
+| SEL0, SEL0_N, SEL1, SEL1_N | input | column select of the mux, pair 0 or pair 1 |
+| WL0 to WL15 | input | row wordlines, each gated by WL_EN outside the IP |
+| WL_EN | output | wordline window from the sequencer |
+| DOUT, DOUT_N | output | read data, held by the set-reset latch until the next read |
+| VDD | supply | 1.8 V, 1.62 to 1.98 V |
+| VDD_SEQUENCER | supply | the sequencer's own supply, which the energy row leaves out |
+| VSS | ground | |
+
+## Timing
+
+An operation starts at a rising edge of CLK where READ or WRITE, but not both, is high, and the
+next one can start 4 T later. Times are from that edge.
+
+| Signal | Read | Write |
+|---|---|---|
+| PRE_N (precharge off) | high 1.0 T to 4.0 T | high 1.0 T to 4.0 T |
+| ISOLATE | low from 0.5 T | high |
+| AZ (offset store) | high at 0, low from 1.5 T | high |
+| PA_EN | high from 0 to 4.5 T, or on into the next operation | high from 0 to 4.5 T, or on into the next operation |
+| WL_EN | high 2.0 T to 2.5 T | high 2.0 T to 2.5 T |
+| SAE | high 3.0 T to 4.5 T | low |
+| WE | low | high 1.0 T to 3.5 T |
+
+DOUT is valid at SAE plus the decision delay, at most 2.0 ns, and holds until the next read's
+decision. During a read the selected bitline pair must reach at least 60 mV of difference at SAE.
+
+## Results
+
+Every figure names its source and run. "Extraction" means that the column mux and the sense
+amplifier are simulated from their extracted layouts with wiring capacitance, and the bitcells,
+precharge, write driver and sequencer from their schematics. The whole-path figures come from
+`signoff run signoff/bamvel.toml -j 8`; the corner named is the worst.
+
+| Figure | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| residual offset sigma, 50 samples | at most 5 mV | 4.36 mV | fs_hot | extraction |
+| residual offset sigma at typical | at most 5 mV | 3.54 mV | tt | extraction |
+| residual offset sigma, stretch | at most 3 mV | 4.36 mV, missed | fs_hot | extraction |
+| input-referred noise, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
+| reads at 60 mV, both polarities | 0 errors | 0 errors | all five corners | extraction |
+| reads at 40 mV, stretch | 0 errors | 1 error, missed | ss_cold | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 1.05 ns | ss_cold | extraction |
+| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
+| kickback at the cell side of the mux | at most 10 mV | 2.20 mV | fs_hot | extraction |
+| energy per read, sequencer excluded | at most 1 pJ | 0.92 pJ | tt | extraction |
+| auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic with the extracted wiring |
+| storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
+| write and read of every word | 0 errors | 0 errors | tt | extraction |
+| write and read of a pattern | 0 errors | 0 errors | all five corners | extraction |
+| reads through the mux alone | 0 errors | 0 errors | all five corners | extraction, `signoff run signoff/colmux.toml` |
+
+The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
+(1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
+shortest bench of each block at the crossings of these ranges.
+
+The read figures use a searched wordline pulse of 56 to 129 ps that gives exactly the named swing
+(`doc/notes/swing-search.md`). The write-and-read rows use the sequencer's own wordline window.
+
+![Offset histogram](plots/offset_histogram.png)
+
+The histogram shows the 50 mismatch samples of the offset row at fs_hot, the worst corner
+(`make offset-histogram` after `signoff run signoff/bamvel.toml`).
+
+## Storage capacitors
+
+Each VPP capacitor has 32 fingers of 0.4 um at a 0.3 um spacing, 12.5 um long, in met1 to met4
+joined by stacked vias. Its extraction in the sense amplifier gives 150.95 fF plate to plate and
+13.8 fF from each plate to VSS, shields included. `make density` draws capacitors of 16 fingers of
+10 um at several spacings, extracts each alone in Magic with every coupling kept, and compares
+the drawn capacitor with a cap_mim_m3_1 of the same value from Magic's generator, whose
+plate-to-plate value is the kit model's at tt plus its extracted wiring.
+
+![Capacitor density](plots/capacitor_density.png)
+
+| Capacitor | Finger spacing (um) | Spacing over metal-to-metal height | Plate to plate (fF) | Bottom plate (fF) | Area (um2) | Density (fF/um2) | Bottom plate share |
+|---|---|---|---|---|---|---|---|
+| VPP, 16 fingers | 0.3 | 0.83 | 58.98 | 6.77 | 124.3 | 0.475 | 0.115 |
+| VPP, 16 fingers | 0.35 | 0.97 | 54.91 | 7.31 | 134.0 | 0.410 | 0.133 |
+| VPP, 16 fingers | 0.4 | 1.11 | 51.38 | 7.86 | 143.8 | 0.357 | 0.153 |
+| VPP, 16 fingers | 0.5 | 1.39 | 45.55 | 8.96 | 164.0 | 0.278 | 0.197 |
+| VPP, 16 fingers | 0.6 | 1.67 | 40.92 | 10.06 | 184.8 | 0.221 | 0.246 |
+| VPP, 16 fingers | 0.8 | 2.22 | 34.04 | 12.27 | 228.2 | 0.149 | 0.360 |
+| VPP, 16 fingers | 1.0 | 2.78 | 29.15 | 14.47 | 273.9 | 0.106 | 0.496 |
+| VPP as drawn, alone | 0.3 | 0.83 | 150.95 | 13.52 | 307.2 | 0.491 | 0.090 |
+| cap_mim_m3_1, 8.35 by 8.35 um | | | 151.25 | 3.02 | 89.3 | 1.693 | 0.020 |
+
+The metal-to-metal height is 0.36 um, the mean of the three dielectric gaps between met1 and
+met4 (0.27, 0.42 and 0.39 um). The bottom plate is the larger of the two plates' capacitance to
+the substrate. The MiM capacitor is about 3.5 times denser and has a quarter of the bottom plate
+share, but it takes met3 and the capm layer under the gate node's wiring.
+
+## Area
+
+Area is reported, not judged.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| sense_amp | 56.8 by 57.2 | 3251 |
+| colmux | 6.85 by 9.35 | 64.0 |
+| vppcap, each | 22.1 by 13.9 | 307 |
