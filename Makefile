@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff crossings test clean
+.PHONY: all setup tables sequencer logic benches check-benches layout layout-plots main signoff crossings test clean
 
 all: tables sequencer check-benches layout
 
@@ -26,6 +26,10 @@ build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py build/sequencer/sequencer.v --top sequencer \
 		--output build/sequencer/sequencer.spice --cells build/sequencer/cells.txt
+
+# sequencer bench and reset test in Icarus, on the RTL and on the gate netlist
+logic: build/sequencer/sequencer.v
+	$(PYTHON) scripts/logic_bench.py --work build/logic
 
 # whole-path testbenches
 benches:
