@@ -81,6 +81,7 @@ module sequencer (
   logic isolate_off_rise;
   logic offset_held_rise;
   logic amplifier_rise;
+  logic wordline_lead_rise;
   logic wordline_rise;
   logic sense_rise;
   logic write_rise;
@@ -90,23 +91,25 @@ module sequencer (
   // V_az while the bitlines swing, and the next read starts settled (doc/notes/gate-common-mode.md).
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
-      precharge_off    <= 1'b0;
-      isolate_off_rise <= 1'b0;
-      offset_held_rise <= 1'b0;
-      amplifier_rise   <= 1'b0;
-      wordline_rise    <= 1'b0;
-      sense_rise       <= 1'b0;
-      write_rise       <= 1'b0;
-      write_data       <= 1'b0;
+      precharge_off      <= 1'b0;
+      isolate_off_rise   <= 1'b0;
+      offset_held_rise   <= 1'b0;
+      amplifier_rise     <= 1'b0;
+      wordline_lead_rise <= 1'b0;
+      wordline_rise      <= 1'b0;
+      sense_rise         <= 1'b0;
+      write_rise         <= 1'b0;
+      write_data         <= 1'b0;
     end else begin
-      precharge_off    <= busy_next && phase_next != 2'd0;
-      isolate_off_rise <= start_read || (isolate_off_rise && !start_write);
-      offset_held_rise <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
-      amplifier_rise   <= busy_next;
-      wordline_rise    <= busy_next && phase_next == 2'd2;
-      sense_rise       <= in_read && phase_next == 2'd3;
-      write_rise       <= in_write && (phase_next == 2'd1 || phase_next == 2'd2);
-      write_data       <= start_write ? DIN : write_data;
+      precharge_off      <= busy_next && phase_next != 2'd0;
+      isolate_off_rise   <= start_read || (isolate_off_rise && !start_write);
+      offset_held_rise   <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
+      amplifier_rise     <= busy_next;
+      wordline_lead_rise <= busy_next && phase_next == 2'd1;
+      wordline_rise      <= busy_next && phase_next == 2'd2;
+      sense_rise         <= in_read && phase_next == 2'd3;
+      write_rise         <= in_write && (phase_next == 2'd1 || phase_next == 2'd2);
+      write_data         <= start_write ? DIN : write_data;
     end
   end
 
@@ -115,36 +118,39 @@ module sequencer (
   logic isolate_off_fall;
   logic offset_held_fall;
   logic amplifier_fall;
-  logic wordline_fall;
+  logic wordline_lead_fall;
   logic sense_fall;
   logic write_fall;
 
   always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
-      isolate_off_fall <= 1'b0;
-      offset_held_fall <= 1'b0;
-      amplifier_fall   <= 1'b0;
-      wordline_fall    <= 1'b0;
-      sense_fall       <= 1'b0;
-      write_fall       <= 1'b0;
+      isolate_off_fall   <= 1'b0;
+      offset_held_fall   <= 1'b0;
+      amplifier_fall     <= 1'b0;
+      wordline_lead_fall <= 1'b0;
+      sense_fall         <= 1'b0;
+      write_fall         <= 1'b0;
     end else begin
-      isolate_off_fall <= isolate_off_rise;
-      offset_held_fall <= offset_held_rise;
-      amplifier_fall   <= amplifier_rise;
-      wordline_fall    <= wordline_rise;
-      sense_fall       <= sense_rise;
-      write_fall       <= write_rise;
+      isolate_off_fall   <= isolate_off_rise;
+      offset_held_fall   <= offset_held_rise;
+      amplifier_fall     <= amplifier_rise;
+      wordline_lead_fall <= wordline_lead_rise;
+      sense_fall         <= sense_rise;
+      write_fall         <= write_rise;
     end
   end
 
   // Form the outputs
-  // Each gate combines a rising-edge flop with its own half-cycle copy, so its
-  // inputs never change at the same edge and the output cannot glitch.
+  // No gate has two inputs that change at the same edge. Reset clears the flops
+  // in no fixed order, so every gate must also move towards its idle level as
+  // its inputs clear. WL_EN is the AND of the wordline flop and the half-cycle
+  // copy of the flop one cycle ahead, because the wordline flop AND NOT its own
+  // copy can pulse when reset clears the copy first.
   assign PRE_N   = precharge_off;
   assign ISOLATE = !(isolate_off_rise && isolate_off_fall);
   assign AZ      = !(offset_held_rise && offset_held_fall);
   assign PA_EN   = amplifier_rise || amplifier_fall;
-  assign WL_EN   = wordline_rise && !wordline_fall;
+  assign WL_EN   = wordline_rise && wordline_lead_fall;
   assign SAE     = sense_rise || sense_fall;
   assign WE      = write_rise || write_fall;
   assign WDATA   = write_data;

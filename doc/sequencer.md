@@ -37,15 +37,17 @@ Times are from the rising edge that starts the operation.
 
 ## Structure
 
-A busy flag, a two-bit phase and a read flag hold the state. Every output flop is a rising-edge flop whose D is decoded from the next state, so each output changes at its edge with only a clock-to-Q delay. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of it. The copy takes its D straight from the rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. The two gate inputs never change at the same edge, so the output cannot glitch.
+A busy flag, a two-bit phase and a read flag hold the state. Every output flop is a rising-edge flop whose D is decoded from the next state, so each output changes at its edge with only a clock-to-Q delay. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. No gate has two inputs that change at the same edge, so no output can glitch in operation.
 
-| Output | Rising-edge flop | Gate |
+| Output | Rising-edge flops | Gate |
 |---|---|---|
-| ISOLATE, AZ | holds the inverted level | NAND of the flop and its copy |
-| PA_EN, SAE, WE | holds the level | OR of the flop and its copy |
-| WL_EN | high from 2.0 T to 3.0 T | flop AND NOT its copy |
+| ISOLATE, AZ | one, holding the inverted level | NAND of the flop and its copy |
+| PA_EN, SAE, WE | one, holding the level | OR of the flop and its copy |
+| WL_EN | a lead flop high from 1.0 T to 2.0 T, and a wordline flop high from 2.0 T to 3.0 T | AND of the wordline flop and the lead flop's copy |
 
-Every flop resets to 0, so the idle-high outputs ISOLATE and AZ are held inverted. A flop with an asynchronous set would be mapped with inverters around a resetting flop, and the inverter would land on the half-cycle path. Note that asserting RST_N between 2.5 T and 3.0 T clears both WL_EN flops at once, and a short pulse on WL_EN is then possible.
+Every flop resets to 0, so the idle-high outputs ISOLATE and AZ are held inverted. A flop with an asynchronous set would be mapped with inverters around a resetting flop, and the inverter would land on the half-cycle path.
+
+Reset clears the flops in no fixed order. The kit's two flops clear equally fast, so the order follows each flop's load and the wiring of the reset net. Every gate therefore moves its output only towards the idle level as its inputs clear, so a NAND can only rise and an OR or an AND can only fall. The wordline flop AND NOT its own copy would break this rule, because it pulses when RST_N clears the copy first between 2.5 T and 3.0 T (`doc/notes/wl-en-reset-pulse.md`).
 
 ## Building the SPICE netlist
 
@@ -64,18 +66,56 @@ The converter writes `.subckt sequencer CLK RST_N READ WRITE DIN PRE_N ISOLATE A
 
 List the sequencer as a `[[cell]]` with `schematic = "build/sequencer/sequencer.spice"`, or include that file from the deck. signoff then finds the kit cells inside it. With the `netlist` key instead, signoff includes the file as it is and leaves the kit cells inside it out of the run, so ngspice stops on an unknown subcircuit.
 
+## Self-checking bench
+
+The sequencer's own bench and reset test run in Icarus. You run both from the project root:
+
+```
+make logic
+```
+
+`signoff run signoff/bamvel.toml` runs the same through the command bench `logic`, whose figure `failures` is held to the row logic. Both call `scripts/logic_bench.py`, which compiles the benches in `tests/logic/`, runs them and reads their output. A bench that doesn't compile or finish, a missing summary and any line that the script can't read stop it with an error, and no figure is printed then.
+
+The bench `sequencer_tb.sv` drives the sequencer and a reference model of the timing table (`sequencer_model.sv`) from the same inputs. It compares every output with the model 0.25 ns after every clock edge, and it counts every change of every output between two samples, so a pulse between samples fails too. Its stimulus covers the following cases:
+
+- reads and writes with idle cycles between them,
+- back-to-back operations in every order, and READ or WRITE held high for several operations,
+- READ and WRITE high together, which starts no operation,
+- requests during an operation, which must be ignored,
+- DIN moving right after the write edge,
+- reset asserted in every half cycle of a read and of a write, alone or followed by another operation, with a read requested across the release so that the first operation after reset must start at the third rising edge,
+- 3000 cycles of random requests and resets from a fixed seed.
+
+The reset test `sequencer_reset_tb.sv` asserts reset with the clock stopped and with unknown requests, and then resets a read and a write in each of their half cycles. It fails on an unknown or floating (X or Z) output at any sample from the first reset on, and on any output away from its idle level while reset is asserted.
+
+The script runs each of them on the RTL and on the gate netlist `build/sequencer/sequencer.v` with the kit's functional cell models (10 ps clock-to-Q, no gate delay). It runs the bench twice more on a copy of the gate netlist in which the reset of one flop bank arrives 30 ps after that of the other, once for each bank, so that reset clears the flops in both orders. Run `make sequencer` after an RTL change, because the gate runs read the built netlist.
+
 ## Results
 
-The gate netlist was simulated once at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) through `signoff sim`, with a design-time testbench that is not kept in the project, the clock and the controls driven through kit buffers and 5 fF on each output. The sequence was reset, a write, two reads, an idle request with READ and WRITE both high, a write and a read. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2 and no excursion of more than 0.5 mV from a rail away from the edges. In CI the sequencer acts in every whole-path bench, and its own self-checking bench and flow are not built yet. The table gives the delay after the nominal time, from the 50 % crossing of the buffered clock to that of the output.
+`make logic` on the current RTL and gate netlist gave no failure in any run.
+
+| Run | Checks | Failures |
+|---|---|---|
+| bench on the RTL | 7949 | 0 |
+| reset test on the RTL | 439 | 0 |
+| bench on the gate netlist | 7949 | 0 |
+| reset test on the gate netlist | 439 | 0 |
+| bench with the rising-edge flops' reset late | 7949 | 0 |
+| bench with the falling-edge flops' reset late | 7949 | 0 |
+
+The gate netlist was simulated once in ngspice at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) with the models that signoff uses at those corners, with a design-time testbench that is not kept in the project. The clock and the controls were driven through kit buffers, and each output was loaded with 5 fF. The sequence was reset, a write, two reads, an idle request with READ and WRITE both high, a write and a read. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2. More than 0.5 ns away from its own edges, no output was more than 0.5 mV from a rail. The table gives the delay from the 50 % crossing of the buffered clock edge that launches the output to that of the output.
 
 | Edge | tt (ps) | ss_cold (ps) |
 |---|---|---|
-| PRE_N rising | 285 | 468 |
-| PRE_N falling | 331 | 573 |
-| ISOLATE, AZ, PA_EN rising at 0 | 358 to 360 | 595 to 600 |
-| ISOLATE, AZ falling at a half cycle | 391 | 673 |
-| WL_EN rising | 388 | 652 |
-| WL_EN falling | 381 | 656 |
-| SAE, WE rising | 358 | 595 |
-| PA_EN, SAE, WE falling at a half cycle | 461 | 831 |
-| WDATA | 294 to 335 | 480 to 581 |
+| PRE_N rising | 285 to 286 | 467 to 468 |
+| PRE_N falling | 331 | 572 to 573 |
+| ISOLATE, AZ rising at 0 | 358 to 363 | 597 to 604 |
+| PA_EN rising at 0 | 404 | 673 |
+| ISOLATE, AZ falling at a half cycle | 374 | 636 to 637 |
+| WL_EN rising | 353 | 586 to 587 |
+| WL_EN falling | 405 | 705 |
+| SAE, WE rising | 358 to 359 | 594 to 595 |
+| PA_EN, SAE, WE falling at a half cycle | 444 | 794 |
+| WDATA | 295 to 337 | 484 to 581 |
+
+WL_EN is high for 1.32 ns at tt and 1.42 ns at ss_cold. In CI the sequencer acts in every whole-path bench and in the `logic` bench. Its flow is not built yet.
