@@ -84,7 +84,7 @@ The bench `sequencer_tb.sv` drives the sequencer and a reference model of the ti
 - requests during an operation, which must be ignored,
 - DIN moving right after the write edge,
 - reset asserted in every half cycle of a read and of a write, alone or followed by another operation, with a read requested across the release so that the first operation after reset must start at the third rising edge,
-- 3000 cycles of random requests and resets from a fixed seed.
+- 3000 random draws from a fixed seed, each a request for one cycle or a reset held for one to three cycles.
 
 The reset test `sequencer_reset_tb.sv` asserts reset with the clock stopped and with unknown requests, and then resets a read and a write in each of their half cycles. It fails on an unknown or floating (X or Z) output at any sample from the first reset on, and on any output away from its idle level while reset is asserted.
 
