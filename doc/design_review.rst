@@ -201,4 +201,19 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - moderate
      - The comparisons take ``abs=0``, and the mux bench carries 41.4 fF.
      - ``tests/test_bitline_load.py`` and ``tests/test_gmid.py``.
+   * - 26
+     - WL_EN, the wordline flop AND NOT its own half-cycle copy, can pulse when RST_N clears the
+       copy before the flop between 2.5 T and 3.0 T.
+     - moderate
+     - WL_EN is the wordline flop AND the half-cycle copy of a lead flop one cycle ahead, so
+       that every input of the gate moves towards its idle level as reset clears it
+       (doc/notes/wl-en-reset-pulse.md).
+     - ``logic`` runs the bench with each flop bank's reset 30 ps late, and
+       ``tests/faults/late_wordline_copy.patch`` must fail it.
+   * - 27
+     - At 400 MHz the request decode into ``write_data`` and a flop that yosys shares between
+       ``busy`` and ``amplifier_rise`` miss setup at the slow corner of the stock flow.
+     - serious
+     - Not fixed yet (doc/notes/flow-setup-slack.md). Listed in ``signoff/pending``.
+     - ``flow``.
 
