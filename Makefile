@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff crossings test clean
+.PHONY: all setup tables sequencer benches check-benches layout layout-plots main signoff crossings error-rate test clean
 
 all: tables sequencer check-benches layout
 
@@ -60,6 +60,14 @@ signoff: all
 CROSSINGS_JOBS ?= 2
 crossings: all
 	$(SIGNOFF) run signoff/crossings.toml -j $(CROSSINGS_JOBS) --out build/signoff/crossings
+
+# residual-offset model at the five locked corners, and its read error against swing
+MODEL_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+error-rate: sequencer layout
+	rm -rf build/runs/error-rate
+	$(SIGNOFF) sim signoff/bamvel.toml model --corner $(MODEL_CORNERS) -j 1 --out build/runs/error-rate
+	$(PYTHON) model/error_rate.py build/runs/error-rate/spec/model --corners $(MODEL_CORNERS) \
+		--plot doc/plots/read_error.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,188 @@
+# Residual-offset model
+
+The model in `model/` predicts three figures of the sense path from block runs at one corner: the
+residual offset sigma after auto-zero, referred to the cell-side bitline difference, the
+input-referred noise, and the probability that a read decides wrong at a given bitline swing.
+Each device's share of the offset is its sensitivity, found on the extracted sense amplifier by the
+same binary search of the decision as `benches/offset.sp`, times its threshold sigma from the
+kit's own mismatch parameters. The `model` command bench in `signoff/bamvel.toml` makes the runs
+and prints `sigma_mv`, which the locked row `model_offset` holds to at most 5 mV at tt and the goal
+`model_agreement_pct` compares with the 50-sample mismatch run `offset_tt`.
+
+| File | Contents |
+|---|---|
+| `model/offset.py` | the equations below |
+| `model/devices.py` | the match of each schematic device to its fingers in the extraction |
+| `model/bench.py` | the command bench: writes and runs the decks, reads them, prints the figures |
+| `model/error_rate.py` | read error against swing at each corner, and `doc/plots/read_error.png` |
+
+## Equations
+
+The kit's mismatch is a threshold shift alone. One kit instance of width W and length L (um) has
+
+    sigma_f = c * g(W, L) / sqrt(W L),    c = sw_mm_vth0_<model> * mismatch_factor
+
+where g is 1 for nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. For nfet_01v8 the kit multiplies the
+whole threshold term by g = (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999), which is 2.36
+at 1 by 0.15 um. A device drawn as fingers gets one draw per finger, and a step of the whole
+device moves each finger with its width's share, so
+
+    sigma_vth^2 = sum over fingers of (w_f / W)^2 sigma_f^2
+
+A search with the threshold of every finger of device i raised by 10 mV moves the flip of the
+decision by dv_i of bitline signal and by dl_i of StrongARM input difference at SAE. The share of
+a preamplifier device (auto-zero switches and dummies included) is taken at the preamplifier's
+gates, that of a StrongARM device at the StrongARM's inputs:
+
+    g_i = alpha * dv_i / 10 mV        (preamplifier and switches)
+    l_i = dl_i / 10 mV                (StrongARM)
+
+    sigma_os^2 = (sum_switches (g_i sigma_i)^2 + sum_preamplifier (g_i sigma_i)^2) / alpha^2
+                 + sum_latch (l_i sigma_i)^2 / (alpha A)^2
+
+Alpha is the gate difference over the bitline difference at SAE, and A the output difference over
+the gate difference at SAE, both from a 40 mV source step against the nominal run.
+
+The noise is that of the `noise` bench, the gates' noise in the auto-zero phase over alpha and
+the amplify phase's output noise over the bitline-to-output gain G, both integrated from 1 MHz to
+100 GHz:
+
+    sigma_n^2 = (v_gate / alpha_n)^2 + (v_out / G)^2
+
+The offset is drawn once for each column and the noise for each read, both Gaussian. With mu the
+nominal flip of the decision (the layout's systematic offset) and sigma^2 = sigma_os^2 +
+sigma_n^2, a read of swing V errs with
+
+    P(one) = Q((V - mu) / sigma),    P(zero) = Q((V + mu) / sigma)
+
+and the plot and the table give the worse of the two.
+
+## Block runs
+
+The bench runs at the corner that signoff gives it, with `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, and writes its decks, their logs and `parameters.json` in `$SIGNOFF_DIR`.
+Its `cell` list holds the extracted `sense_amp` and `colmux`, the `precharge` schematic and the
+kit cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__dfxtp_1`, which the benches' circuits
+use, and the schematics of the sense amplifier's parts (`preamp`, `vppcap`, `strongarm`,
+`srlatch`) for the device list.
+
+| Run | Circuit | Netlist | Gives |
+|---|---|---|---|
+| `gains` | `benches/offset.sp` without its control section | extracted sense amplifier and mux | alpha, A and the kit coefficients |
+| `search0` to `search5` | the same | the same | 35 searches: the nominal flip, and one for each of the 34 devices of the preamplifier and the StrongARM |
+| `noise` | `benches/noise.sp` without its control section | the same | v_gate, v_out, alpha_n and G |
+
+The searches run on the extraction, because the mismatch run that the model is compared with
+does, and the wiring and coupling capacitance of the drawn cell move alpha, A and the
+StrongARM's decision. The extraction's instances are named X0 to X52 and each finger is its own
+instance, so `model/devices.py` takes the cell's level from `spice/sense_amp.spice` and its parts
+from the netlist, names each part's inner net as the extraction does (`xlatch_drainp`), and
+matches every schematic device to the extracted devices of the same model, length, gate, bulk and
+channel nets. The fingers' widths must add up to the schematic's. Extracted devices whose drain,
+gate and source share one net are the layout's dummies and are left out. Any other device that
+matches nothing fails the run. The threshold step is an `alter` of `delvto` on each finger of the
+device, made again after each `reset` of the search.
+
+Each search is the binary search of `benches/offset.sp`, with the source step bracketed by
++-0.15 V (+-10 mV of bitline signal) and 10 steps, which close it to 20 uV of bitline signal.
+Sensitivities under about 0.001 at the gates or 0.003 at the StrongARM's inputs are below that
+resolution. DOUT is counted against half the supply at 13.4 ns, as in `benches/offset.sp`
+(`doc/notes/model-cold-decisions.md`). A 20 mV and a -10 mV step on the StrongARM's pair and
+cross-coupled NMOS gave the slope of the 10 mV step within 1.5 % at tt. The bench fails, and
+prints no figure, when ngspice reports an error or a failed measurement, when a search never
+changes its decision or its decisions cross, when a printed line is not all numbers, or when the
+device match fails.
+
+The mismatch of the mux, the precharge, the set-reset latch and the testbench's kit cells is not
+in the model, although the mismatch run includes it. The StrongARM's own noise is not in the
+noise figure. The VPP capacitors are plain capacitors in the extraction and have no mismatch in
+either run.
+
+## Running the model
+
+To run the bench at one corner:
+
+    signoff sim signoff/bamvel.toml model --corner tt -j 1 --out build/runs/model.model
+
+It runs two ngspice processes at a time, prints each deck's start and end, then each device's
+sigma, sensitivity and share, and finally its figures:
+
+| Figure | Meaning |
+|---|---|
+| `sigma_mv` | sigma_os, the figure of the row `model_offset` |
+| `switches_mv`, `preamplifier_mv`, `latch_mv` | each group's part of sigma_os at the bitline |
+| `preamplifier_gate_mv`, `latch_input_mv` | the preamplifier's part at its gates and the StrongARM's at its inputs |
+| `alpha`, `gain` | alpha and A at SAE |
+| `mean_mv` | mu, the nominal flip |
+| `noise_mv` | sigma_n |
+| `swing_1e9_mv` | the least swing whose worse polarity errs once in 10^9 reads |
+
+At tt its runs take about 130 s on two cores. `make error-rate` runs the bench at the five locked
+corners and then `model/error_rate.py`, which writes the table below and the plot.
+
+## Results
+
+At tt on the extraction (`make error-rate`, folder `build/runs/error-rate/spec/model/tt`) alpha is
+0.801 and A is 3.52. The devices with a share of more than 0.1 mV are:
+
+| Device | Group | sigma_vth (mV) | Sensitivity | Share (mV) |
+|---|---|---|---|---|
+| `xlatch.xinp`, `xlatch.xinn` | latch | 5.46 | +0.842, -0.848 | 4.60, 4.63 |
+| `xlatch.xnp`, `xlatch.xnn` | latch | 20.41 | +0.121, -0.127 | 2.47, 2.58 |
+| `xlatch.xpp`, `xlatch.xpn` | latch | 15.12 | +0.011, -0.017 | 0.17, 0.25 |
+| `xpreamp.xinp`, `xpreamp.xinn` | preamplifier | 4.98 | +0.230, -0.230 | 1.14, 1.14 |
+| `xpreamp.xloadp`, `xpreamp.xloadn` | preamplifier | 8.12 | +0.050, -0.052 | 0.41, 0.42 |
+| `xpreamp.xhelpp`, `xpreamp.xhelpn` | preamplifier | 9.37 | +0.039, -0.041 | 0.37, 0.38 |
+| `xpreamp.xdumpp`, `xpreamp.xdumnp` | switches | 26.03 | +0.010, -0.012 | 0.27, 0.31 |
+| `xpreamp.xazpn`, `xpreamp.xaznn` | switches | 9.96 | -0.013, +0.011 | 0.13, 0.11 |
+| `xpreamp.xdumnn` | switches | 14.09 | -0.009 | 0.12 |
+
+Sensitivities are in volts per volt of threshold, and shares in mV at the node of the device's
+group. The auto-zero leaves 0.23 of a preamplifier pair device's threshold step at the gates. The
+StrongARM's input offset of 7.44 mV is divided by alpha times A, 2.82. Its cross-coupled NMOS
+pair gives 3.57 mV of it in quadrature, because the kit's nfet_01v8 geometry term raises their
+sigma at 1 by 0.15 um from 8.67 mV to 20.41 mV. Referred to the bitline, the switches give
+0.61 mV, the preamplifier 2.25 mV and the StrongARM 2.64 mV.
+
+The model against the 50-sample mismatch runs on the same extraction
+(`doc/notes/offset-margin.md`):
+
+| Corner | Model (mV) | Mismatch run (mV) | Model over run | alpha | A | Switches (mV) | Preamplifier (mV) | StrongARM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.52 | 3.54 | -0.5 % | 0.801 | 3.52 | 0.61 | 2.25 | 2.64 |
+| ss_cold | 3.86 | 3.58 | +7.8 % | 0.812 | 2.44 | 0.34 | 2.63 | 2.80 |
+| ff_hot | 3.67 | 3.76 | -2.3 % | 0.801 | 3.77 | 0.67 | 2.18 | 2.88 |
+| sf_cold | 3.74 | 3.49 | +7.1 % | 0.814 | 2.62 | 0.33 | 2.49 | 2.76 |
+| fs_hot | 4.34 | 4.36 | -0.5 % | 0.803 | 2.90 | 0.63 | 2.64 | 3.38 |
+
+The mismatch run at tt was repeated on this extraction with `signoff sim signoff/bamvel.toml
+offset --corner tt -j 1` (3.536 mV over 50 samples, mean +0.08 mV, against a nominal flip of
++0.28 mV in the model), and the other corners are those of `signoff run
+signoff/bamvel.toml`. At tt the goal `model_agreement_pct` is then |3.520 / 3.536 - 1|, 0.5 %,
+against its bound of 25 %. The sampling error of a sigma from 50 samples is about 10 %, so the
+differences at the cold corners are within about one such error.
+
+## Read error against swing
+
+![Read error against swing](../plots/read_error.png)
+
+| Corner | Offset sigma (mV) | Noise (mV) | Mean offset (mV) | P at 20 mV | P at 30 mV | P at 40 mV | P at 60 mV | Swing for 1e-9 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.52 | 0.72 | +0.28 | 2.0e-08 | 6.6e-17 | 1.0e-28 | 2.4e-62 | 21.8 |
+| ss_cold | 3.86 | 0.61 | +0.34 | 2.4e-07 | 1.6e-14 | 1.6e-24 | 6.0e-53 | 23.8 |
+| ff_hot | 3.67 | 0.88 | +0.34 | 9.6e-08 | 2.0e-15 | 4.2e-26 | 1.6e-56 | 23.0 |
+| sf_cold | 3.74 | 0.62 | +0.27 | 9.5e-08 | 2.1e-15 | 4.9e-26 | 2.6e-56 | 23.0 |
+| fs_hot | 4.34 | 0.85 | +0.29 | 4.2e-06 | 9.2e-12 | 1.3e-19 | 7.4e-42 | 26.8 |
+
+By offset and noise alone a swing of 27 mV reads with fewer than one error in 10^9 at every
+corner. Note that the model covers offset and noise only. The `read_40mv` stretch row, which is
+run without mismatch, missed with one wrong read at ss_cold at 40 mV, where the model gives
+1.6e-24, so that miss has another cause than the ones modelled here.
+
+`make error-rate` was run three times. The first run gave no figure at ss_cold and sf_cold
+(`doc/notes/model-cold-decisions.md`). The second gave every corner, but that version of the
+model, with the preamplifier's shares taken at SAE, was up to 32 % high at the cold corners
+(`doc/notes/model-preamplifier-shares.md`). The table and the plot are from the third run, after
+both fixes, which took 11 min 54 s with `signoff sim ... -j 1` and two ngspice processes in the
+bench, 134 to 155 s of runs a corner.
+
