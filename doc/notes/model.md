@@ -186,3 +186,14 @@ model, with the preamplifier's shares taken at SAE, was up to 32 % high at the c
 both fixes, which took 11 min 54 s with `signoff sim ... -j 1` and two ngspice processes in the
 bench, 134 to 155 s of runs a corner.
 
+## Planted fault
+
+`tests/faults/small_latch_pair.patch` draws the StrongARM's input pair at the kit's minimum size,
+two fingers of 0.42 by 0.15 um where 4 by 0.25 um is meant, in both `spice/strongarm.spice` and
+`layout/draw.py`. Its `[[fault]]` entry in `signoff/bamvel.toml` rebuilds the layout and expects
+`spec:model_offset` to fail. The patch was applied to a copy of the project, where `make layout`
+built the cell and `signoff run signoff/sense_amp.toml --only lvs` passed. In that copy
+`signoff sim signoff/bamvel.toml model --corner tt -j 1` gave 6.33 mV, a missed row, with each
+pair device's sigma at 15.37 mV and a sensitivity of 0.799, so that the StrongARM's input offset
+rose from 7.44 mV to 17.72 mV. On the clean project the same command gave 3.52 mV. The whole
+`signoff run signoff/bamvel.toml --only faults` was not run.
