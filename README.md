@@ -43,7 +43,11 @@ worst corner is given unless the row is at typical only.
 | kickback: peak at the cell side | at most 10 mV | 2.20 mV | fs_hot | extraction |
 | energy per read | at most 1 pJ | 0.92 pJ | tt | extraction |
 | stability: auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic, with the extracted wiring as capacitors |
-| model_offset, logic, flow rows | | not built yet | | |
+| logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | `signoff sim signoff/bamvel.toml logic` |
+| flow_violations: routing and DRC of the sequencer | 0 | 0 | stock OpenROAD flow | `signoff sim signoff/bamvel.toml flow` |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | -0.41 ns, missed | ss_n40C_1v60 | `signoff sim signoff/bamvel.toml flow` |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.21 ns | ff_n40C_1v95 | `signoff sim signoff/bamvel.toml flow` |
+| model_offset | | not built yet | | |
 
 The drawn cells have their own configurations, each of which ended in SIGNOFF PASS with DRC, LVS
 and pex clean:
