@@ -31,48 +31,38 @@ module sequencer (
   end
 
   // Operation state
-  logic       busy;
-  logic [1:0] phase;
+  // A start sets phase[0], and the one-hot phase register shifts it on to phase[2]. The
+  // lock flop is high in phases 0 to 2, so a request is taken in phase 3 or when idle,
+  // and every request decode starts from one flop and the ports.
+  logic       locked;
+  logic [2:0] phase;
   logic       reading;
 
   // Decode the request
-  logic ready;
   logic start_read;
   logic start_write;
   logic start;
 
-  assign ready       = !busy || phase == 2'd3;
-  assign start_read  = ready && READ && !WRITE;
-  assign start_write = ready && WRITE && !READ;
+  assign start_read  = !locked && READ && !WRITE;
+  assign start_write = !locked && WRITE && !READ;
   assign start       = start_read || start_write;
 
-  // Compute the next state
-  logic       busy_next;
-  logic [1:0] phase_next;
-  logic       reading_next;
+  // Hold the type of the last operation
+  logic reading_next;
 
-  assign busy_next    = start || (busy && phase != 2'd3);
-  assign phase_next   = start ? 2'd0 : phase + 2'd1;
-  assign reading_next = start ? start_read : reading;
+  assign reading_next = start ? READ : reading;
 
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
-      busy    <= 1'b0;
-      phase   <= 2'd0;
+      locked  <= 1'b0;
+      phase   <= 3'b000;
       reading <= 1'b0;
     end else begin
-      busy    <= busy_next;
-      phase   <= phase_next;
+      locked  <= start || phase[0] || phase[1];
+      phase   <= {phase[1:0], start};
       reading <= reading_next;
     end
   end
-
-  // Decode the rising-edge phases from the next state
-  logic in_read;
-  logic in_write;
-
-  assign in_read  = busy_next && reading_next;
-  assign in_write = busy_next && !reading_next;
 
   // Every flop resets to 0, so the idle-high outputs are held inverted. A flop
   // with an asynchronous set would be legalised with inverters around it, and an
@@ -89,6 +79,10 @@ module sequencer (
 
   // Keep the preamplifier on through writes too. Its auto-zero loop then holds the gates at
   // V_az while the bitlines swing, and the next read starts settled (doc/notes/gate-common-mode.md).
+  // The offset is held from phase 1 of a read until the next start, which is `reading`
+  // outside phase 0. The isolation and wordline flops repeat `reading`, phase[1] and
+  // phase[2] on purpose, so that each flop ahead of a half-cycle copy drives only the
+  // copy and its output gate. The synthesis script keeps every flop from being merged.
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       precharge_off      <= 1'b0;
@@ -101,14 +95,14 @@ module sequencer (
       write_rise         <= 1'b0;
       write_data         <= 1'b0;
     end else begin
-      precharge_off      <= busy_next && phase_next != 2'd0;
-      isolate_off_rise   <= start_read || (isolate_off_rise && !start_write);
-      offset_held_rise   <= !start && (offset_held_rise || (in_read && phase_next == 2'd1));
-      amplifier_rise     <= busy_next;
-      wordline_lead_rise <= busy_next && phase_next == 2'd1;
-      wordline_rise      <= busy_next && phase_next == 2'd2;
-      sense_rise         <= in_read && phase_next == 2'd3;
-      write_rise         <= in_write && (phase_next == 2'd1 || phase_next == 2'd2);
+      precharge_off      <= locked;
+      isolate_off_rise   <= reading_next;
+      offset_held_rise   <= reading && !start;
+      amplifier_rise     <= start || locked;
+      wordline_lead_rise <= phase[0];
+      wordline_rise      <= phase[1];
+      sense_rise         <= reading && phase[2];
+      write_rise         <= !reading && (phase[0] || phase[1]);
       write_data         <= start_write ? DIN : write_data;
     end
   end

@@ -10,6 +10,12 @@ file mkdir [file dirname $output]
 read_liberty -lib $liberty
 read_slang rtl/sequencer.sv
 hierarchy -check -top sequencer
+
+# Keep every flop
+# The source flop of a half-cycle copy can share its D with a state flop, and opt_merge
+# would fold the two into one flop whose larger load lands on the half-cycle path.
+yosys proc
+setattr -set keep 1 {t:$aldff} {t:$adff} {t:$dff}
 synth -top sequencer -flatten
 
 # Map flops and logic to kit cells
@@ -18,7 +24,13 @@ synth -top sequencer -flatten
 set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*}
 dfflibmap -liberty $liberty {*}$avoid
 opt
-abc -liberty $liberty {*}$avoid
+# Keep the three- and four-input OR and NOR cells and the mux out of the logic too. They are
+# the slowest cells at ss_n40C_1v60, where an or3b_1 in the request decode took 1.1 ns of the
+# 1.2 ns that a cycle leaves between two flops (doc/notes/flow-setup-slack.md).
+set slow {-dont_use sky130_fd_sc_hd__or3* -dont_use sky130_fd_sc_hd__or4*
+          -dont_use sky130_fd_sc_hd__nor3* -dont_use sky130_fd_sc_hd__nor4*
+          -dont_use sky130_fd_sc_hd__mux2_*}
+abc -liberty $liberty {*}$avoid {*}$slow
 opt_clean
 
 # Drive every output through a buffer
