@@ -32,8 +32,8 @@ module sequencer (
 
   // Operation state
   // A start sets phase[0], and the one-hot phase register shifts it on to phase[2]. The
-  // lock flop is high in phases 0 to 2, so a request is taken in phase 3 or when idle,
-  // and every request decode starts from one flop and the ports.
+  // lock flop is high in phases 0 to 2, so a request is taken in the last cycle of an
+  // operation or when idle, and every request decode starts from one flop and the ports.
   logic       locked;
   logic [2:0] phase;
   logic       reading;

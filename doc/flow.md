@@ -89,43 +89,49 @@ The reader fails on a missing report, an unparsed line, a missing or non-numeric
 or corner missing from the slack report, an unexpected corner, an error count above zero in the
 routing or final step, and a DRC database of another top cell. The worst slack of each check must
 also agree within 1 ps with the flow's own worst slack in `6_report.json`. The test inputs `route.json`,
-`final.json`, `corner_slack.rpt` and `drc.lyrdb` in `tests/cases/flow/` are excerpts of the run
-below, and the other cases there are edited copies of them.
+`final.json`, `corner_slack.rpt` and `drc.lyrdb` in `tests/cases/flow/` are excerpts of an earlier
+run, on the sequencer with a busy flag and a two-bit counter, which missed setup by 0.4085 ns
+(`doc/notes/flow-setup-slack.md`). The other cases there are edited copies of them.
 
 ## Results
 
 The figures come from `bash scripts/flow_sequencer.sh` on the RTL of this branch, and
-`signoff sim signoff/bamvel.toml flow --corner tt -j 1 --out build/runs/flow.flow` printed the same
-figures. The flow took 61 s on two threads, and the whole script 63 s with the synthesis.
+`signoff sim signoff/bamvel.toml flow --corner tt -j 1 --out build/runs/timing.flow` printed the
+same figures. The flow took 71 s on two threads. Three runs of the script and the bench's run, all
+on the same netlist, gave the same figures.
 
 | Row | Limit | Result |
 |---|---|---|
 | flow_violations | at most 0 | 0 |
-| flow_setup | at least 0 ns | -0.4085 ns, missed at the slow corner |
-| flow_hold | at least 0 ns | 0.2081 ns at the fast corner |
+| flow_setup | at least 0 ns | 0.0113 ns at the slow corner |
+| flow_hold | at least 0 ns | 0.2088 ns at the fast corner |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow, ss_n40C_1v60 | -0.4085 | 0.6659 |
-| fast, ff_n40C_1v95 | 0.8252 | 0.2081 |
+| slow, ss_n40C_1v60 | 0.0113 | 0.5534 |
+| fast, ff_n40C_1v95 | 0.9266 | 0.2088 |
 
-The routed block is 50.3 um square with 102 cells apart from fill, 42 % of the core. The detailed
-router ended with no violation after its second iteration, and the KLayout DRC, the antenna check
+The routed block is 51.1 um square with 96 cells apart from fill, 41 % of the core. The detailed
+router ended with no violation after its first iteration, and the KLayout DRC, the antenna check
 and the electrical checks found none.
 
-Six endpoints miss setup at the slow corner, all launched by the flop that yosys shares between
-`busy` and `amplifier_rise`, which both take `busy_next`:
+The half-cycle paths set the worst setup slack. Each runs from a dfrtp_1 that drives only its
+falling-edge copy and one output gate, and at ss_n40C_1v60 such a flop takes about 0.84 ns from
+clock to Q where the dfrtn_1 needs 0.46 ns of setup, so these paths keep only 0.01 to 0.08 ns. The
+full-cycle paths through the request decode keep 0.10 ns or more, and every output settles at
+least 0.13 ns inside its bound.
 
-| Endpoint | Slack (ns) |
-|---|---|
-| `write_data`, through the request decode and the DIN mux | -0.41 |
-| `isolate_off_rise` | -0.34 |
-| `reading` | -0.33 |
-| `amplifier_fall`, the half-cycle copy of `amplifier_rise` | -0.32 |
-| PA_EN | -0.09 |
-| `offset_held_rise`, from `phase[1]` | -0.04 |
+| Endpoint at the slow corner | Path | Slack (ns) |
+|---|---|---|
+| `write_fall` | half cycle from `write_rise` | 0.01 |
+| `offset_held_fall`, `isolate_off_fall` | half cycle | 0.02 |
+| `amplifier_fall`, `sense_fall` | half cycle | 0.03 |
+| `wordline_lead_fall` | half cycle | 0.08 |
+| `offset_held_rise` | from WRITE through the request decode | 0.10 |
+| `reading`, `isolate_off_rise` | from WRITE through the request decode | 0.11 |
+| SAE | output bound | 0.13 |
+| `locked`, `phase[0]`, `amplifier_rise` | request decode | 0.21 to 0.23 |
+| `write_data` | request decode and DIN | 0.47 |
 
-At ss_n40C_1v60 a dfrtp_1 takes 0.85 ns from clock to Q and a dfrtn_1 needs 0.45 ns of setup, so
-a full-cycle path leaves about 1.2 ns for the decode, whose gates take 0.35 to 0.76 ns each. The
-shared flop also drives the decode, the placer buffers its net, and the buffer lands on the
-half-cycle path to `amplifier_fall`. `doc/notes/flow-setup-slack.md` records what was tried.
+The sequencer with a busy flag and a two-bit counter missed setup by 0.41 ns in this flow, and
+`doc/notes/flow-setup-slack.md` records that miss, what was tried and the change that closed it.

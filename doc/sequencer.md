@@ -37,7 +37,25 @@ Times are from the rising edge that starts the operation.
 
 ## Structure
 
-A busy flag, a two-bit phase and a read flag hold the state. Every output flop is a rising-edge flop whose D is decoded from the next state, so each output changes at its edge with only a clock-to-Q delay. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. No gate has two inputs that change at the same edge, so no output can glitch in operation.
+A one-hot phase register of three flops, a lock flop and a read flag hold the state. A start sets phase[0], which shifts on through phase[1] and phase[2]. The lock flop is high in phases 0 to 2, so a request is taken in the last cycle of an operation or when idle, and the read flag holds the type of the last operation. Every request decode starts from the lock flop and the ports, because a decode that first formed a ready signal from the state did not fit in a cycle at ss_n40C_1v60 (`doc/notes/flow-setup-slack.md`).
+
+Every output flop is a rising-edge flop whose D is decoded from the state and the request, so each output changes at its edge with only a clock-to-Q delay. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. For the same reason the flop ahead of each copy drives only the copy and the output gate, and it is a flop of its own even where it repeats a state flop. The synthesis script marks every flop keep, so yosys does not merge such a flop into the state. No gate has two inputs that change at the same edge, so no output can glitch in operation.
+
+| Flop | High |
+|---|---|
+| `reset_meta_n`, `reset_n` | from the first and the second rising edge after RST_N is released |
+| `phase[0]`, `phase[1]`, `phase[2]` | in cycle 0, 1 or 2 of an operation |
+| `locked` | in cycles 0 to 2 |
+| `reading`, `isolate_off_rise` | from the start of a read to the start of the next write |
+| `precharge_off` | in cycles 1 to 3 |
+| `offset_held_rise` | from cycle 1 of a read to the next start |
+| `amplifier_rise` | in cycles 0 to 3 |
+| `wordline_lead_rise` | in cycle 1 |
+| `wordline_rise` | in cycle 2 |
+| `sense_rise` | in cycle 3 of a read |
+| `write_rise` | in cycles 1 and 2 of a write |
+| `write_data` | holds DIN from the start of a write |
+| `*_fall` | as its rising-edge flop, half a cycle later |
 
 | Output | Rising-edge flops | Gate |
 |---|---|---|
@@ -60,7 +78,7 @@ python3 scripts/netlist_to_spice.py build/sequencer/sequencer.v --top sequencer 
     --output build/sequencer/sequencer.spice --cells build/sequencer/cells.txt
 ```
 
-Set TMPDIR to a short path, because ABC hangs with a long one when TERM is unset. The synthesis maps to sky130_fd_sc_hd with the tt Liberty, keeps the lpflow and probe cells out, and drives every output through a buf_4, since the outputs reach device gates in the sense path. It stops with an error if a falling-edge flop takes its D from anything but a rising-edge flop, and if any cell is not the kit's.
+Set TMPDIR to a short path, because ABC hangs with a long one when TERM is unset. The synthesis maps to sky130_fd_sc_hd with the tt Liberty, keeps the lpflow and probe cells out, and drives every output through a buf_4, since the outputs reach device gates in the sense path. It keeps the or3, or4, nor3, nor4 and mux2 cells out of the logic as well, because they are the slowest cells at ss_n40C_1v60. It stops with an error if a falling-edge flop takes its D from anything but a rising-edge flop, and if any cell is not the kit's.
 
 The converter writes `.subckt sequencer CLK RST_N READ WRITE DIN PRE_N ISOLATE AZ PA_EN WL_EN SAE WE WDATA VDD VSS`, with the pin order of each cell taken from the kit's cell SPICE. VPWR and VPB go to VDD, and VGND and VNB go to VSS. It stops on a cell that the kit lacks, a netlist it can't read, a constant or an assignment (run hilomap and insbuf first) and an input left open. `build/sequencer/cells.txt` lists the kit cells used, one a line below its header, and each of them must be listed as a `[[cell]]` with `schematic = ""` in a configuration that simulates the sequencer.
 
@@ -103,19 +121,19 @@ The script runs each of them on the RTL and on the gate netlist `build/sequencer
 | bench with the rising-edge flops' reset late | 7949 | 0 |
 | bench with the falling-edge flops' reset late | 7949 | 0 |
 
-The gate netlist was simulated once in ngspice at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) with the models that signoff uses at those corners, with a design-time testbench that is not kept in the project. The clock and the controls were driven through kit buffers, and each output was loaded with 5 fF. The sequence was reset, a write, two reads, an idle request with READ and WRITE both high, a write and a read. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2. More than 0.5 ns away from its own edges, no output was more than 0.5 mV from a rail. The table gives the delay from the 50 % crossing of the buffered clock edge that launches the output to that of the output.
+The gate netlist was simulated in ngspice at tt (1.8 V, 27 C) and at ss_cold (1.62 V, -40 C) with the models that signoff uses at those corners, with a design-time testbench that is not kept in the project. The clock and the controls were driven through kit buffers, and each output was loaded with 5 fF. The sequence was reset, a write followed back to back by two reads, a request with READ and WRITE both high, a write one cycle later and a read right after it. At both corners every output edge came at its place in the timing table, with no other crossing of VDD/2. More than 0.5 ns away from its own edges, no output was more than 0.5 mV from a rail. The table gives the delay from the 50 % crossing of the buffered clock edge that launches the output to that of the output.
 
 | Edge | tt (ps) | ss_cold (ps) |
 |---|---|---|
-| PRE_N rising | 285 to 286 | 467 to 468 |
-| PRE_N falling | 331 | 572 to 573 |
-| ISOLATE, AZ rising at 0 | 358 to 363 | 597 to 604 |
-| PA_EN rising at 0 | 404 | 673 |
-| ISOLATE, AZ falling at a half cycle | 374 | 636 to 637 |
-| WL_EN rising | 353 | 586 to 587 |
-| WL_EN falling | 405 | 705 |
-| SAE, WE rising | 358 to 359 | 594 to 595 |
-| PA_EN, SAE, WE falling at a half cycle | 444 | 794 |
-| WDATA | 295 to 337 | 484 to 581 |
+| PRE_N rising | 288 | 472 to 473 |
+| PRE_N falling | 333 | 577 |
+| ISOLATE, AZ rising at 0 | 348 | 586 |
+| PA_EN rising at 0 | 360 | 599 |
+| ISOLATE, AZ falling at a half cycle | 376 | 639 |
+| WL_EN rising | 355 | 591 |
+| WL_EN falling | 406 | 707 |
+| SAE, WE rising | 360 | 599 to 600 |
+| PA_EN, SAE, WE falling at a half cycle | 445 | 796 |
+| WDATA | 305 to 345 | 503 to 595 |
 
-WL_EN is high for 1.32 ns at tt and 1.42 ns at ss_cold. In CI the sequencer acts in every whole-path bench and in the `logic` bench. Its flow is not built yet.
+WL_EN is high for 1.32 ns at tt and 1.41 ns at ss_cold. Against the netlist with a busy flag and a two-bit counter, PA_EN now rises 44 ps sooner at tt and 74 ps sooner at ss_cold, because its flop no longer drives the request decode, and every other edge moved by 19 ps or less. In CI the sequencer acts in every whole-path bench and in the `logic` bench, and the `flow` bench places and routes it (`doc/flow.md`).
