@@ -73,7 +73,7 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - moderate
      - Each falling-edge output is a gate of a rising-edge flop and its negative-edge copy, and the
        synthesis script stops if anything sits between the two.
-     - ``function`` at ``ss_cold``. The flow's slack rows are not built yet.
+     - ``function`` at ``ss_cold``, and ``flow``, which times the half-cycle paths at both corners.
    * - 9
      - The wordline falling edge lands in the kickback window.
      - moderate
@@ -214,6 +214,23 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - At 400 MHz the request decode into ``write_data`` and a flop that yosys shares between
        ``busy`` and ``amplifier_rise`` miss setup at the slow corner of the stock flow.
      - serious
-     - Not fixed yet (doc/notes/flow-setup-slack.md). Listed in ``signoff/pending``.
-     - ``flow``.
+     - A one-hot phase register and a lock flop replace the busy flag and the two-bit counter,
+       so every request decode starts from one flop and the ports, and each flop ahead of a
+       half-cycle copy is kept apart from the state (doc/notes/flow-setup-slack.md).
+     - ``flow``: setup slack 0.011 ns at ss_n40C_1v60.
+   * - 28
+     - At the cold corners an input within about 40 uV of the flip leaves DOUT between the rails
+       at 13.4 ns, so a model search that demanded a rail failed there.
+     - minor
+     - The model's searches count DOUT against half the supply, as ``offset`` does
+       (doc/notes/model-cold-decisions.md).
+     - ``model`` at ss_cold and sf_cold in ``make error-rate``.
+   * - 29
+     - Preamplifier shares taken from the outputs at SAE, as ``offset_shares`` takes them, put the
+       model 25 to 32 % high at the cold corners, because the latch does not decide on the
+       outputs at SAE alone.
+     - moderate
+     - Every preamplifier and switch device's share comes from the decision's own binary search
+       (doc/notes/model-preamplifier-shares.md).
+     - ``model``, and the goal ``model_agreement_pct``.
 

@@ -21,6 +21,8 @@ read or write takes four cycles.
    CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
 ```
 
+`doc/datasheet.md` is the datasheet: ports, timing, every figure with its run, and the plots.
+
 ## Results
 
 The figures below come from `signoff run signoff/bamvel.toml -j 8`, which ended in SIGNOFF OPEN
@@ -43,11 +45,12 @@ worst corner is given unless the row is at typical only.
 | kickback: peak at the cell side | at most 10 mV | 2.20 mV | fs_hot | extraction |
 | energy per read | at most 1 pJ | 0.92 pJ | tt | extraction |
 | stability: auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic, with the extracted wiring as capacitors |
+| model_offset: residual offset sigma from the model | at most 5 mV | 3.52 mV | tt | model, from block runs on the extraction |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.5 % | tt | model and extraction |
 | logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | `signoff sim signoff/bamvel.toml logic` |
 | flow_violations: routing and DRC of the sequencer | 0 | 0 | stock OpenROAD flow | `signoff sim signoff/bamvel.toml flow` |
-| flow_setup: worst setup slack, 5% derate | at least 0 ns | -0.41 ns, missed | ss_n40C_1v60 | `signoff sim signoff/bamvel.toml flow` |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.21 ns | ff_n40C_1v95 | `signoff sim signoff/bamvel.toml flow` |
-| model_offset | | not built yet | | |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | `signoff sim signoff/bamvel.toml flow` |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | `signoff sim signoff/bamvel.toml flow` |
 
 The drawn cells have their own configurations, each of which ended in SIGNOFF PASS with DRC, LVS
 and pex clean:
@@ -95,7 +98,8 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | `rtl/` | the sequencer |
 | `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe |
 | `layout/` | the gdstk script that draws the column mux, the VPP capacitor and the sense amplifier |
-| `model/` | VPP capacitance estimate |
+| `model/` | the residual-offset, noise and read-error model with its `model` bench, and the VPP capacitance estimate |
+| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `signoff/` | sign-off configurations, locked limits copies and pending list; `signoff/schematic/` holds the whole path on its schematics for `signoff sim` |
-| `tests/` | the project's own tests, planted faults and test inputs |
+| `tests/` | the project's own tests, the sequencer's Icarus benches in `tests/logic/`, planted faults and test inputs |
 | `doc/` | design review, design notes and plots |

@@ -38,7 +38,12 @@ In the first resize the preamplifier's devices explain 2.00 mV of 4.27 mV, and t
 change that moved the total much was the preamplifier's differential gain (attempt A), so the rest
 is taken to reach the decision through the preamplifier's output; the `latch_offset` bench,
 which drives the latch through a fixed 20 kOhm, does not reproduce it. This is an inference from
-the attempts, not a separate run.
+the attempts, not a separate run. The residual-offset model later found every device's share by the
+decision's own binary search on the extraction (doc/notes/model.md). It puts the StrongARM's part
+at 2.64 mV of bitline signal at tt and 2.80 mV at ss_cold, against the 1.62 mV that its static
+offset gave here, and shows that its cross-coupled NMOS, at 1 by 0.15 um, give 3.57 mV of its
+7.44 mV input offset in quadrature. It also shows that `offset_shares`, which takes the preamplifier's
+shares at SAE, reads them high at the cold corners (doc/notes/model-preamplifier-shares.md).
 
 With the chosen sizes the StrongARM's input common mode at ss_cold is 0.60 V, and the binary
 search of `latch_offset` reaches its 100 mV bound in some samples, so its sigma there
