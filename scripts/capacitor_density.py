@@ -161,7 +161,7 @@ def mim(folder, side, corner):
     return coupling, bottom, (x1 - x0) * (y1 - y0)
 
 
-def plot(rows, path):
+def plot(rows, density_path, comparison_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -169,30 +169,36 @@ def plot(rows, path):
     variants = [row for row in rows if row["capacitor"] == "vpp"]
     drawn = [row for row in rows if row["capacitor"] == "vpp drawn"][0]
     plate = [row for row in rows if row["capacitor"] == "cap_mim_m3_1"][0]
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    left.plot([row["ratio"] for row in variants], [row["density_ff_um2"] for row in variants], "o-")
-    left.set_xlabel("finger spacing / metal-to-metal height")
-    left.set_ylabel("density (fF/um$^2$)")
-    left.set_title("VPP, met1 to met4, 0.4 um fingers")
-    left.grid(True, alpha=0.3)
-    labels = ["VPP, drawn", "cap_mim_m3_1"]
-    positions = [0, 1]
-    right.bar([p - 0.2 for p in positions], [drawn["density_ff_um2"], plate["density_ff_um2"]], 0.4,
-              label="density (fF/um$^2$)")
-    right.bar([p + 0.2 for p in positions], [drawn["bottom_share"] * 10, plate["bottom_share"] * 10], 0.4,
-              label="bottom plate share x 10")
-    right.set_xticks(positions, labels)
-    right.set_title(f"both about {drawn['coupling_ff']:.0f} fF")
-    right.legend(fontsize=8, loc="upper left")
+
+    # density against the spacing ratio
+    figure, axes = plt.subplots(figsize=(4.5, 3.2))
+    axes.plot([row["ratio"] for row in variants], [row["density_ff_um2"] for row in variants], "o-")
+    axes.set_xlabel("finger spacing / metal-to-metal height")
+    axes.set_ylabel("density (fF/um$^2$)")
+    axes.set_title("VPP, met1 to met4, 0.4 um fingers")
+    axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    progress(f"wrote {path}")
+    figure.savefig(density_path, dpi=80)
+    progress(f"wrote {density_path}")
+
+    # VPP against MiM of the same value
+    figure, (left, right) = plt.subplots(1, 2, figsize=(5.5, 3.2))
+    labels = ["VPP", "MiM"]
+    left.bar(labels, [drawn["density_ff_um2"], plate["density_ff_um2"]])
+    left.set_ylabel("density (fF/um$^2$)")
+    right.bar(labels, [drawn["bottom_share"] * 100, plate["bottom_share"] * 100])
+    right.set_ylabel("bottom plate / plate to plate (%)")
+    figure.suptitle(f"drawn VPP and cap_mim_m3_1, both about {drawn['coupling_ff']:.0f} fF")
+    figure.tight_layout()
+    figure.savefig(comparison_path, dpi=80)
+    progress(f"wrote {comparison_path}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "density")
-    parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "plots" / "capacitor_density.png")
+    parser.add_argument("--density-plot", type=Path, default=ROOT / "doc" / "plots" / "vpp_density.png")
+    parser.add_argument("--comparison-plot", type=Path, default=ROOT / "doc" / "plots" / "capacitor_comparison.png")
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args(argv)
     for tool in ("magic", "ngspice"):
@@ -231,7 +237,7 @@ def main(argv=None):
         ratio = f"{row['ratio']:.2f}" if row["ratio"] != "" else ""
         print(f"| {row['capacitor']} | {row['spacing_um']} | {ratio} | {row['coupling_ff']:.2f} | {row['bottom_ff']:.2f} | "
               f"{row['area_um2']:.1f} | {row['density_ff_um2']:.3f} | {row['bottom_share']:.3f} |")
-    plot(rows, options.plot)
+    plot(rows, options.density_plot, options.comparison_plot)
     return 0
 
 

@@ -25,8 +25,9 @@ read or write takes four cycles.
 
 ## Results
 
-The figures below come from `signoff run signoff/bamvel.toml -j 8`, which ended in SIGNOFF OPEN
-with every open item in `signoff/pending`. The column mux and the sense amplifier are simulated
+The figures below come from `signoff run signoff/bamvel.toml` as `.ci/run` ran it on a clean
+clone. It ended in SIGNOFF PASS, with the two stretch rows printed as missed notes and listed in
+`signoff/pending`. The column mux and the sense amplifier are simulated
 from their extracted layouts, with wiring capacitance, and the bitcells, precharge, write driver
 and sequencer from their schematics. The tool's table marks each row "met on the schematic",
 because the configuration is of kind models, although its netlists hold the extracted cells. The
@@ -41,16 +42,16 @@ worst corner is given unless the row is at typical only.
 | noise: input-referred, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
 | read_40mv (stretch) | 0 errors | 1 error, missed | ss_cold | extraction |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 1.05 ns | ss_cold | extraction |
-| kickback: peak at the cell side | at most 10 mV | 2.20 mV | fs_hot | extraction |
-| energy per read | at most 1 pJ | 0.92 pJ | tt | extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 1.02 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 2.17 mV | ff_hot | extraction |
+| energy per read | at most 1 pJ | 0.91 pJ | tt | extraction |
 | stability: auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic, with the extracted wiring as capacitors |
 | model_offset: residual offset sigma from the model | at most 5 mV | 3.52 mV | tt | model, from block runs on the extraction |
-| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.5 % | tt | model and extraction |
-| logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | `signoff sim signoff/bamvel.toml logic` |
-| flow_violations: routing and DRC of the sequencer | 0 | 0 | stock OpenROAD flow | `signoff sim signoff/bamvel.toml flow` |
-| flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | `signoff sim signoff/bamvel.toml flow` |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | `signoff sim signoff/bamvel.toml flow` |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.47 % | tt | model and extraction |
+| logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | Icarus |
+| flow_violations: routing and DRC of the sequencer | 0 | 0 | | stock OpenROAD flow |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | stock OpenROAD flow |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
 The drawn cells have their own configurations, each of which ended in SIGNOFF PASS with DRC, LVS
 and pex clean:
@@ -62,13 +63,12 @@ and pex clean:
 | storage_capacitance: smaller plate-to-plate Cs | at least 25 fF | 151 fF | extraction | `signoff run signoff/sense_amp.toml` |
 
 `signoff run signoff/crossings.toml` runs the shortest bench of each block at the crossings of
-the corner ranges, and `doc/notes/crossings.md` records its figures. The rows that are not met
-yet, and every part that is not built yet, are listed in `signoff/pending` with the reason.
+the corner ranges, and `doc/notes/crossings.md` records its figures. The two stretch rows that are not met are listed in `signoff/pending` with their best figures.
 
 ## Getting started
 
-You need `signoff`, `ngspice`, `yosys`, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`, as
-this machine has them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
+You need `signoff`, `ngspice`, `yosys`, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts under
+`$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`, as this machine has them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
 installs the Python packages, builds the sequencer's gate netlist and the drawn cells, and writes
 and reads back four words through the whole path at typical:
 
@@ -96,7 +96,7 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | `spice/` | leaf cells, one hand-written subcircuit each, and the levels `column`, `sense_amp` and `bamvel` |
 | `benches/` | one ngspice testbench for each row; six of them are written by `scripts/write_benches.py` |
 | `rtl/` | the sequencer |
-| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe |
+| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe, the logic and flow benches, and the datasheet plots |
 | `layout/` | the gdstk script that draws the column mux, the VPP capacitor and the sense amplifier |
 | `model/` | the residual-offset, noise and read-error model with its `model` bench, and the VPP capacitance estimate |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |

@@ -61,7 +61,8 @@ decision. During a read the selected bitline pair must reach at least 60 mV of d
 Every figure names its source and run. "Extraction" means that the column mux and the sense
 amplifier are simulated from their extracted layouts with wiring capacitance, and the bitcells,
 precharge, write driver and sequencer from their schematics. The whole-path figures come from
-`signoff run signoff/bamvel.toml -j 8`; the corner named is the worst.
+`signoff run signoff/bamvel.toml` as `.ci/run` ran it on a clean clone, which ended in SIGNOFF
+PASS; the corner named is the worst.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -71,15 +72,21 @@ precharge, write driver and sequencer from their schematics. The whole-path figu
 | input-referred noise, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
 | reads at 60 mV, both polarities | 0 errors | 0 errors | all five corners | extraction |
 | reads at 40 mV, stretch | 0 errors | 1 error, missed | ss_cold | extraction |
-| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 1.05 ns | ss_cold | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 1.02 ns | ss_cold | extraction |
 | SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
-| kickback at the cell side of the mux | at most 10 mV | 2.20 mV | fs_hot | extraction |
-| energy per read, sequencer excluded | at most 1 pJ | 0.92 pJ | tt | extraction |
+| kickback at the cell side of the mux | at most 10 mV | 2.17 mV | ff_hot | extraction |
+| energy per read, sequencer excluded | at most 1 pJ | 0.91 pJ | tt | extraction |
 | auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic with the extracted wiring |
 | storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
 | write and read of every word | 0 errors | 0 errors | tt | extraction |
 | write and read of a pattern | 0 errors | 0 errors | all five corners | extraction |
 | reads through the mux alone | 0 errors | 0 errors | all five corners | extraction, `signoff run signoff/colmux.toml` |
+| residual offset sigma from the model | at most 5 mV | 3.52 mV | tt | model, from block runs on the extraction (`signoff sim signoff/bamvel.toml model`) |
+| model against the 50-sample run | within 25 % | 0.47 % | tt | model and extraction |
+| sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus (`signoff sim signoff/bamvel.toml logic`) |
+| sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow (`signoff sim signoff/bamvel.toml flow`) |
+| sequencer setup slack, 5 % derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | stock OpenROAD flow |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
 The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
@@ -93,6 +100,28 @@ The read figures use a searched wordline pulse of 56 to 129 ps that gives exactl
 The histogram shows the 50 mismatch samples of the offset row at fs_hot, the worst corner
 (`make offset-histogram` after `signoff run signoff/bamvel.toml`).
 
+## Read error against swing
+
+The model in `model/` (doc/notes/model.md) takes each device's share of the offset from the
+decision's binary search on the extracted sense amplifier, weighs it with the kit's threshold
+sigma, and adds the noise of the `noise` bench. `make error-rate` runs it at the five corners and
+plots the probability that a read decides wrong against the bitline swing at SAE, from offset and
+noise alone.
+
+![Read error against swing](plots/read_error.png)
+
+| Corner | Offset sigma, model (mV) | Noise (mV) | Swing for one error in 10^9 reads (mV) |
+|---|---|---|---|
+| tt | 3.52 | 0.72 | 21.8 |
+| ss_cold | 3.86 | 0.61 | 23.8 |
+| ff_hot | 3.67 | 0.88 | 23.0 |
+| sf_cold | 3.74 | 0.62 | 23.0 |
+| fs_hot | 4.34 | 0.85 | 26.8 |
+
+The 60 mV swing of the read row leaves a wide margin by this measure. The one wrong read of the
+40 mV stretch row at ss_cold, the first read after reset, has another cause than offset and noise
+(doc/notes/gate-common-mode.md).
+
 ## Storage capacitors
 
 Each VPP capacitor has 32 fingers of 0.4 um at a 0.3 um spacing, 12.5 um long, in met1 to met4
@@ -102,7 +131,9 @@ joined by stacked vias. Its extraction in the sense amplifier gives 150.95 fF pl
 the drawn capacitor with a cap_mim_m3_1 of the same value from Magic's generator, whose
 plate-to-plate value is the kit model's at tt plus its extracted wiring.
 
-![Capacitor density](plots/capacitor_density.png)
+![VPP density against spacing](plots/vpp_density.png)
+
+![VPP against cap_mim_m3_1](plots/capacitor_comparison.png)
 
 | Capacitor | Finger spacing (um) | Spacing over metal-to-metal height | Plate to plate (fF) | Bottom plate (fF) | Area (um2) | Density (fF/um2) | Bottom plate share |
 |---|---|---|---|---|---|---|---|
@@ -118,8 +149,8 @@ plate-to-plate value is the kit model's at tt plus its extracted wiring.
 
 The metal-to-metal height is 0.36 um, the mean of the three dielectric gaps between met1 and
 met4 (0.27, 0.42 and 0.39 um). The bottom plate is the larger of the two plates' capacitance to
-the substrate. The MiM capacitor is about 3.5 times denser and has a quarter of the bottom plate
-share, but it takes met3 and the capm layer under the gate node's wiring.
+the substrate. The MiM capacitor is about 3.5 times denser and has under a quarter of the bottom plate
+share.
 
 ## Area
 
