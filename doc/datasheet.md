@@ -92,7 +92,7 @@ The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_ho
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
-The read figures use a searched wordline pulse of 56 to 129 ps that gives exactly the named swing
+The read figures use a searched wordline pulse of 56 to 129 ps that gives the named swing within 1 mV
 (`doc/notes/swing-search.md`). The write-and-read rows use the sequencer's own wordline window.
 
 ![Offset histogram](plots/offset_histogram.png)
