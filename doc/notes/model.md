@@ -195,5 +195,10 @@ two fingers of 0.42 by 0.15 um where 4 by 0.25 um is meant, in both `spice/stron
 built the cell and `signoff run signoff/sense_amp.toml --only lvs` passed. In that copy
 `signoff sim signoff/bamvel.toml model --corner tt -j 1` gave 6.33 mV, a missed row, with each
 pair device's sigma at 15.37 mV and a sensitivity of 0.799, so that the StrongARM's input offset
-rose from 7.44 mV to 17.72 mV. On the clean project the same command gave 3.52 mV. The whole
-`signoff run signoff/bamvel.toml --only faults` was not run.
+rose from 7.44 mV to 17.72 mV. On the clean project the same command gave 3.52 mV.
+
+`signoff run signoff/bamvel.toml --only faults -j 2 --out build/signoff/model-faults` applied the
+patch, rebuilt the layout and ran `model_offset` on the faulted copy to the same 6.33 mV, a failed
+row. The check itself ended in ERROR for both faults, because the clean spec run that it makes
+first, with one job, had not finished after 60 minutes. That run had reached the `read` bench,
+before the `model` bench, so the faults check has not yet compared the two runs itself.
