@@ -201,4 +201,6 @@ rose from 7.44 mV to 17.72 mV. On the clean project the same command gave 3.52 m
 patch, rebuilt the layout and ran `model_offset` on the faulted copy to the same 6.33 mV, a failed
 row. The check itself ended in ERROR for both faults, because the clean spec run that it makes
 first, with one job, had not finished after 60 minutes. That run had reached the `read` bench
-and not yet run the `model` bench, so the faults check did not compare the two runs itself.
+and not yet run the `model` bench, so the faults check did not compare the two runs itself. In the whole
+`signoff run signoff/bamvel.toml` of `.ci/run` on a clean clone, whose clean pass is its own spec
+run, the faults check passed with all three faults caught, this one included.
