@@ -118,6 +118,11 @@ while polarity_now >= 0
 end
 
 * print the worse polarity only when both decisions are right
+* A failed measure keeps the -1 set above, and an output edge before SAE gives a negative delay.
+if delay_one <= 0 | delay_zero <= 0
+  echo "error: a delay was not measured or is not after SAE"
+  let errors = errors + 100
+end
 if errors > 0
   echo "error: a decision was wrong or missing, so there is no delay"
 else

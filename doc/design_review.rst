@@ -108,7 +108,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
        poor first read after a write was hidden.
      - serious
      - Every step of the search first holds the sense amplifier in a write's control state
-       (ISOLATE and AZ high, PA_EN low) and then runs one whole read.
+       (ISOLATE and AZ high, and PA_EN high since the sequencer keeps the preamplifier on
+       through writes) and then runs one whole read.
      - ``offset``.
    * - 14
      - DIN was used unlatched during a write, so a DIN change after the sampling edge could pull

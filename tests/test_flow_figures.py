@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
+FIXTURES = ROOT / "tests" / "fixtures" / "flow"
 SCRIPT = ROOT / "scripts" / "flow_figures.py"
 FLOW = ROOT / "scripts" / "flow_sequencer.sh"
 FOLDER = Path("sky130hd") / "sequencer" / "base"
@@ -30,7 +31,8 @@ def lay_out(work, **cases):
         if case is None:
             continue
         (work / place).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / case, work / place)
+        folder = FIXTURES if (FIXTURES / case).exists() else CASES
+        shutil.copy(folder / case, work / place)
     return work
 
 

@@ -37,7 +37,7 @@ no LVS.
 | `flow/corner_slack.tcl` | slack of each path group at each corner, written after the final report |
 | `scripts/flow_sequencer.sh` | synthesis, the flow, its DRC and the figures |
 | `scripts/flow_figures.py` | reads the figures from the flow's reports |
-| `tests/test_flow_figures.py` | tests of the reader on report excerpts in `tests/cases/flow/` |
+| `tests/test_flow_figures.py` | tests of the reader on report excerpts in `tests/fixtures/flow/` and edited copies in `tests/cases/flow/` |
 
 ## Settings
 
@@ -89,9 +89,9 @@ The reader fails on a missing report, an unparsed line, a missing or non-numeric
 or corner missing from the slack report, an unexpected corner, an error count above zero in the
 routing or final step, and a DRC database of another top cell. The worst slack of each check must
 also agree within 1 ps with the flow's own worst slack in `6_report.json`. The test inputs `route.json`,
-`final.json`, `corner_slack.rpt` and `drc.lyrdb` in `tests/cases/flow/` are excerpts of an earlier
+`final.json`, `corner_slack.rpt` and `drc.lyrdb` in `tests/fixtures/flow/` are excerpts of an earlier
 run, on the sequencer with a busy flag and a two-bit counter, which missed setup by 0.4085 ns
-(`doc/notes/flow-setup-slack.md`). The other cases there are edited copies of them.
+(`doc/notes/flow-setup-slack.md`). The cases in `tests/cases/flow/` are edited copies of them.
 
 ## Results
 
