@@ -1,17 +1,10 @@
 """Sense amplifier devices in the extraction"""
-import math
-import re
 from dataclasses import dataclass, field
 
+from spice_netlist import NetlistError, parse_number, read_subcircuits  # noqa: F401
+
 KIT_PREFIX = "sky130_fd_pr__"
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?$")
 WIDTH_TOLERANCE = 1e-6
-
-
-class NetlistError(Exception):
-    pass
 
 
 @dataclass
@@ -42,55 +35,6 @@ class Device:
 
     def finger_widths(self):
         return [finger.width for finger in self.fingers]
-
-
-def parse_number(text):
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise NetlistError(f"unparsed number {text!r}")
-    value = float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-    if not math.isfinite(value):
-        raise NetlistError(f"number {text!r} is not finite")
-    return value
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subcircuits(text):
-    """Each subcircuit's ports and element lines, as lower-case words, by name."""
-    subcircuits = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if len(words) < 2:
-                raise NetlistError("a .subckt line has no name")
-            if current is not None:
-                raise NetlistError(f"subcircuit {words[1]} opens inside {current}")
-            current = words[1]
-            subcircuits[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise NetlistError(".ends without a .subckt")
-            current = None
-        elif current is not None and not words[0].startswith("."):
-            subcircuits[current][1].append(words)
-    if current is not None:
-        raise NetlistError(f"subcircuit {current} has no .ends")
-    return subcircuits
 
 
 def transistor(words, rename=lambda net: net, prefix=""):

@@ -2,7 +2,6 @@
 import argparse
 import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import bitline_load  # noqa: E402
 import draw  # noqa: E402
+import spice_netlist  # noqa: E402
 import vpp  # noqa: E402
 
 # Dielectric between neighbouring plate layers, met1 to met4, as the mean of the three via heights
@@ -25,7 +25,7 @@ SPACINGS = (0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0)
 VARIANT_FINGERS = 16
 VARIANT_LENGTH = 10.0
 SUBSTRATE = "VSUBS"
-UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class DensityError(Exception):
@@ -38,31 +38,28 @@ def progress(message):
 
 def value_ff(text):
     """A SPICE capacitance such as 58.97f or 1.2p, in fF."""
-    match = re.fullmatch(r"((?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)([afpn]?)", text)
-    if not match:
-        raise DensityError(f"unparsed capacitance {text!r}")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1e15)
+    try:
+        return spice_netlist.parse_capacitance(text) * 1e15
+    except spice_netlist.NetlistError as error:
+        raise DensityError(str(error)) from error
 
 
 def couplings(netlist):
-    """Sum every capacitor of a flat extraction by its pair of nets, in fF."""
-    pairs = {}
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields or not fields[0][0] in "cC":
-            continue
-        if len(fields) < 4:
-            raise DensityError(f"unparsed capacitor line {line!r}")
-        key = tuple(sorted((fields[1], fields[2])))
-        pairs[key] = pairs.get(key, 0.0) + value_ff(fields[3])
-    return pairs
+    """Sum every capacitor of an extraction by its pair of nets, in fF, with the top level's nets
+    keeping their names and an inner net n of instance x1 named x1/n."""
+    try:
+        top, subcircuits = spice_netlist.read_netlist(netlist)
+        pairs = spice_netlist.couplings(spice_netlist.capacitors(spice_netlist.flatten(top, subcircuits)))
+    except spice_netlist.NetlistError as error:
+        raise DensityError(str(error)) from error
+    return {pair: value * 1e15 for pair, value in pairs.items()}
 
 
 def between(pairs, first, second):
-    key = tuple(sorted((first, second)))
-    if key not in pairs:
-        raise DensityError(f"no capacitor between {first} and {second}")
-    return pairs[key]
+    try:
+        return spice_netlist.between(pairs, first, second)
+    except spice_netlist.NetlistError as error:
+        raise DensityError(str(error)) from error
 
 
 def figures(coupling_ff, bottom_ff, area_um2):
@@ -146,10 +143,7 @@ def mim(folder, side, corner):
               "ext2spice merge conservative", f"ext2spice -o {name}.spice", f"gds write {name}.gds"]
     run_magic(script, folder, name)
     netlist = read(folder / f"{name}.spice")
-    device = re.search(r"^X\S* (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 .*$", netlist, re.M)
-    if not device:
-        raise DensityError(f"no cap_mim_m3_1 in {folder / name}.spice")
-    top, bottom_net = device.group(1), device.group(2)
+    top, bottom_net = mim_plates(netlist)
     pairs = couplings(netlist)
     probe_folder = folder / f"{name}_probe"
     probe_folder.mkdir(exist_ok=True)
@@ -159,6 +153,19 @@ def mim(folder, side, corner):
     bottom = between(pairs, bottom_net, SUBSTRATE)
     (x0, y0), (x1, y1) = gdstk.read_gds(str(folder / f"{name}.gds"))[name].bounding_box()
     return coupling, bottom, (x1 - x0) * (y1 - y0)
+
+
+def mim_plates(netlist):
+    """The top and bottom plate nets of the one cap_mim_m3_1 in an extraction."""
+    try:
+        top, subcircuits = spice_netlist.read_netlist(netlist)
+        plates = [spice_netlist.element_nodes(words)[:2] for words in spice_netlist.flatten(top, subcircuits)
+                  if words[0][0] == "x" and MIM in words]
+    except spice_netlist.NetlistError as error:
+        raise DensityError(str(error)) from error
+    if len(plates) != 1:
+        raise DensityError(f"expected one {MIM} in the extraction, found {len(plates)}")
+    return plates[0]
 
 
 def plot(rows, density_path, comparison_path):

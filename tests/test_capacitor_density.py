@@ -47,3 +47,20 @@ def test_density_and_bottom_share():
     assert share == pytest.approx(0.1, rel=1e-9, abs=0)
     with pytest.raises(capacitor_density.DensityError):
         capacitor_density.figures(0.0, 15.0, 300.0)
+
+
+def test_mim_extraction_reads_through_its_device_cell():
+    progress("cap_mim_m3_1 of 8.69 um as Magic extracts it, inside its own subcircuit")
+    netlist = (ROOT / "tests" / "fixtures" / "capacitor_density" / "mim_869.spice").read_text()
+    top, bottom = capacitor_density.mim_plates(netlist)
+    assert (top, bottom) == ("xxmim_869/c1_n1015_n869#", "xxmim_869/m3_n1055_n909#")
+    pairs = capacitor_density.couplings(netlist)
+    assert capacitor_density.between(pairs, top, bottom) == pytest.approx(7.28034, rel=1e-9, abs=0)
+    assert capacitor_density.between(pairs, bottom, "VSUBS") == pytest.approx(3.16966, rel=1e-9, abs=0)
+    assert capacitor_density.between(pairs, "VSUBS", top) == pytest.approx(0.87471, rel=1e-9, abs=0)
+
+
+def test_extraction_without_mim_fails():
+    progress("extraction that holds no cap_mim_m3_1")
+    with pytest.raises(capacitor_density.DensityError, match="expected one sky130_fd_pr__cap_mim_m3_1 in the extraction, found 0"):
+        capacitor_density.mim_plates((CASES / "vpp.spice").read_text())
