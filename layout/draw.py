@@ -304,6 +304,8 @@ SENSE_SIZES = {
     "dummy_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),           # xdumpn, xdumnn
     "dummy_p": ("pfet_01v8_lvt", 0.5, 0.35, 1, "side"),           # xdumpp, xdumnp
     "pair": ("nfet_01v8_lvt", 1.2, 1.0, 1, "side"),               # xinp, xinn
+    "equalizer": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),         # xequalizep, xequalizen
+    "guard": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),             # xguardp, xguardn
     "load": ("pfet_01v8_lvt", 1.2, 1.5, 1, "side"),               # xloadp, xloadn
     "helper": ("pfet_01v8_lvt", 0.9, 1.5, 1, "side"),             # xhelpp, xhelpn
     "tail": ("nfet_01v8", 3.0, 0.15, 2, "split"),                 # xtail
@@ -321,9 +323,11 @@ SENSE_SIZES = {
 # capacitors' plate spine instead. A net listed twice in a channel gets linked tracks: stubs from
 # below reach the lowest and stubs from above the highest. Around a pair of crossing tracks, the
 # tracks on either side are mirror images of each other, so that both tracks of the pair see the
-# same neighbours. A row lists its groups of devices in the left half, outer group first, and the
-# last group continues across the axis. Each entry is (role, left strap, gate, right strap, gate
-# side) of a left-half device; straps leave on the side opposite the gate.
+# same neighbours, and every stub or link that lands on one track of the pair runs on past the
+# other, so that the two nets' met1 and met3 differ only in their vias. A row lists its groups of
+# devices in the left half, outer group first, and the last group continues across the axis. Each
+# entry is (role, left strap, gate, right strap, gate side) of a left-half device; straps leave on
+# the side opposite the gate.
 UP, DOWN = 1, -1
 SENSE_FLOOR = [
     ("channel", "bottom", [("isolate_n",), ("ISOLATE",)]),
@@ -342,15 +346,17 @@ SENSE_FLOOR = [
          ("dummy_n", "inp", "az_n", "inp", UP),
          ("pair", "VSS", "VSS", "VSS", DOWN),
          ("pair", "outn", "inp", "tail", DOWN)]]),
-    ("channel", "preamp", [("AZ",), ("az_n",), ("outn", "outp"), ("tail",)]),
+    ("channel", "preamp", [("AZ",), ("az_n",), ("outn", "outp"), ("tail",), ("EQ",)]),
     ("row", "loads", [
         [("az_inverter_p", "VDD", "AZ", "az_n", UP),
          ("helper", "outn", "outp", "VDD", UP),
          ("load", "VDD", "outn", "outn", UP)],
-        [("az_inverter_n", "az_n", "AZ", "VSS", UP),
+        [("equalizer", "outp", "EQ", "equalize_p", DOWN),
+         ("guard", "equalize_p", "az_n", "outn", DOWN),
+         ("az_inverter_n", "az_n", "AZ", "VSS", UP),
          ("tail", "VSS", "PA_EN", "tail", UP)]]),
-    ("channel", "latch_inputs", [("AZ",), ("PA_EN",), ("SAE",), ("outp",), ("outn",), ("SAE",), ("PA_EN",),
-                                 ("AZ",), ("latchn",), ("latchp",), ("AZ",)]),
+    ("channel", "latch_inputs", [("equalize_p", "equalize_n"), ("AZ",), ("PA_EN",), ("SAE",), ("outp",), ("outn",),
+                                 ("SAE",), ("PA_EN",), ("AZ",), ("latchn",), ("latchp",), ("AZ",)]),
     ("row", "latch", [
         [("latch_n", "drainp", "latchp", "latchn", DOWN),
          ("latch_tail", "VSS", "SAE", "stail", DOWN),
@@ -381,7 +387,7 @@ SENSE_LINKS = [
     ("isolate_n", "bottom", "bitlines", ("isolation", 2, "right")),
     ("outn", "plates", "latch_inputs", ("switches", "gap")),
     ("AZ", "preamp", "latch_inputs", None),
-    ("PA_EN", "latch_inputs", "latch_inputs", ("loads", 4, "gate")),
+    ("PA_EN", "latch_inputs", "latch_inputs", ("loads", 6, "gate")),
     ("SAE", "latch_inputs", "latch_outputs", ("latch", 1, "gate")),
     ("stail", "latch_nodes", "latch_nodes", None),
     ("latchn", "latch_inputs", "nand_inputs", ("latch_loads", 2, "right")),
@@ -390,9 +396,9 @@ SENSE_LINKS = [
 
 # ports on tracks; the mirror image of each is labelled too
 SENSE_PORTS = {"ISOLATE": "bottom", "SBL": "bitlines", "AZ": "latch_inputs", "PA_EN": "latch_inputs",
-               "SAE": "latch_inputs", "DOUT": "outputs"}
+               "SAE": "latch_inputs", "EQ": "preamp", "DOUT": "outputs"}
 MIRROR = {"inp": "inn", "capp": "capn", "outp": "outn", "SBL": "SBLB", "drainp": "drainn",
-          "latchp": "latchn", "DOUT": "DOUT_N", "nq": "nb"}
+          "latchp": "latchn", "DOUT": "DOUT_N", "nq": "nb", "equalize_p": "equalize_n"}
 MIRROR.update({value: key for key, value in MIRROR.items()})
 
 RING_GAP = 0.3         # tap rings of neighbours, over difftap.3's 0.27; their implants are bridged
@@ -548,6 +554,14 @@ def storage(cell, router, capacitor, bottom):
     spines = {label.text: cap_bottom + label.origin[1] - y0 for label in capacitor.labels}
     return {"bottom": cap_bottom, "top": cap_top, "outer": outer, "spines": spines,
             "end": ring_top + STRIPE + 0.125}
+
+
+def crossing(spec, net):
+    """The tracks of a net's mirror image where the two cross in a channel."""
+    partner = MIRROR.get(net, net)
+    if partner == net or net in spec["shared"] or net not in spec["tracks"] or partner not in spec["tracks"]:
+        return []
+    return spec["tracks"][partner]
 
 
 def chains(devices):
@@ -777,11 +791,19 @@ class SenseAmp:
                         continue
                     y = copies[0] if direction == UP else copies[-1]
                     self.router.via1(net, x, y)
-                    self.router.add(MET1, net, x - width / 2, pad[1] if direction == UP else pad[3], x + width / 2, y)
+                    # run past the other track of a crossing pair
+                    end = y
+                    other = crossing(spec, net)
+                    if other:
+                        far = max(y, other[0]) if direction == UP else min(y, other[-1])
+                        end = far + direction * LANDING / 2
+                    self.router.add(MET1, net, x - width / 2, pad[1] if direction == UP else pad[3], x + width / 2, end)
 
         for net, lowest, highest, x in links:
-            ys = [y for channel in self.order[self.order.index(lowest):self.order.index(highest) + 1]
-                  for y in self.channels[channel]["tracks"].get(net, [])]
+            ys = []
+            for channel in self.order[self.order.index(lowest):self.order.index(highest) + 1]:
+                spec = self.channels[channel]
+                ys += spec["tracks"].get(net, []) + crossing(spec, net)
             half = JUMPER_WIDTH / 2
             self.router.add(MET3, net, x - half, min(ys) - half, x + half, max(ys) + half)
 

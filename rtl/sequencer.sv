@@ -10,6 +10,7 @@ module sequencer (
   output logic ISOLATE,
   output logic AZ,
   output logic PA_EN,
+  output logic EQ,
   output logic WL_EN,
   output logic SAE,
   output logic WE,
@@ -70,38 +71,48 @@ module sequencer (
   logic precharge_off;
   logic isolate_off_rise;
   logic offset_held_rise;
-  logic amplifier_rise;
+  logic amplifier_on;
   logic wordline_lead_rise;
   logic wordline_rise;
   logic sense_rise;
+  logic equalize_off;
   logic write_rise;
   logic write_data;
 
-  // Keep the preamplifier on through writes too. Its auto-zero loop then holds the gates at
-  // V_az while the bitlines swing, and the next read starts settled (doc/notes/gate-common-mode.md).
-  // The offset is held from phase 1 of a read until the next start, which is `reading`
-  // outside phase 0. The isolation and wordline flops repeat `reading`, phase[1] and
-  // phase[2] on purpose, so that each flop ahead of a half-cycle copy drives only the
-  // copy and its output gate. The synthesis script keeps every flop from being merged.
+  // Keep the preamplifier on and AZ closed whenever no read holds an offset, in idle too. The
+  // auto-zero loop then holds the gates at V_az through writes and idle gaps of any length
+  // (doc/notes/idle-and-reset.md). Reset alone turns the preamplifier off.
+  // A read that starts in cycle 3 of a read, where precharge_off is high and the lock is off,
+  // keeps the offset flop high, so AZ stays open from 1.5 T of the first read of a
+  // back-to-back run to 4.5 T of the last. The equalize flop is high from 2.0 T to 4.0 T of a
+  // read, and the sense amplifier lets EQ short the preamplifier's outputs only while AZ is open.
+  // The isolation and wordline flops repeat `reading`, phase[1] and phase[2] on purpose, so
+  // that each flop ahead of a half-cycle copy drives the copy and at most one output gate.
+  // ISOLATE's gate takes `reading` itself and leaves the isolation flop to its copy alone,
+  // because that half-cycle path missed setup at the slow corner with the gate on it
+  // (doc/notes/flow-half-cycle-slack.md). The synthesis script keeps every flop from being
+  // merged.
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       precharge_off      <= 1'b0;
       isolate_off_rise   <= 1'b0;
       offset_held_rise   <= 1'b0;
-      amplifier_rise     <= 1'b0;
+      amplifier_on       <= 1'b0;
       wordline_lead_rise <= 1'b0;
       wordline_rise      <= 1'b0;
       sense_rise         <= 1'b0;
+      equalize_off       <= 1'b0;
       write_rise         <= 1'b0;
       write_data         <= 1'b0;
     end else begin
       precharge_off      <= locked;
       isolate_off_rise   <= reading_next;
-      offset_held_rise   <= reading && !start;
-      amplifier_rise     <= start || locked;
+      offset_held_rise   <= reading && (locked || (precharge_off && start_read));
+      amplifier_on       <= 1'b1;
       wordline_lead_rise <= phase[0];
       wordline_rise      <= phase[1];
       sense_rise         <= reading && phase[2];
+      equalize_off       <= reading && (phase[1] || phase[2]);
       write_rise         <= !reading && (phase[0] || phase[1]);
       write_data         <= start_write ? DIN : write_data;
     end
@@ -111,7 +122,6 @@ module sequencer (
   // Each falling-edge flop takes the Q of its rising-edge flop with no gate between.
   logic isolate_off_fall;
   logic offset_held_fall;
-  logic amplifier_fall;
   logic wordline_lead_fall;
   logic sense_fall;
   logic write_fall;
@@ -120,14 +130,12 @@ module sequencer (
     if (!reset_n) begin
       isolate_off_fall   <= 1'b0;
       offset_held_fall   <= 1'b0;
-      amplifier_fall     <= 1'b0;
       wordline_lead_fall <= 1'b0;
       sense_fall         <= 1'b0;
       write_fall         <= 1'b0;
     end else begin
       isolate_off_fall   <= isolate_off_rise;
       offset_held_fall   <= offset_held_rise;
-      amplifier_fall     <= amplifier_rise;
       wordline_lead_fall <= wordline_lead_rise;
       sense_fall         <= sense_rise;
       write_fall         <= write_rise;
@@ -136,14 +144,15 @@ module sequencer (
 
   // Form the outputs
   // No gate has two inputs that change at the same edge. Reset clears the flops
-  // in no fixed order, so every gate must also move towards its idle level as
+  // in no fixed order, so every gate must also move towards its reset level as
   // its inputs clear. WL_EN is the AND of the wordline flop and the half-cycle
   // copy of the flop one cycle ahead, because the wordline flop AND NOT its own
   // copy can pulse when reset clears the copy first.
   assign PRE_N   = precharge_off;
-  assign ISOLATE = !(isolate_off_rise && isolate_off_fall);
-  assign AZ      = !(offset_held_rise && offset_held_fall);
-  assign PA_EN   = amplifier_rise || amplifier_fall;
+  assign ISOLATE = !(reading && isolate_off_fall);
+  assign AZ      = !offset_held_fall;
+  assign PA_EN   = amplifier_on;
+  assign EQ      = !equalize_off;
   assign WL_EN   = wordline_rise && wordline_lead_fall;
   assign SAE     = sense_rise || sense_fall;
   assign WE      = write_rise || write_fall;

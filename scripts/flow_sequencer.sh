@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$(realpath -m "${FLOW_WORK:-build/flow}")
+work=$(realpath -m "${FLOW_WORK:-${SIGNOFF_DIR:-build}/flow}")
 
 # Build the gate netlist from the RTL in the tree
 echo "flow: synthesis"

@@ -1,7 +1,7 @@
 * Auto-zeroed preamplifier
 * FBP and FBN are the far ends of the auto-zero switches. Join FBP to OUTN and FBN to OUTP
 * in the level above, so that a testbench can break the loop there.
-.subckt preamp SBL SBLB CAPP CAPN INP INN OUTP OUTN FBP FBN ISOLATE AZ PA_EN VDD VSS
+.subckt preamp SBL SBLB CAPP CAPN INP INN OUTP OUTN FBP FBN ISOLATE AZ PA_EN EQ VDD VSS
 
 * control inverters
 xisolatep isolate_n ISOLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives two keeper gates only
@@ -28,6 +28,16 @@ xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.3
 * cross-coupled helpers
 xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ 0.75 of the diode's gm at the same L, so the differential load stays positive; A about 9.6 at tt
 xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ same as xhelpp
+
+* output equalizer
+* Short the outputs whenever AZ is open outside a read's amplify phase, so that neither the last
+* decision nor the preamplifier's own offset at its outputs reaches the next one. The az_n device
+* in each stack keeps the outputs apart while AZ is closed, whatever the order of the two edges
+* (doc/notes/idle-and-reset.md).
+xequalizep OUTP EQ equalize_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ lvt; 1 um stacks gave 4.85 mV offset sigma at fs_hot, where 0.5 um gave 5.14 mV and 2 um no better (doc/notes/idle-and-reset.md)
+xguardp equalize_p az_n OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58    $ same as xequalizep
+xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ mirror image of xequalizep
+xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58    $ same as xequalizep
 
 * switched tail
 xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ triode switch, VDS under 20 mV at ff_hot

@@ -108,6 +108,8 @@ ROLES = {
     "dummy_n": ("preamp", ["xdumpn", "xdumnn"]),
     "dummy_p": ("preamp", ["xdumpp", "xdumnp"]),
     "pair": ("preamp", ["xinp", "xinn"]),
+    "equalizer": ("preamp", ["xequalizep", "xequalizen"]),
+    "guard": ("preamp", ["xguardp", "xguardn"]),
     "load": ("preamp", ["xloadp", "xloadn"]),
     "helper": ("preamp", ["xhelpp", "xhelpn"]),
     "tail": ("preamp", ["xtail"]),
@@ -200,8 +202,51 @@ def test_sense_gate_nodes_and_plates_are_routed_as_mirror_images(sense):
 
 def test_sense_clocks_are_symmetric_about_the_axis(sense):
     progress("clock routes")
-    for net in ("AZ", "az_n", "PA_EN", "SAE", "ISOLATE"):
+    for net in ("AZ", "az_n", "PA_EN", "SAE", "ISOLATE", "EQ"):
         assert shapes(sense, net) and shapes(sense, net) == shapes(sense, net, mirrored=True), net
+
+
+def wiring(layout, net, mirrored=False):
+    """Routing shapes of a net in met1 and met3, without the via landings."""
+    vias = {draw.MET1: draw.LANDING, draw.MET3: draw.JUMPER_WIDTH}
+    found = set()
+    for layer, x0, y0, x1, y1 in shapes(layout, net, mirrored):
+        if layer not in vias:
+            continue
+        if abs(x1 - x0 - vias[layer]) < 1e-4 and abs(y1 - y0 - vias[layer]) < 1e-4:
+            continue
+        found.add((layer, x0, y0, x1, y1))
+    return found
+
+
+def test_sense_crossing_nets_differ_only_in_their_vias(sense):
+    progress("stubs and links of crossing tracks")
+    for net, other in (("outp", "outn"), ("latchp", "latchn"), ("DOUT", "DOUT_N")):
+        assert wiring(sense, net) and wiring(sense, net) == wiring(sense, other, mirrored=True), net
+
+
+def test_sense_equalizer_stacks_mirror_across_the_axis(sense):
+    progress("output equalizer stacks")
+    row = sorted(sense.placed["loads"], key=lambda device: device.x)
+    stacks = [(index, device) for index, device in enumerate(row) if device.role in ("equalizer", "guard")]
+    assert [device.role for _, device in stacks] == ["equalizer", "guard", "guard", "equalizer"]
+    (first, left_eq), (second, left_guard), (third, right_guard), (fourth, right_eq) = stacks
+    assert second == first + 1 and fourth == third + 1
+    assert left_eq.x == pytest.approx(-right_eq.x) and left_guard.x == pytest.approx(-right_guard.x)
+
+    # check the nets of each stack and its inner node
+    assert (left_eq.nets, left_guard.nets) == (("outp", "EQ", "equalize_p"), ("equalize_p", "az_n", "outn"))
+    assert (right_guard.nets, right_eq.nets) == (("outp", "az_n", "equalize_n"), ("equalize_n", "EQ", "outn"))
+    assert shapes(sense, "equalize_p") == shapes(sense, "equalize_n", mirrored=True)
+
+
+def test_sense_equalizer_stays_above_the_gate_nodes(sense):
+    progress("equalizer nets against the gate nodes")
+    gate_nodes = max(box[3] for _, net, box in sense.router.shapes if net in ("inp", "inn"))
+    preamp = min(y for ys in sense.channels["preamp"]["tracks"].values() for y in ys)
+    assert gate_nodes < preamp
+    for net in ("EQ", "equalize_p", "equalize_n"):
+        assert min(box[1] for _, owner, box in sense.router.shapes if owner == net) > preamp, net
 
 
 def test_sense_capacitors_share_one_orientation(sense):

@@ -10,6 +10,7 @@ module sequencer_model (
   output logic ISOLATE,
   output logic AZ,
   output logic PA_EN,
+  output logic EQ,
   output logic WL_EN,
   output logic SAE,
   output logic WE,
@@ -18,14 +19,18 @@ module sequencer_model (
 
   // An operation is kept as its age in half cycles since the rising edge that
   // started it. The previous one matters until 4.5 T, after the next has started.
+  // A read that starts at 4.0 T of a read joins its run, and AZ stays open through it.
   localparam int NONE = -1;
 
-  int current_age  = NONE;
-  bit current_read = 0;
-  int previous_age  = NONE;
-  bit previous_read = 0;
-  bit release_first  = 0;
-  bit release_second = 0;
+  int current_age     = NONE;
+  bit current_read    = 0;
+  bit current_joined  = 0;
+  int previous_age    = NONE;
+  bit previous_read   = 0;
+  bit previous_joined = 0;
+  bit release_first   = 0;
+  bit release_second  = 0;
+  bit powered         = 0;
 
   function automatic bit in_window(int age, int first, int last);
     return age != NONE && age >= first && age < last;
@@ -36,17 +41,25 @@ module sequencer_model (
         || (in_window(previous_age, first, last) && (previous_read ? reads : writes));
   endfunction
 
+  function automatic bit offset_held(int age, bit read, bit joined);
+    return read && in_window(age, joined ? 0 : 3, 9);
+  endfunction
+
   task automatic clear();
-    current_age    = NONE;
-    current_read   = 0;
-    previous_age   = NONE;
-    previous_read  = 0;
-    release_first  = 0;
-    release_second = 0;
+    current_age     = NONE;
+    current_read    = 0;
+    current_joined  = 0;
+    previous_age    = NONE;
+    previous_read   = 0;
+    previous_joined = 0;
+    release_first   = 0;
+    release_second  = 0;
+    powered         = 0;
     PRE_N   = 0;
     ISOLATE = 1;
     AZ      = 1;
     PA_EN   = 0;
+    EQ      = 1;
     WL_EN   = 0;
     SAE     = 0;
     WE      = 0;
@@ -61,16 +74,18 @@ module sequencer_model (
   // Apply the timing table, in half cycles from the starting edge
   task automatic update();
     PRE_N = either(2, 8, 1, 1);
-    PA_EN = either(0, 9, 1, 1);
+    PA_EN = powered;
+    AZ    = !(offset_held(current_age, current_read, current_joined)
+              || offset_held(previous_age, previous_read, previous_joined));
+    EQ    = !either(4, 8, 1, 0);
     WL_EN = either(4, 5, 1, 1);
     SAE   = either(6, 9, 1, 0);
     WE    = either(2, 7, 0, 1);
     if (current_read && current_age == 1) ISOLATE = 0;
-    if (current_read && current_age == 3) AZ = 0;
   endtask
 
   initial begin
-    {PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA} = 'x;
+    {PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA} = 'x;
   end
 
   always @(negedge RST_N) clear();
@@ -83,13 +98,17 @@ module sequencer_model (
       release_first  = 1;
       age_operations();
 
+      // Power the preamplifier from the first edge that can start an operation
+      if (released) powered = 1;
+
       // Start on exactly one request, once the last cycle of any operation is reached
       if (released && (current_age == NONE || current_age >= 8) && READ !== WRITE) begin
-        previous_age  = current_age;
-        previous_read = current_read;
-        current_age   = 0;
-        current_read  = READ;
-        AZ            = 1;
+        previous_age    = current_age;
+        previous_read   = current_read;
+        previous_joined = current_joined;
+        current_joined  = READ && current_read && current_age == 8;
+        current_age     = 0;
+        current_read    = READ;
         if (!READ) begin
           ISOLATE = 1;
           WDATA   = DIN;

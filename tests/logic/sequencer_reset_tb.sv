@@ -10,8 +10,9 @@ module sequencer_reset_tb;
   localparam realtime RESET_AT = 0.75;
   localparam int      PRINTED  = 20;
 
-  // PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
-  localparam logic [7:0] IDLE = 8'b0110_0000;
+  // PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA
+  localparam int         OUTPUTS     = 9;
+  localparam logic [8:0] RESET_LEVEL = 9'b0110_1_0000;
 
   logic CLK   = 0;
   logic RST_N = 1;
@@ -20,16 +21,17 @@ module sequencer_reset_tb;
   logic DIN   = 'x;
   bit   clock_on = 0;
 
-  wire PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA;
+  wire PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA;
 
   sequencer dut (
     .CLK(CLK), .RST_N(RST_N), .READ(READ), .WRITE(WRITE), .DIN(DIN),
-    .PRE_N(PRE_N), .ISOLATE(ISOLATE), .AZ(AZ), .PA_EN(PA_EN),
+    .PRE_N(PRE_N), .ISOLATE(ISOLATE), .AZ(AZ), .PA_EN(PA_EN), .EQ(EQ),
     .WL_EN(WL_EN), .SAE(SAE), .WE(WE), .WDATA(WDATA)
   );
 
-  wire [7:0] actual = {PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA};
-  string names [8] = '{"WDATA", "WE", "SAE", "WL_EN", "PA_EN", "AZ", "ISOLATE", "PRE_N"};
+  wire [OUTPUTS-1:0] actual = {PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA};
+  string names [OUTPUTS] = '{"WDATA", "WE", "SAE", "WL_EN", "EQ", "PA_EN", "AZ", "ISOLATE",
+                             "PRE_N"};
 
   int    checks   = 0;
   int    failures = 0;
@@ -44,14 +46,15 @@ module sequencer_reset_tb;
     if (failures <= PRINTED) $display("FAIL: %t %s: %s", $realtime, section, message);
   endtask
 
-  // Fail on an unknown or floating output, and on a level other than idle under reset
+  // Fail on an unknown or floating output, and on any other than the reset level under reset
   task automatic check();
     checks++;
-    for (int index = 0; index < 8; index++) begin
+    for (int index = 0; index < OUTPUTS; index++) begin
       if ($isunknown(actual[index]))
         fail($sformatf("%s is %b", names[index], actual[index]));
-      else if (in_reset && actual[index] !== IDLE[index])
-        fail($sformatf("%s is %b under reset, idle is %b", names[index], actual[index], IDLE[index]));
+      else if (in_reset && actual[index] !== RESET_LEVEL[index])
+        fail($sformatf("%s is %b under reset, its reset level is %b", names[index], actual[index],
+                       RESET_LEVEL[index]));
     end
   endtask
 
@@ -122,8 +125,82 @@ module sequencer_reset_tb;
       end
     end
 
+    // AZ is open until 4.5 T of the read, in half cycle 1 of the next operation
+    begin_section("reset in every half cycle of a read and the operation after it");
+    for (int half_cycle = 0; half_cycle <= 17; half_cycle++) begin
+      for (int read = 0; read <= 1; read++) begin
+        cycle(1, 0, 1);
+        cycle(0, 0, 0);
+        fork
+          begin
+            repeat (2) cycle(0, 0, 0);
+            cycle(read, !read, 0);
+            cycle(0, 0, 0);
+          end
+        join_none
+        if (half_cycle == 0) begin
+          #(RESET_AT - DRIVE);
+        end else begin
+          repeat (half_cycle) @(CLK);
+          #(RESET_AT);
+        end
+        assert_reset();
+        disable fork;
+        hold_and_release(2);
+        repeat (3) cycle(0, 0, 0);
+      end
+    end
+
+    // AZ stays open from 1.5 T of the first read to 4.5 T of the last, and EQ is low from 2.0 T
+    // to 4.0 T of each. The follower is a write back to back, a read after one idle cycle, or
+    // nothing.
+    begin_section("reset in every half cycle of a run of reads and what follows it");
+    for (int reads = 2; reads <= 3; reads++) begin
+      for (int follower = 0; follower <= 2; follower++) begin
+        for (int half_cycle = 0; half_cycle < 8 * reads + 12; half_cycle++) begin
+          cycle(1, 0, 1);
+          fork
+            begin
+              repeat (reads - 1) begin
+                repeat (3) cycle(0, 0, 0);
+                cycle(1, 0, 0);
+              end
+              repeat (3) cycle(0, 0, 0);
+              if (follower == 0) begin
+                cycle(0, 1, 0);
+              end else if (follower == 1) begin
+                cycle(0, 0, 0);
+                cycle(1, 0, 0);
+              end
+              cycle(0, 0, 0);
+            end
+          join_none
+          @(posedge CLK);
+          repeat (half_cycle) @(CLK);
+          #(RESET_AT);
+          assert_reset();
+          disable fork;
+          hold_and_release(2);
+          repeat (3) cycle(0, 0, 0);
+        end
+      end
+    end
+
+    // PA_EN is high and AZ closed in a long idle gap, so reset must lower PA_EN there too
+    begin_section("reset in a long idle gap");
+    for (int read = 0; read <= 1; read++) begin
+      cycle(read, !read, 1);
+      repeat (15) cycle(0, 0, 0);
+      #(RESET_AT - DRIVE);
+      assert_reset();
+      hold_and_release(2);
+      repeat (3) cycle(0, 0, 0);
+    end
+
     begin_section("operations after the last reset");
     cycle(0, 1, 1);
+    repeat (3) cycle(0, 0, 0);
+    cycle(1, 0, 0);
     repeat (3) cycle(0, 0, 0);
     cycle(1, 0, 0);
     repeat (5) cycle(0, 0, 0);

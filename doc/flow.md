@@ -21,10 +21,12 @@ or through the sign-off tool with
 
 The bench has no corners of its own, because the flow reads the slow and fast Liberty itself, and
 signoff runs it once under the name tt. The script rebuilds the gate netlist if the RTL has
-changed, empties `build/flow`, runs the flow with two threads, and prints the figures. Every output
-lies in `build/flow`, in the flow's own folders `logs`, `reports` and `results`, each with the
-subfolder `sky130hd/sequencer/base`, and `build/flow/flow.log` holds the whole output of make. The
-script stops with an error, and prints no figure, as soon as a step of the flow fails.
+changed, empties its work folder, runs the flow with two threads, and prints the figures. The work
+folder is `build/flow`, or `flow` inside `$SIGNOFF_DIR` when signoff runs the script, so a bench run
+never overwrites a run of your own. You can set `FLOW_WORK` to put it elsewhere. Every output lies
+in the work folder, in the flow's own folders `logs`, `reports` and `results`, each with the
+subfolder `sky130hd/sequencer/base`, and `flow.log` holds the whole output of make. The script
+stops with an error, and prints no figure, as soon as a step of the flow fails.
 
 The flow's `make lvs` fails as installed, so the script does not run it, and the routed layout has
 no LVS.
@@ -70,7 +72,7 @@ and the order of the phases rests on the outputs' matched paths, which the whole
 simulate in transistors. The request budgets count from the mean clock arrival at the registers
 through `at_mean_arrival` of `/opt/signoff/sdc.tcl`, which gives plain `-clock clk` before the
 tree exists. Because RST_N and the outputs are bounded by `set_max_delay` instead, the flow's
-floorplan check reports one input without an input delay and eight outputs without an output
+floorplan check reports one input without an input delay and nine outputs without an output
 delay.
 
 ## Figures
@@ -95,43 +97,62 @@ run, on the sequencer with a busy flag and a two-bit counter, which missed setup
 
 ## Results
 
-The figures come from `bash scripts/flow_sequencer.sh` on the RTL of this branch, and
-`signoff sim signoff/bamvel.toml flow --corner tt -j 1 --out build/runs/timing.flow` printed the
-same figures. The flow took 71 s on two threads. Three runs of the script and the bench's run, all
-on the same netlist, gave the same figures.
+The figures come from
+
+    signoff sim signoff/bamvel.toml flow --corner tt -j 1 --out /tmp/runs/logic3/flow
+
+on the RTL of this branch. The flow took 56 s on two threads.
 
 | Row | Limit | Result |
 |---|---|---|
 | flow_violations | at most 0 | 0 |
-| flow_setup | at least 0 ns | 0.0113 ns at the slow corner |
-| flow_hold | at least 0 ns | 0.2088 ns at the fast corner |
+| flow_setup | at least 0 ns | 0.0265 ns at the slow corner |
+| flow_hold | at least 0 ns | 0.2076 ns at the fast corner |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow, ss_n40C_1v60 | 0.0113 | 0.5534 |
-| fast, ff_n40C_1v95 | 0.9266 | 0.2088 |
+| slow, ss_n40C_1v60 | 0.0265 | 0.6100 |
+| fast, ff_n40C_1v95 | 0.9345 | 0.2076 |
 
-The routed block is 51.1 um square with 96 cells apart from fill, 41 % of the core. The detailed
-router ended with no violation after its first iteration, and the KLayout DRC, the antenna check
-and the electrical checks found none.
+The routed block is 51.7 um square with 96 cells apart from fill, 42 % of the core. The detailed
+router cleared the seven violations of its first pass in two more iterations, and the KLayout DRC,
+the antenna check and the electrical checks found none. The worst hold path is the synchroniser,
+from `reset_meta_n` to `reset_n`.
 
-The half-cycle paths set the worst setup slack. Each runs from a dfrtp_1 that drives only its
-falling-edge copy and one output gate, and at ss_n40C_1v60 such a flop takes about 0.84 ns from
-clock to Q where the dfrtn_1 needs 0.46 ns of setup, so these paths keep only 0.01 to 0.08 ns. The
-full-cycle paths through the request decode keep 0.10 ns or more, and every output settles at
-least 0.13 ns inside its bound.
+The half-cycle paths set the worst setup slack. Each runs from a dfrtp_1 that drives its
+falling-edge copy and at most one output gate. At ss_n40C_1v60 such a flop takes 0.81 to 0.84 ns
+from clock to Q where the dfrtn_1 needs 0.45 to 0.46 ns of setup, so these paths keep only 0.03 to
+0.06 ns, and what is left depends on how much of the clock tree the two flops share. The
+full-cycle paths keep 0.18 ns or more, and every output settles at least 0.15 ns inside its bound.
+The endpoints below were reported at the slow corner in an OpenROAD session, not kept in the
+project, on `6_final.odb` and `6_final.spef` of the signoff run, and its worst slack agreed with
+the flow's.
 
 | Endpoint at the slow corner | Path | Slack (ns) |
 |---|---|---|
-| `write_fall` | half cycle from `write_rise` | 0.01 |
-| `offset_held_fall`, `isolate_off_fall` | half cycle | 0.02 |
-| `amplifier_fall`, `sense_fall` | half cycle | 0.03 |
-| `wordline_lead_fall` | half cycle | 0.08 |
-| `offset_held_rise` | from WRITE through the request decode | 0.10 |
-| `reading`, `isolate_off_rise` | from WRITE through the request decode | 0.11 |
-| SAE | output bound | 0.13 |
-| `locked`, `phase[0]`, `amplifier_rise` | request decode | 0.21 to 0.23 |
-| `write_data` | request decode and DIN | 0.47 |
+| `write_fall` | half cycle from `write_rise` | 0.03 |
+| `sense_fall` | half cycle | 0.03 |
+| `offset_held_fall`, `isolate_off_fall` | half cycle | 0.04 |
+| `wordline_lead_fall` | half cycle | 0.06 |
+| ISOLATE | output bound | 0.15 |
+| WL_EN | output bound | 0.18 |
+| `locked` | from `locked` through the request decode | 0.18 |
+| `write_data` | from WRITE through the request decode | 0.20 |
+| `reading`, `isolate_off_rise`, `phase[0]` | from READ or `locked` through the request decode | 0.21 |
+| `offset_held_rise` | from WRITE through the back-to-back read decode | 0.37 |
+| `sense_rise`, `equalize_off`, `write_rise` | from `reading` or `phase[0]` | 0.64 to 0.72 |
+
+Against the run before AZ was held open through back-to-back reads
+(`/tmp/runs/logic2/flow`), the worst setup slack fell from 0.0337 ns to 0.0265 ns and the worst
+hold slack from 0.2088 ns to 0.2076 ns. The worst endpoint is still `write_fall`. The worst
+full-cycle path moved from READ into `reading` (0.21 ns) to the loop from `locked` back to its
+own D through an inverter, a nand3b and an o211ai (0.18 ns). The lock flop now drives seven gate
+inputs, against five before, because ABC mapped the decode afresh with the back-to-back read term
+in it.
+
+With EQ added and the ISOLATE gate still on `isolate_off_rise`, the flow missed setup by 0.0051 ns
+at `isolate_off_fall`. The ISOLATE gate now takes `reading`, so `isolate_off_rise` drives its copy
+alone (`doc/notes/flow-half-cycle-slack.md`).
 
 The sequencer with a busy flag and a two-bit counter missed setup by 0.41 ns in this flow, and
 `doc/notes/flow-setup-slack.md` records that miss, what was tried and the change that closed it.

@@ -77,7 +77,7 @@ A layout that holds the capacitor must follow these conventions:
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 
-`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 57.2 um (3251 um2). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 58.2 um (3307 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
 
 The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
 
@@ -91,23 +91,24 @@ The parts lie bottom to top in this order:
 | capacitors | the two `vppcap` cells between three VSS shields, on a substrate tap ring |
 | plate channel | `outn` and `outp` between the two halves of each auto-zero switch; `inp` and `inn` run straight down to plate B |
 | switch row | PMOS switch dummy and switch, then NMOS switch, dummy, pair dummy and input pair |
-| preamp channel | AZ, `az_n`, the outputs and `tail` |
-| load row | AZ inverter PMOS, helper and load, then AZ inverter NMOS and tail |
-| latch input channel | outputs, latch outputs and the clocks around them |
+| preamp channel | AZ, `az_n`, the outputs, `tail` and EQ |
+| load row | AZ inverter PMOS, helper and load, then the output equalizer's EQ device and guard, AZ inverter NMOS and tail |
+| latch input channel | the equalizer's inner nodes, then outputs, latch outputs and the clocks around them |
 | latch row | StrongARM `xnp`, tail, dummy and the interdigitated input pair |
 | latch node channel | StrongARM drains, outputs and tail |
 | latch load row | drain reset, output reset and `xpp` |
 | latch output channel | SAE, latch outputs, `nq`, `nb`, DOUT and DOUT_N |
 | NAND rows | the set-reset latch, NMOS below its inputs and PMOS above them |
 
-Each device sends its gate to the channel on one side and both diffusion straps to the channel on the other, in met1 stubs that cross the guard ring's li1. The tracks are met2, and met3 links join a net's tracks in different channels. A strap on the supply is tied to the guard ring beside it, a diode-connected load joins its gate to its drain in the device, and a dummy is covered by one met1 plate from ring to ring. VDD and VSS are met3 rails on both sides, fed by a met2 strap from the outer guard ring of every group and from each outer shield. The script checks every routing shape against those of other nets before it writes the cell.
+Each device sends its gate to the channel on one side and both diffusion straps to the channel on the other, in met1 stubs that cross the guard ring's li1. The tracks are met2, and met3 links join a net's tracks in different channels. A strap on the supply is tied to the guard ring beside it, a diode-connected load joins its gate to its drain in the device, and a dummy is covered by one met1 plate from ring to ring. The output equalizer's devices are the ones of the load row that are turned over, so that their gates reach EQ and `az_n` in the preamp channel and their straps reach the outputs and the stack's inner node in the latch input channel. VDD and VSS are met3 rails on both sides, fed by a met2 strap from the outer guard ring of every group and from each outer shield. The script checks every routing shape against those of other nets before it writes the cell.
 
 ### Matching
 
 - The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.2 by 1 um each. The StrongARM's pair is split into fingers of 2 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
 - The auto-zero switches and their charge-injection dummies, the loads, the helpers and every other side device are mirrored between the halves. The tails, the AZ inverter and the PMOS of the ISOLATE inverter are split into two fingers, one in each half.
+- The output equalizer is two series stacks, one in each half. The left stack lies at the outer end of the NMOS group of the load row as `xequalizep` (`outp`, EQ, `equalize_p`) and then `xguardp` (`equalize_p`, `az_n`, `outn`), and the right stack is its mirror image with `xequalizen` and `xguardn`. The inner node joins the two neighbouring straps on a short track of its own at the bottom of the latch input channel, which `equalize_p` and `equalize_n` share as the two halves of one line. Each output therefore meets an EQ device in one half and a guard in the other. No equalizer net reaches below the preamp channel, so the stacks stay clear of `inp` and `inn`.
 - Plate B of each capacitor faces the switch row, and each gate node is plate B's spine, the pair's gate stub and the switch straps' stubs straight onto it. The two routes are mirror images of the same length with the same neighbours.
-- Every clock track is symmetric about the axis. Where two nets must cross, as the outputs do in the latch input channel, their tracks are exact mirror images, and the tracks above and below the pair are mirror images of each other, so AZ, PA_EN and SAE are drawn twice there (doc/notes/crossing-tracks.md).
+- Every clock track is symmetric about the axis. Where two nets must cross, as the outputs do in the latch input channel, their tracks are exact mirror images, and the tracks above and below the pair are mirror images of each other, so AZ, PA_EN and SAE are drawn twice there (doc/notes/crossing-tracks.md). A stub or met3 link that lands on one track of such a pair runs on past the other, so the two nets' met1 and met3 differ only in their vias (doc/notes/equalizer-placement.md).
 - Both spines of each capacitor run its full width, and a VSS shield of met1 to met4 stands 2 um from each side, so that the two capacitors look alike to the wiring around them although they are not mirrored (doc/notes/capacitor-edges.md).
 
 ### Ports
@@ -118,40 +119,79 @@ Every port is a metal shape of the top cell with a pin shape and a text label.
 |---|---|---|
 | SBL, SBLB | met2 | bitline channel, the upper track, above each isolation switch |
 | ISOLATE | met2 | bottom channel, the upper track |
-| AZ, PA_EN, SAE | met2 | latch input channel, the lowest three tracks |
+| AZ, PA_EN, SAE | met2 | latch input channel, the three tracks above the equalizer's inner nodes |
+| EQ | met2 | preamp channel, the upper track, between the gates of the two EQ devices |
 | DOUT, DOUT_N | met2 | top channel |
 | VSS | met3 | the outer rail on the left; the right one is joined through the cell |
 | VDD | met3 | the inner rail on the right; the left one is joined through the cell |
 
 ### Extracted figures
 
-`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 558 fF of wiring capacitance. The two gate nodes carry the same load to within 2 aF:
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 575 fF of wiring capacitance. The two gate nodes carry the same load to within 2 aF:
 
 | Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
 |---|---|---|
 | its plate A, the storage capacitance | 150950 | 150950 |
-| VSS, plate B to the substrate and shields included | 15855 | 15856 |
-| its own preamplifier output | 1045 | 1045 |
-| VDD | 770 | 770 |
+| VSS, plate B to the substrate and shields included | 15851 | 15852 |
+| its own preamplifier output | 1046 | 1046 |
+| VDD | 752 | 752 |
 | AZ | 182.7 | 183.9 |
-| `az_n` | 115.1 | 114.3 |
+| `az_n` | 120.2 | 119.4 |
 | `tail` | 69.7 | 69.7 |
 | the other gate node | 36 | 36 |
-| PA_EN | 2.8 | 2.8 |
-| SAE, ISOLATE, `isolate_n` | 0 | 0 |
-| total | 169026 | 169027 |
+| EQ | 6.2 | 6.2 |
+| the other preamplifier output | 3.8 | 3.8 |
+| PA_EN | 2.0 | 2.0 |
+| SAE, ISOLATE, `isolate_n`, `equalize_p`, `equalize_n` | 0 | 0 |
+| total | 169020 | 169022 |
 
-Without the devices' own capacitance, the wiring alone would give an attenuation of 150.95 / 169.03 = 0.893. The clocks' imbalance between the two sides is:
+Without the devices' own capacitance, the wiring alone would give an attenuation of 150.95 / 169.02 = 0.893. The clocks' imbalance between the two sides is:
 
 | Clock | `inp` less `inn` (aF) | `outp` less `outn` (aF) | `latchp` less `latchn` (aF) |
 |---|---|---|---|
-| AZ | -1.2 | 2.5 | -67.9 |
-| `az_n` | 0.8 | 0.3 | 0 |
-| PA_EN | 0.0 | 6.9 | -6.1 |
-| SAE | 0 | -22.4 | -26.9 |
+| AZ | -1.2 | 0.3 | 0.0 |
+| `az_n` | 0.8 | 0.1 | 0 |
+| PA_EN | 0.0 | 0.3 | -1.1 |
+| EQ | 0.0 | 0.4 | 0 |
+| SAE | 0 | -4.3 | -0.2 |
 | ISOLATE, `isolate_n` | 0 | 0 | 0 |
 
-A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.79 and 5.89 fF and its outputs 13.76 and 13.86 fF.
+A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.96 fF each and its outputs 14.01 and 13.92 fF. The preamplifier outputs carry 20.22 fF each, and `outp` carries 0.8 aF less than `outn`. Each net is compared with its mirror image:
+
+| Coupling of `outp` to | (aF) | Coupling of `outn` to | (aF) | `outp` less `outn` (aF) |
+|---|---|---|---|---|
+| VSS | 5381.8 | VSS | 5381.2 | 0.6 |
+| SAE | 3376.9 | SAE | 3381.3 | -4.3 |
+| `outn` | 3278.2 | `outp` | 3278.2 | 0 |
+| VDD | 2487.7 | VDD | 2485.7 | 2.0 |
+| `az_n` | 1822.8 | `az_n` | 1822.7 | 0.1 |
+| `inn` | 1046.3 | `inp` | 1046.3 | 0 |
+| AZ | 853.3 | AZ | 853.0 | 0.3 |
+| PA_EN | 455.7 | PA_EN | 455.4 | 0.3 |
+| EQ | 330.8 | EQ | 330.5 | 0.4 |
+| `equalize_n`, at its guard | 325.4 | `equalize_p`, at its guard | 325.2 | 0.2 |
+| `equalize_p`, at its EQ device | 320.6 | `equalize_n`, at its EQ device | 320.3 | 0.3 |
+| `tail` | 159.1 | `tail` | 159.0 | 0.0 |
+| `latchp` | 114.2 | `latchn` | 114.6 | -0.4 |
+| StrongARM tail | 101.4 | StrongARM tail | 101.5 | -0.1 |
+| `drainp` | 90.2 | `drainn` | 90.1 | 0.2 |
+| `latchn` | 73.3 | `latchp` | 73.5 | -0.2 |
+| `inp` | 3.8 | `inn` | 3.8 | 0 |
+| total | 20221.3 | | 20222.1 | -0.8 |
+
+### Sign-off of the sense amplifier
+
+`signoff run signoff/sense_amp.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match ("Circuits match uniquely", 57 devices and 29 nets on each side in Netgen's summary, reported by signoff as 46 devices and 11 ports), extraction, and both rows met on the extracted cell. The smaller storage capacitance is 151 fF against a minimum of 25 fF, and `sense_delay` (SAE to DOUT at a 60 mV split, at most 2.0 ns) is:
+
+| Corner | sense_delay (ns) |
+|---|---|
+| tt | 0.472 |
+| ss_cold | 0.980 |
+| ff_hot | 0.324 |
+| sf_cold | 0.768 |
+| fs_hot | 0.636 |
+
+The same run gave 0.962 ns at ss_cold on the cell without an output equalizer, and 0.963 ns with the earlier equalizer, a single device split into one finger in each half.
 
 ### Resizing
 

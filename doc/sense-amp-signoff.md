@@ -21,7 +21,7 @@ and is not listed, so that it is not counted as a part of the cell.
 
 The schematics of the parts hold no estimated wire capacitors, because LVS flattens the parts into
 the cell and refuses every ideal element. LVS drops the four input-pair dummies as shorted devices
-and merges the split fingers, and then matches 42 devices on 26 nets.
+and merges the split fingers, and Netgen then reports 54 devices on 27 nets in each netlist.
 
 ## Netlist seen by the benches
 
@@ -38,7 +38,7 @@ as `net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`.
 what `scripts/bitline_load.py` measures from SBL through the mux without the precharge, and a
 precharge instance on the pair. DOUT drives a sky130_fd_sc_hd__dfxtp_1. PA_EN, ISOLATE, PRE_N, AZ
 and SAE come through kit inverters with 50 ps source edges, in the read sequence with T = 2.5 ns,
-starting from a write's control state with PA_EN high.
+starting from the idle state after a write (PA_EN high, AZ closed). EQ is held low.
 
 A 5 fF injection capacitor, part of the 21.7 fF, pulls one bitline down by a voltage step at the
 wordline time. The deck searches the step for each polarity until the split at SAE is the row's
@@ -55,18 +55,18 @@ the lines is not counted. DOUT starts opposite to the expected value, so every r
 A wrong or missing decision prints an error line and no `delay_ns`. The deck probes only `sbl`,
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
-The figures below are from `signoff run signoff/sense_amp.toml -j 2 --out build/signoff/sense_amp`,
-on the extracted cell with the sizes of `doc/notes/offset-margin.md` and the write state of
-`doc/notes/gate-common-mode.md`. The run ended in SIGNOFF PASS. The extraction loads each
-StrongARM output with about 13.8 fF of wiring.
+The figures below are from `signoff run signoff/sense_amp.toml -j 2`, on the extracted cell with
+the sizes of `doc/notes/offset-margin.md` and the output equalizer of
+`doc/notes/idle-and-reset.md`. The run ended in SIGNOFF PASS, with DRC clean in KLayout and Magic,
+LVS matched and pex done. The extraction loads each StrongARM output with about 13.8 fF of wiring.
 
-| Corner | split (mV) | DOUT rising (ns) | DOUT falling (ns) | delay_ns |
-|---|---|---|---|---|
-| tt | 60.15 | 0.384 | 0.466 | 0.466 |
-| ss_cold | 60.24 | 0.842 | 0.962 | 0.962 |
-| ff_hot | 60.32 | 0.259 | 0.322 | 0.322 |
-| sf_cold | 60.25 | 0.667 | 0.757 | 0.757 |
-| fs_hot | 60.43 | 0.501 | 0.624 | 0.624 |
+| Corner | delay_ns |
+|---|---|
+| tt | 0.470 |
+| ss_cold | 0.963 |
+| ff_hot | 0.323 |
+| sf_cold | 0.759 |
+| fs_hot | 0.631 |
 
 ## Storage capacitance bench
 

@@ -19,6 +19,8 @@ nearer the dummies and the latch tail than `outn`.
 Every pair of crossing tracks is drawn as exact mirror images, and the tracks on either side of
 the pair are mirror images of each other: AZ, PA_EN and SAE are drawn twice in the latch-input
 channel, around `outp` and `outn`, and AZ once more above `latchp`. The StrongARM pair lies as
-A B | A B, so the whole cell, the capacitors apart, mirrors with p and n nets exchanged. The
-remaining difference on the outputs is 29 aF from SAE, because `outp` takes one stub from below
-and two from above while its track lies below `outn`'s.
+A B | A B, so the whole cell, the capacitors apart, mirrors with p and n nets exchanged. A
+difference of 29 aF from SAE on the outputs remained, because `outp` took one stub from below and
+two from above while its track lay below `outn`'s. Every stub and link that lands on one track of
+a crossing pair now runs on past the other track (doc/notes/equalizer-placement.md), and with
+the equalizer stacks drawn the outputs differ by 4.3 aF from SAE (doc/layout.md).
