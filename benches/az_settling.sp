@@ -18,6 +18,7 @@ xisolate isolate_b 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
 xpre_n pre_n_b 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 xaz az_b 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
 xsae sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xeq high 0 0 vdd vdd eq sky130_fd_sc_hd__inv_1
 xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
 xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
 
@@ -38,7 +39,7 @@ xprecharge_dummy bl1 blb1 pre_n vdd precharge
 cdummy bl1 0 12.9f    $ whole load of one line, cells and wire
 cdummyb blb1 0 12.9f  $ same as cdummy
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
-xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
+xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1
 
 * start the output latch low

@@ -17,6 +17,7 @@ xisolate isolate_b 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
 xpre_n pre_n_b 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 xaz az_b 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
 xsae sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xeq hold_b 0 0 vdd vdd eq sky130_fd_sc_hd__inv_1
 xhold hold_b 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 
 * common-mode replica: a preamplifier through the same read, its latch held in reset
@@ -24,7 +25,7 @@ xhold hold_b 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 xprecharge sbl sblb pre_n vdd precharge
 cbitline sbl 0 21.7f    $ column and mux seen from SBL, as in the stability bench
 cbitlineb sblb 0 21.7f  $ same as cbitline
-xreplica sbl sblb capp capn inp inn outp outn outn outp isolate az pa_en vdd 0 preamp
+xreplica sbl sblb capp capn inp inn outp outn outn outp isolate az pa_en eq vdd 0 preamp
 xcapp capp inp 0 vppcap
 xcapn capn inn 0 vppcap
 xreplica_latch outp outn hold replica_p replica_n vdd 0 strongarm

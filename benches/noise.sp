@@ -12,6 +12,7 @@ xisolate high 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
 xaz az_input 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
 xpa_en low 0 0 vdd vdd pa_en sky130_fd_sc_hd__inv_1
 xsae high 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xeq high 0 0 vdd vdd eq sky130_fd_sc_hd__inv_1
 xpre_n low 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
 xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
@@ -30,7 +31,7 @@ xprecharge_dummy bl1 blb1 high vdd precharge
 cdummy bl1 0 12.9f    $ same as cbitline
 cdummyb blb1 0 12.9f  $ same as cbitline
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
-xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
+xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 
 .control
 let supply = @vdd[dc]

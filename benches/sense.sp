@@ -13,11 +13,13 @@ visolate_b isolate_b 0 pwl(0 0 {start+0.5*t} 0 {start+0.5*t+50p} {vdd})
 vpre_n_b pre_n_b 0 pwl(0 {vdd} {start+t} {vdd} {start+t+50p} 0 {start+4*t} 0 {start+4*t+50p} {vdd})
 vaz_b az_b 0 pwl(0 0 {start+1.5*t} 0 {start+1.5*t+50p} {vdd})
 vsae_b sae_b 0 pwl(0 {vdd} {start+3*t} {vdd} {start+3*t+50p} 0 {start+4.5*t} 0 {start+4.5*t+50p} {vdd})
+veq_b eq_b 0 pwl(0 0 {start+2*t} 0 {start+2*t+50p} {vdd} {start+4*t} {vdd} {start+4*t+50p} 0)
 xpa_en pa_en_b 0 0 vdd vdd pa_en sky130_fd_sc_hd__inv_1
 xisolate isolate_b 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
 xpre_n pre_n_b 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 xaz az_b 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
 xsae sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xeq eq_b 0 0 vdd vdd eq sky130_fd_sc_hd__inv_1
 
 * bitline split: a charge step at the wordline time pulls one sense bitline down
 * The injection capacitor is part of the line's measured load, and its source holds it to ground.
@@ -34,7 +36,7 @@ cbitlineb sblb 0 16.7f  $ same as cbitline
 
 * sense amplifier, with a flop as the output load
 vhigh high 0 {vdd}
-xsense sbl sblb isolate az pa_en sae dout dout_n vdd 0 sense_amp
+xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1
 
 * start the output latch opposite to the expected decision, so that every read must move DOUT

@@ -12,6 +12,7 @@ xisolate high 0 0 vdd vdd isolate sky130_fd_sc_hd__inv_1
 xaz low 0 0 vdd vdd az sky130_fd_sc_hd__inv_1
 xpa_en low 0 0 vdd vdd pa_en sky130_fd_sc_hd__inv_1
 xsae high 0 0 vdd vdd sae sky130_fd_sc_hd__inv_1
+xeq high 0 0 vdd vdd eq sky130_fd_sc_hd__inv_1
 xpre_n high 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 
 * sense bitlines, precharged, with the selected column's load
@@ -20,29 +21,14 @@ cbitline sbl 0 21.7f    $ column and mux seen from SBL without the precharge, 21
 cbitlineb sblb 0 21.7f  $ same as cbitline
 
 * preamplifier with both feedback paths broken: xp/xn feed the switches, yp/yn are the outputs
-xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en vdd_preamp 0 preamp
+xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en eq vdd_preamp 0 preamp
+
+* storage capacitors from the estimate view
+* scripts/stability_bench.py replaces both with the extracted sense_amp's capacitors, wiring included.
 xcapp capp inp 0 vppcap_estimate
 xcapn capn inn 0 vppcap_estimate
 xlatch yn yp sae latchp latchn vdd 0 strongarm
 xhold latchn latchp dout dout_n vdd 0 srlatch
-
-* wiring of the drawn sense amplifier, which this bench cannot use because it breaks the loop
-* Values are from the extraction in signoff run signoff/sense_amp.toml, less the capacitors' own
-* (13.8 fF a plate to VSS); nets that are
-* quiet in the auto-zero phase are taken as ground.
-cwireinp inp 0 3.2f         $ gate node to VSS, VDD and the clocks
-cwireinn inn 0 3.2f         $ same as cwireinp
-cwirefbp inp yp 1.0f        $ gate node to its own preamplifier output
-cwirefbn inn yn 1.0f        $ same as cwirefbp
-cwireoutp yn 0 12.4f        $ output strap to the latch inputs and the clock tracks beside it
-cwireoutn yp 0 12.4f        $ same as cwireoutp
-cwireout yn yp 2.9f         $ the two outputs, which cross in the latch input channel
-cwirecapp capp 0 1.5f       $ plate A strap to the isolation switch and keeper
-cwirecapn capn 0 1.5f       $ same as cwirecapp
-cwirelatchp latchp 0 13.8f  $ StrongARM outputs, which run to the set-reset latch
-cwirelatchn latchn 0 13.8f  $ same as cwirelatchp
-cwiredout dout 0 4.7f       $ set-reset latch outputs
-cwiredoutn dout_n 0 4.7f    $ same as cwiredout
 
 * injection, differential
 vinjp xp yp dc 0 ac 1

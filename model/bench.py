@@ -30,9 +30,11 @@ MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 # StrongARM's pair and cross-coupled NMOS gave the slope of the 10 mV step within 1.5 %.
 STEP = 0.01
 
-# Sample point and search of benches/offset.sp. The search's source bracket of +-0.15 V is
-# +-10 mV of bitline signal, and 10 steps close it to 20 uV.
-SAMPLE_TIME = "8.74n"
+# Sample points and search of benches/offset.sp, from the start of its read under test, which the
+# deck gives as the source vstart. The search's source bracket of +-0.15 V is +-10 mV of bitline
+# signal, and 10 steps close it to 20 uV.
+TIMES = {"before": "3.65n", "az": "3.75n", "sample": "7.49n", "sae": "7.5n", "gain_end": "7.55n",
+         "decision": "12.15n", "end": "12.25n"}
 SEARCH_BOUND = 0.15
 SEARCH_STEPS = 10
 SEARCH_JOBS = 6
@@ -104,17 +106,24 @@ def deck(title, circuit, control):
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
+def time_lines():
+    """Vectors time_NAME for each point of TIMES, after the deck's own start."""
+    lines = ["let start = @vstart[dc]"]
+    lines += [f"let time_{name} = start + {offset}" for name, offset in TIMES.items()]
+    return lines
+
+
 def sample(tag):
     return [
         "destroy all",
-        "tran 10p 8.8n",
+        "tran 10p $&time_gain_end",
         "let bitline_difference = v(bl) - v(blb)",
         f"let gate_difference = v({INSTANCE}.inp) - v({INSTANCE}.inn)",
         f"let output_difference = v({INSTANCE}.outp) - v({INSTANCE}.outn)",
-        "meas tran bitline_before find bitline_difference at=4.9n",
-        f"meas tran bitline_after find bitline_difference at={SAMPLE_TIME}",
-        f"meas tran gate_at find gate_difference at={SAMPLE_TIME}",
-        f"meas tran output_at find output_difference at={SAMPLE_TIME}",
+        "meas tran bitline_before find bitline_difference at=$&time_before",
+        "meas tran bitline_after find bitline_difference at=$&time_sample",
+        "meas tran gate_at find gate_difference at=$&time_sample",
+        "meas tran output_at find output_difference at=$&time_sample",
         f"echo \"sample {tag} $&bitline_before $&bitline_after $&gate_at $&output_at\"",
     ]
 
@@ -122,7 +131,8 @@ def sample(tag):
 def gain_deck():
     """The kit's mismatch coefficients, and the bitline, gate and output differences at SAE
     without and with a 40 mV source step, for alpha and the gate-to-output gain."""
-    control = [f"save v(bl) v(blb) v({INSTANCE}.inp) v({INSTANCE}.inn) v({INSTANCE}.outp) v({INSTANCE}.outn)"]
+    control = [f"save v(bl) v(blb) v({INSTANCE}.inp) v({INSTANCE}.inn) v({INSTANCE}.outp) v({INSTANCE}.outn)",
+               *time_lines()]
     for name in MODELS:
         control += [f"let value = @vcoefficient_{name}[dc]", f"echo \"coefficient {name} $&value\""]
     # sample without and with the source step
@@ -139,7 +149,8 @@ def search_deck(searches, devices):
     and taken back after its search, so nothing depends on what reset keeps."""
     control = [f"save v(bl) v(blb) v(dout) v({INSTANCE}.outp) v({INSTANCE}.outn)",
                "let shifted = 0", "let middle = 0", "let low_bound = 0", "let high_bound = 0",
-               "let count = 0", "let decision = 0", "let half = @vdd[dc] / 2", *base_lines(devices)]
+               "let count = 0", "let decision = 0", "let half = @vdd[dc] / 2", *time_lines(),
+               *base_lines(devices)]
     for tag, index, step in searches:
         # bisect the source with the device's threshold raised
         control += [
@@ -155,13 +166,13 @@ def search_deck(searches, devices):
             control += ["  " + line for line in alter_lines(index, devices[index], step)]
         control += [
             "  destroy all",
-            "  tran 10p 13.5n",
+            "  tran 10p $&time_end",
             "  let bitline_difference = v(bl) - v(blb)",
             f"  let input_difference = v({INSTANCE}.outp) - v({INSTANCE}.outn)",
-            "  meas tran bitline_az find bitline_difference at=5.0n",
-            "  meas tran bitline_sae find bitline_difference at=8.75n",
-            f"  meas tran input_sae find input_difference at={SAMPLE_TIME}",
-            "  meas tran dout_end find v(dout) at=13.4n",
+            "  meas tran bitline_az find bitline_difference at=$&time_az",
+            "  meas tran bitline_sae find bitline_difference at=$&time_sae",
+            "  meas tran input_sae find input_difference at=$&time_sample",
+            "  meas tran dout_end find v(dout) at=$&time_decision",
             "  let signal = bitline_sae - bitline_az",
             "  let decision = dout_end",
             f"  echo \"step {tag} $&count $&middle $&signal $&input_sae $&dout_end\"",

@@ -98,7 +98,7 @@ SENSE = "\n".join([
     ".ends vppcap",
     f"vaz az 0 dc {SUPPLY}",
     "vgate gate 0 dc 0",
-    "xsense probe other 0 az high 0 dout dout_n vdd 0 sense_amp",
+    "xsense probe other 0 az high 0 0 dout dout_n vdd 0 sense_amp",
     "rholdp xsense.inp gate 1g",
     "rholdn xsense.inn gate 1g",
     "xwdriver probe other 0 0 vdd 0 wdriver",

@@ -8,6 +8,9 @@ from pathlib import Path
 PERIOD = 2.5e-9
 FIRST_EDGE = 1.25e-9          # first rising clock edge at the source
 FIRST_OPERATION_EDGE = 4      # two edges of reset, two of synchronous release
+RESET_WAIT = 8                # cycles from PA_EN rising to the first read after reset
+RESET_LOW = 2                 # cycles that a reset within a bench holds RST_N low
+LONG_IDLE = 10                # cycles, longer than the auto-zero loop's settling from a rail
 EDGE = 50e-12                 # rise and fall of every bench source
 WORDLINE_DELAY = 0.15e-9      # WL_EN lags its clock edge by about this much
 WRITE_PULSE = 1.1e-9          # whole WL_EN window, less the delay
@@ -20,25 +23,34 @@ SEARCH_STEPS = 14
 
 @dataclass
 class Operation:
-    kind: str                 # "read" or "write"
-    row: int
-    value: int                # data written, or data expected
+    kind: str                 # "read", "write", "idle" or "reset"
+    row: int = 0
+    value: int = 0            # data written, or data expected
+    cycles: int = 4           # clock cycles before the next operation may start
 
 
 def edge_time(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def start_time(position):
-    return edge_time(FIRST_OPERATION_EDGE + 4 * position)
+def start_times(operations):
+    """Start of each operation, from the first edge after the reset wait."""
+    edge = FIRST_OPERATION_EDGE + RESET_WAIT
+    times = []
+    for operation in operations:
+        times.append(edge_time(edge))
+        edge += operation.cycles
+    return times
 
 
 def end_time(operations):
-    return start_time(len(operations)) + PERIOD
+    if operations[-1].kind not in ("read", "write"):
+        raise ValueError("a bench must end with a read or a write")
+    return start_times(operations)[-1] + 5 * PERIOD
 
 
-def wordline_time(position):
-    return start_time(position) + 2 * PERIOD + WORDLINE_DELAY
+def wordline_time(start):
+    return start + 2 * PERIOD + WORDLINE_DELAY
 
 
 def pwl(points, name, node):
@@ -48,8 +60,8 @@ def pwl(points, name, node):
     for time, new_level in points[1:]:
         if new_level == level:
             continue
-        text.append(f"{time:.4g} {level}")
-        text.append(f"{time + EDGE:.4g} {new_level}")
+        text.append(f"{time:.6g} {level}")
+        text.append(f"{time + EDGE:.6g} {new_level}")
         level = new_level
     body = " ".join(text)
     return f"{name} {node} 0 pwl({body})"
@@ -57,8 +69,7 @@ def pwl(points, name, node):
 
 def request_source(operations, kind, name, node):
     points = [(0, 0)]
-    for position, operation in enumerate(operations):
-        start = start_time(position)
+    for operation, start in zip(operations, start_times(operations)):
         if operation.kind == kind:
             points += [(start - PERIOD / 2, "{vdd}"), (start + PERIOD / 2, 0)]
     return pwl(points, name, node)
@@ -67,10 +78,9 @@ def request_source(operations, kind, name, node):
 def data_source(operations):
     """DIN holds the write data around the sampling edge only, then turns over."""
     points = [(0, 0)]
-    for position, operation in enumerate(operations):
+    for operation, start in zip(operations, start_times(operations)):
         if operation.kind != "write":
             continue
-        start = start_time(position)
         level = "{vdd}" if operation.value else 0
         opposite = 0 if operation.value else "{vdd}"
         points += [(start - PERIOD / 2, level), (start + PERIOD / 2, opposite), (start + 3.5 * PERIOD, 0)]
@@ -79,9 +89,8 @@ def data_source(operations):
 
 def row_select_source(operations, row):
     points = [(0, 0)]
-    for position, operation in enumerate(operations):
-        if operation.row == row:
-            start = start_time(position)
+    for operation, start in zip(operations, start_times(operations)):
+        if operation.kind in ("read", "write") and operation.row == row:
             points += [(start + PERIOD / 2, "{vdd}"), (start + 3.5 * PERIOD, 0)]
     return pwl(points, f"vrow{row}", f"row{row}")
 
@@ -89,16 +98,16 @@ def row_select_source(operations, row):
 def wordline_source(operations, row):
     """Wordline pulse from 2.0 T, with the searched width on reads."""
     text = ["0 0"]
-    for position, operation in enumerate(operations):
-        if operation.row != row:
+    for operation, start in zip(operations, start_times(operations)):
+        if operation.kind not in ("read", "write") or operation.row != row:
             continue
-        rise = wordline_time(position)
+        rise = wordline_time(start)
         if operation.kind == "write":
-            width = f"{WRITE_PULSE:.4g}"
+            width = f"{WRITE_PULSE:.6g}"
         else:
             width = "width_one" if operation.value else "width_zero"
-        text.append(f"{{{rise:.4g}}} 0 {{{rise + EDGE:.4g}}} {{vdd}}")
-        text.append(f"{{{rise:.4g}+{width}}} {{vdd}} {{{rise + EDGE:.4g}+{width}}} 0")
+        text.append(f"{{{rise:.6g}}} 0 {{{rise + EDGE:.6g}}} {{vdd}}")
+        text.append(f"{{{rise:.6g}+{width}}} {{vdd}} {{{rise + EDGE:.6g}+{width}}} 0")
     if len(text) == 1:
         text.append("1n 0")
     return f"vwordline{row} wordline_source{row} 0 pwl({' '.join(text)})"
@@ -108,7 +117,8 @@ def cell_initial_conditions(operations):
     """Start each cell opposite to its first write, or as its first read expects."""
     lines = []
     for row in range(ROWS):
-        first = next((operation for operation in operations if operation.row == row), None)
+        first = next((operation for operation in operations
+                      if operation.kind in ("read", "write") and operation.row == row), None)
         if first is None:
             value = 0
         elif first.kind == "write":
@@ -121,7 +131,16 @@ def cell_initial_conditions(operations):
     return lines
 
 
-def header(title, searched):
+def reset_source(operations):
+    """RST_N low from time zero and for each reset operation, each release between two edges."""
+    points = [(0, 0), (edge_time(1) + PERIOD / 2, "{vdd}")]
+    for operation, start in zip(operations, start_times(operations)):
+        if operation.kind == "reset":
+            points += [(start + PERIOD / 2, 0), (start + (RESET_LOW + 0.5) * PERIOD, "{vdd}")]
+    return pwl(points, "vreset", "reset_source")
+
+
+def header(title, searched, operations):
     lines = [
         title,
         "* Generated by scripts/write_benches.py, which is the file to edit.",
@@ -137,9 +156,9 @@ def header(title, searched):
         "vbench vbench 0 {vdd}",
         "",
         "* clock and requests through kit buffers",
-        f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         "xclock clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
-        f"vreset reset_source 0 pwl(0 0 {edge_time(1) + PERIOD / 2:.4g} 0 {edge_time(1) + PERIOD / 2 + EDGE:.4g} {{vdd}})",
+        reset_source(operations),
         "xreset reset_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
         "xread read_source 0 0 vbench vbench read sky130_fd_sc_hd__buf_2",
         "xwrite write_source 0 0 vbench vbench write sky130_fd_sc_hd__buf_2",
@@ -193,15 +212,15 @@ def circuit(operations, searched):
 def read_checks(operations):
     """Count reads whose DOUT differs from the data expected."""
     lines = ["let errors = 0", "let half = @vdd[dc] / 2"]
-    for position, operation in enumerate(operations):
+    for position, (operation, start) in enumerate(zip(operations, start_times(operations))):
         if operation.kind != "read":
             continue
-        time = start_time(position) + DECISION_TIME
+        time = start + DECISION_TIME
         lines += [
             f"let dout_{position} = -1",
-            f"meas tran dout_{position} find v(dout) at={time:.4g}",
+            f"meas tran dout_{position} find v(dout) at={time:.6g}",
             f"if dout_{position} < -0.5",
-            f"  echo \"error: no DOUT for the read at {time:.4g} s\"",
+            f"  echo \"error: no DOUT for the read at {time:.6g} s\"",
             f"  let errors = errors + 100",
             "end",
             f"if dout_{position} {'<' if operation.value else '>'} half",
@@ -218,7 +237,8 @@ def swing_search(operations):
     for value in (1, 0):
         positions[value] = next(position for position, operation in enumerate(operations)
                                 if operation.kind == "read" and operation.value == value)
-    search_end = start_time(max(positions.values())) + 4 * PERIOD
+    starts = start_times(operations)
+    search_end = starts[max(positions.values())] + 4 * PERIOD
     names = {1: "one", 0: "zero"}
     lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2"]
     for name in names.values():
@@ -233,7 +253,7 @@ def swing_search(operations):
         "  alterparam width_one = $&width_one_now",
         "  alterparam width_zero = $&width_zero_now",
         "  reset",
-        f"  tran 50p {search_end:.4g}",
+        f"  tran 50p {search_end:.6g}",
         "  let bitline_difference = v(xdut.bl0) - v(xdut.blb0)",
     ]
     for value, name in names.items():
@@ -246,7 +266,7 @@ def swing_search(operations):
             "    break",
             "  end",
             f"  meas tran difference_{name} find bitline_difference at=$&sae_{name}",
-            f"  meas tran before_{name} find bitline_difference at={wordline_time(positions[value]):.4g}",
+            f"  meas tran before_{name} find bitline_difference at={wordline_time(starts[positions[value]]):.6g}",
             f"  let swing_{name}_now = abs(difference_{name} - before_{name})",
         ]
     lines += [
@@ -318,6 +338,15 @@ def write_cycle(row, value):
     return Operation("write", row, value)
 
 
+def idle(cycles):
+    return Operation("idle", cycles=cycles)
+
+
+def reset():
+    """RST_N low for RESET_LOW cycles, its synchronous release, and the wait before a read."""
+    return Operation("reset", cycles=RESET_LOW + 3 + RESET_WAIT)
+
+
 def function_operations(rows):
     operations = [write_cycle(row, (index + 1) % 2) for index, row in enumerate(rows)]
     operations += [read_cycle(row, (index + 1) % 2) for index, row in enumerate(rows)]
@@ -326,16 +355,59 @@ def function_operations(rows):
     return operations
 
 
+def gapped_function_operations(rows):
+    """Writes and reads with idle gaps of one cycle and of a long idle after each kind, and a read
+    right after a reset."""
+    operations = [write_cycle(row, (index + 1) % 2) for index, row in enumerate(rows)]
+    operations.append(idle(1))
+    operations += [read_cycle(row, (index + 1) % 2) for index, row in enumerate(rows)]
+    operations.append(idle(LONG_IDLE))
+    operations += [write_cycle(row, index % 2) for index, row in enumerate(rows)]
+    operations.append(idle(LONG_IDLE))
+    operations += [read_cycle(row, index % 2) for index, row in enumerate(rows[:2])]
+    operations.append(idle(1))
+    operations += [read_cycle(row, index % 2) for index, row in enumerate(rows[2:], 2)]
+    operations.append(reset())
+    operations.append(read_cycle(rows[0], 0))
+    return operations
+
+
 def read_operations():
+    """Reads of both values, each after a reset, a read and a write, back to back, after one idle
+    cycle and after a long idle."""
+    one, zero = ROW_ONE, ROW_ZERO
     return [
-        read_cycle(ROW_ONE, 1),
-        read_cycle(ROW_ZERO, 0),
-        write_cycle(ROW_ONE, 0),
-        read_cycle(ROW_ONE, 0),
-        read_cycle(ROW_ONE, 0),
-        write_cycle(ROW_ZERO, 1),
-        read_cycle(ROW_ZERO, 1),
-        read_cycle(ROW_ONE, 0),
+        read_cycle(one, 1),
+        read_cycle(zero, 0),
+        write_cycle(one, 0),
+        read_cycle(one, 0),
+        read_cycle(one, 0),
+        write_cycle(zero, 1),
+        read_cycle(zero, 1),
+        read_cycle(zero, 1),
+        read_cycle(one, 0),
+        idle(1),
+        read_cycle(zero, 1),
+        idle(1),
+        read_cycle(one, 0),
+        write_cycle(one, 1),
+        idle(1),
+        read_cycle(one, 1),
+        write_cycle(zero, 0),
+        idle(1),
+        read_cycle(zero, 0),
+        idle(LONG_IDLE),
+        read_cycle(one, 1),
+        idle(LONG_IDLE),
+        read_cycle(zero, 0),
+        write_cycle(one, 0),
+        idle(LONG_IDLE),
+        read_cycle(one, 0),
+        write_cycle(zero, 1),
+        idle(LONG_IDLE),
+        read_cycle(zero, 1),
+        reset(),
+        read_cycle(one, 0),
     ]
 
 
@@ -351,7 +423,7 @@ def control(bench):
         lines += swing_search(operations)
     else:
         lines.append("let half = @vdd[dc] / 2")
-    measures = [f"tran 50p {end_time(operations):.4g}"]
+    measures = [f"tran 50p {end_time(operations):.6g}"]
     measures += getattr(sys.modules[__name__], f"measure_{bench.name}")(operations)
     if bench.searched:
         # Print no figure unless the swing was reached
@@ -368,14 +440,14 @@ def measure_swings(operations):
     """Print the swing that each read's cell develops from its wordline to SAE, in mV."""
     lines = ["let bitline_difference = v(xdut.bl0) - v(xdut.blb0)"]
     rise = 0
-    for position, operation in enumerate(operations):
+    for operation, start in zip(operations, start_times(operations)):
         if operation.kind != "read":
             continue
         rise += 1
         lines += [
             f"meas tran sae_time_{rise} when v(xdut.sae)=half rise={rise}",
             f"meas tran swing_{rise} find bitline_difference at=$&sae_time_{rise}",
-            f"meas tran before_{rise} find bitline_difference at={wordline_time(position):.4g}",
+            f"meas tran before_{rise} find bitline_difference at={wordline_time(start):.6g}",
             f"let swing_mv_{rise} = abs(swing_{rise} - before_{rise}) * 1e3",
             f"echo \"swing_mv = $&swing_mv_{rise}\"",
         ]
@@ -391,24 +463,41 @@ def measure_function(operations):
     """Count wrong reads, and print how far the gate nodes move while a write swings the bitlines."""
     lines = read_checks(operations)
     lines += ["let gate_min = 10", "let gate_max = -10"]
-    for position, operation in enumerate(operations):
+    for position, (operation, start) in enumerate(zip(operations, start_times(operations))):
         if operation.kind != "write":
             continue
         # Skip the first half cycle, where the gate still recovers from the read before
-        begin = start_time(position) + PERIOD / 2
-        end = start_time(position) + 4.5 * PERIOD
+        begin = start + PERIOD / 2
+        end = start + 4.5 * PERIOD
         for gate in ("inp", "inn"):
             lines += [
-                f"meas tran low_{gate}_{position} min v(xdut.xsense.{gate}) from={begin:.4g} to={end:.4g}",
-                f"meas tran high_{gate}_{position} max v(xdut.xsense.{gate}) from={begin:.4g} to={end:.4g}",
+                f"meas tran low_{gate}_{position} min v(xdut.xsense.{gate}) from={begin:.6g} to={end:.6g}",
+                f"meas tran high_{gate}_{position} max v(xdut.xsense.{gate}) from={begin:.6g} to={end:.6g}",
             ]
             lines += keep_extreme("gate_min", f"low_{gate}_{position}", "<")
             lines += keep_extreme("gate_max", f"high_{gate}_{position}", ">")
+    lines += measure_idle_current(operations)
     lines += [
         "echo \"gate_min_v = $&gate_min\"",
         "echo \"gate_max_v = $&gate_max\"",
         "echo \"errors = $&errors\"",
     ]
+    return lines
+
+
+def measure_idle_current(operations):
+    """Mean supply current over the last LONG_IDLE - 4 cycles of each long idle, in uA."""
+    lines = []
+    for position, (operation, start) in enumerate(zip(operations, start_times(operations))):
+        if operation.kind != "idle" or operation.cycles < LONG_IDLE:
+            continue
+        begin = start + 4 * PERIOD
+        end = start + operation.cycles * PERIOD
+        lines += [
+            f"meas tran idle_charge_{position} integ i(vdd) from={begin:.6g} to={end:.6g}",
+            f"let idle_current_ua = -idle_charge_{position} / {end - begin:.6g} * 1e6",
+            "echo \"idle_current_ua = $&idle_current_ua\"",
+        ]
     return lines
 
 
@@ -469,27 +558,32 @@ def measure_kickback(operations):
 
 
 def measure_energy(operations):
-    start = start_time(1)
+    start = start_times(operations)[1]
     return measure_swings(operations) + [
-        f"meas tran charge integ i(vdd) from={start:.4g} to={start + 4 * PERIOD:.4g}",
+        f"meas tran charge integ i(vdd) from={start:.6g} to={start + 4 * PERIOD:.6g}",
         "let energy_pj = -charge * @vdd[dc] * 1e12",
         "echo \"energy_pj = $&energy_pj\"",
     ]
 
 
+measure_energy_window = measure_energy
+
+
 def benches():
     return [
-        Bench("function", "Write and read back four words at every corner", function_operations([0, 5, 10, 15]), False),
+        Bench("function", "Write and read back four words with idle gaps and a reset at every corner",
+              gapped_function_operations([0, 5, 10, 15]), False),
         Bench("pattern", "Write and read back every word, both values", function_operations(list(range(ROWS))), False),
         Bench("read", "Reads at the searched bitline swing after writes and back to back", read_operations(), True),
         Bench("delay", "Sense-enable to output delay at the searched swing", pair_operations(), True),
         Bench("kickback", "Bitline kickback at the cell side of the mux", pair_operations(), True),
         Bench("energy", "Energy per read at the searched swing", pair_operations(), True),
+        Bench("energy_window", "Energy per read with the sequencer's whole wordline window", pair_operations(), False),
     ]
 
 
 def write_bench(bench, folder):
-    lines = header(bench.title, bench.searched) + circuit(bench.operations, bench.searched) + control(bench)
+    lines = header(bench.title, bench.searched, bench.operations) + circuit(bench.operations, bench.searched) + control(bench)
     path = folder / f"{bench.name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

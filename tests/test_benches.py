@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 from ngspice_runner import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,9 +15,10 @@ import write_benches as benches  # noqa: E402
 def dout_source(levels, operations):
     """DOUT that holds each given level around its read's decision time."""
     points = ["0 0"]
+    starts = benches.start_times(operations)
     for position, operation in enumerate(operations):
         if operation.kind == "read":
-            time = benches.start_time(position) + benches.DECISION_TIME
+            time = starts[position] + benches.DECISION_TIME
             level = levels[position]
             points.append(f"{time - 1e-9:.6g} {level}")
             points.append(f"{time + 1e-9:.6g} {level}")
@@ -36,16 +39,16 @@ def errors(output):
 
 
 OPERATIONS = [benches.read_cycle(3, 1), benches.read_cycle(12, 0), benches.write_cycle(3, 0),
-              benches.read_cycle(3, 0), benches.read_cycle(12, 1)]
+              benches.idle(1), benches.read_cycle(3, 0), benches.reset(), benches.read_cycle(12, 1)]
 
 
 def test_correct_reads_count_no_error(tmp_path):
-    levels = {0: 1.8, 1: 0.0, 3: 0.0, 4: 1.8}
+    levels = {0: 1.8, 1: 0.0, 4: 0.0, 6: 1.8}
     assert errors(run_ngspice(checks_deck(levels, OPERATIONS), tmp_path)) == 0
 
 
 def test_wrong_reads_of_both_values_are_counted(tmp_path):
-    levels = {0: 0.0, 1: 0.0, 3: 1.8, 4: 1.8}
+    levels = {0: 0.0, 1: 0.0, 4: 1.8, 6: 1.8}
     output = run_ngspice(checks_deck(levels, OPERATIONS), tmp_path)
     print(output[-400:])
     assert errors(output) == 2
@@ -56,7 +59,7 @@ def test_write_data_turns_over_after_the_sampling_edge():
     source = benches.data_source(operations)
     values = [float(value) if value != "{vdd}" else 1.8 for value in re.findall(r"[-\d.e+]+|\{vdd\}", source.split("pwl(")[1])]
     pairs = list(zip(values[0::2], values[1::2]))
-    start = benches.start_time(0)
+    start = benches.start_times(operations)[0]
     level_at_edge = [level for time, level in pairs if time <= start][-1]
     level_after = [level for time, level in pairs if time <= start + 0.6 * benches.PERIOD][-1]
     assert level_at_edge == 1.8
@@ -69,6 +72,75 @@ def test_function_pattern_writes_both_values_to_every_row():
     read = {(operation.row, operation.value) for operation in operations if operation.kind == "read"}
     assert written == {(row, value) for row in range(benches.ROWS) for value in (0, 1)}
     assert read == written
+
+
+def test_idle_and_reset_move_the_next_operation():
+    operations = [benches.read_cycle(3, 1), benches.idle(1), benches.read_cycle(3, 1), benches.reset(),
+                  benches.read_cycle(3, 1)]
+    starts = benches.start_times(operations)
+    period = benches.PERIOD
+    assert starts[0] == pytest.approx(benches.edge_time(benches.FIRST_OPERATION_EDGE + benches.RESET_WAIT))
+    assert starts[2] - starts[0] == pytest.approx(5 * period)
+    assert starts[4] - starts[3] == pytest.approx((benches.RESET_LOW + 3 + benches.RESET_WAIT) * period)
+
+
+def test_reset_source_releases_between_edges():
+    operations = [benches.read_cycle(3, 1), benches.reset(), benches.read_cycle(3, 1)]
+    source = benches.reset_source(operations)
+    times = [float(value) for value in re.findall(r"([-\d.e+]+) (?:0|\{vdd\})", source.split("pwl(")[1])]
+    start = benches.start_times(operations)[1]
+    low = start + benches.PERIOD / 2
+    high = start + (benches.RESET_LOW + 0.5) * benches.PERIOD
+    assert any(time == pytest.approx(low) for time in times)
+    assert any(time == pytest.approx(high) for time in times)
+    assert times == sorted(times)
+
+
+def test_bench_must_end_with_an_operation():
+    with pytest.raises(ValueError):
+        benches.end_time([benches.read_cycle(3, 1), benches.idle(1)])
+
+
+def test_read_bench_covers_every_start_state():
+    operations = benches.read_operations()
+    seen = set()
+    for index, operation in enumerate(operations):
+        if operation.kind != "read":
+            continue
+        before = operations[index - 1] if index else benches.reset()
+        if before.kind == "idle":
+            gap = "one idle cycle" if before.cycles == 1 else "long idle"
+            kind = operations[index - 2].kind
+        else:
+            gap, kind = "back to back", before.kind
+        seen.add((kind, gap, operation.value))
+    for value in (0, 1):
+        assert ("reset", "back to back", value) in seen
+        for kind in ("read", "write"):
+            for gap in ("back to back", "one idle cycle", "long idle"):
+                assert (kind, gap, value) in seen, (kind, gap, value)
+    assert all(operation.cycles >= benches.LONG_IDLE for operation in operations
+               if operation.kind == "idle" and operation.cycles > 1)
+
+
+def idle_current_deck(current):
+    """A supply loaded by a known current in the long idle, and by ten times more elsewhere."""
+    operations = [benches.write_cycle(3, 1), benches.idle(benches.LONG_IDLE), benches.read_cycle(3, 1)]
+    starts = benches.start_times(operations)
+    begin, end = starts[1], starts[2]
+    source = (f"iload vdd 0 pwl(0 {10 * current} {begin:.6g} {10 * current} {begin + 1e-12:.6g} {current}"
+              f" {end:.6g} {current} {end + 1e-12:.6g} {10 * current})")
+    lines = ["Idle current on a known load", "vdd vdd 0 1.8", source, ".control",
+             f"tran 0.1n {benches.end_time(operations):.6g}", *benches.measure_idle_current(operations), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_idle_current_reads_a_known_load(tmp_path):
+    output = run_ngspice(idle_current_deck(20e-6), tmp_path)
+    match = re.search(r"^idle_current_ua = ([-\d.eE+]+)", output, re.M)
+    assert match, output[-2000:]
+    print(f"idle current {float(match.group(1)):.3f} uA against 20 uA")
+    assert float(match.group(1)) == pytest.approx(20, rel=0.01)
 
 
 def test_committed_benches_match_the_writer(tmp_path):

@@ -65,13 +65,28 @@ def offset_control():
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def deck_lines(text, prefixes):
+    """Logical lines of a deck that start with one of prefixes, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines and lines[-1] is not None:
+            lines[-1] += " " + line[1:]
+        elif line.startswith(prefixes):
+            lines.append(line)
+        else:
+            lines.append(None)
+    return [line for line in lines if line is not None]
+
+
 def comparator_case(threshold):
-    """Offset search around a comparator whose threshold is known, with the bench's own stimulus."""
+    """Offset search around a comparator whose threshold is known, with the bench's own stimulus
+    and start state."""
     text = (ROOT / "benches" / "offset.sp").read_text()
-    stimulus = [line for line in text.splitlines() if line.startswith(("vinjp", "vinjn", "cinjp", "cinjn", "cbitline"))]
+    stimulus = deck_lines(text, (".param", "vstart", "vprior", "vidle", "vreset", "vwait",
+                                 "vinjp", "vinjn", "cinjp", "cinjn", "cbitline"))
     return "\n".join([
         "Offset search around a known comparator",
-        ".param t=2.5n start=1.25n step=0 vdd=1.8",
+        ".param vdd=1.8",
         "vdd vdd 0 {vdd}",
         *stimulus,
         "rbl bl 0 1g",

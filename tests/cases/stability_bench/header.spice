@@ -1,0 +1,3 @@
+* toy corner
+.param vdd=1.8
+.temp 27
