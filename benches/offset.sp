@@ -1,32 +1,29 @@
 Residual offset of the sense path by binary search
 .include spice/sense_amp.spice
-.param t=2.5n first=1.25n step=0
+.param t=2.5n first=0.25n step=0
 * start state of the read under test
-* prior_read or prior_write puts a read or a write before it, idle gives the idle cycles after
-* that, and after_reset puts a reset in their place, with the read wait cycles after PA_EN
-* rises. Keep wait at 4 or more, so that the sources' times stay in order. The defaults are the
-* worst of the nine states in doc/notes/idle-and-reset.md, a read and then one idle cycle.
-.param prior_read=1 prior_write=0 prior_data=0 prior_step=0.9 idle=1 after_reset=0 wait=8
-.param read_before={prior_read*(1-after_reset)} write_before={prior_write*(1-after_reset)}
+* prior_read or prior_write puts a read or a write in the slot before it, and idle gives the
+* idle cycles after that slot. With neither, the read starts from reset, whose control levels are
+* those of idle. The defaults are the worst of the states in doc/notes/idle-and-reset.md, a read
+* and then one idle cycle.
+.param prior_read=1 prior_write=0 prior_data=0 prior_step=0.9 idle=1
+.param read_before={prior_read} write_before={prior_write*(1-prior_read)}
 .param prior_op={max(read_before, write_before)}
-.param start={first + 4*t*(1-after_reset) + idle*t + after_reset*wait*t}
-.param enable={first}
+.param start={first + 4*t + idle*t}
 * a read right before keeps AZ open into the read under test
 .param burst={read_before*(1-min(idle,1))}
 vstart start_time 0 {start}
 vprior_read prior_read_flag 0 {prior_read}
 vprior_write prior_write_flag 0 {prior_write}
 vidle idle_cycles 0 {idle}
-vreset reset_flag 0 {after_reset}
-vwait wait_cycles 0 {wait}
 
 * supplies
 vdd vdd 0 {vdd}
 
 * controls as the sequencer gives them, each through a kit buf_4 as its outputs are
-* In idle the preamplifier runs with AZ closed, and in reset it is off. EQ is low only in a read's
+* The preamplifier is always on, and in idle and reset AZ is closed. EQ is low only in a read's
 * amplify phase, and shorts the outputs while AZ is open.
-vpa_en_source pa_en_source 0 pwl(0 {vdd*(1-after_reset)} {enable} {vdd*(1-after_reset)} {enable+50p} {vdd})
+vpa_en_source pa_en_source 0 {vdd}
 visolate_source isolate_source 0 pwl(0 {vdd} {first+0.5*t} {vdd} {first+0.5*t+50p} {vdd*(1-read_before)}
 + {start+0.5*t} {vdd*(1-read_before)} {start+0.5*t+50p} 0)
 vpre_n_source pre_n_source 0 pwl(0 0 {first+t} 0 {first+t+50p} {vdd*prior_op}
@@ -90,11 +87,11 @@ let start = @vstart[dc]
 let period = 2.5n
 let time_az = start + 1.5 * period
 let time_sae = start + 3 * period
-let time_decision = start + 4.86 * period
-let time_end = start + 4.9 * period
+let time_decision = start + 4.36 * period
+let time_end = start + 4.4 * period
 let low_bound = -0.5
 let high_bound = 0.5
-let steps = 10
+let steps = 8
 let signal_low = 0
 let signal_high = 0
 let found_low = 0
@@ -103,15 +100,15 @@ let count = 0
 let state_read = @vprior_read[dc]
 let state_write = @vprior_write[dc]
 let state_idle = @vidle[dc]
-let state_reset = @vreset[dc]
-let state_wait = @vwait[dc]
-echo "start state: read $&state_read, write $&state_write, idle $&state_idle cycles, reset $&state_reset, wait $&state_wait cycles"
+echo "start state: read $&state_read, write $&state_write, idle $&state_idle cycles"
 echo "read under test starts at $&start s"
+* Cap the time step at 40 ps, which moved no offset by more than 0.12 mV from a 10 ps cap on
+* 40 samples and halves the run time.
 while count < steps
   let middle = (low_bound + high_bound) / 2
   alterparam step = $&middle
   reset
-  tran 10p $&time_end
+  tran 10p $&time_end 0 40p
   let bitline_difference = v(bl) - v(blb)
   meas tran bitline_az find bitline_difference at=$&time_az
   meas tran bitline_sae find bitline_difference at=$&time_sae

@@ -34,7 +34,7 @@ STEP = 0.01
 # deck gives as the source vstart. The search's source bracket of +-0.15 V is +-10 mV of bitline
 # signal, and 10 steps close it to 20 uV.
 TIMES = {"before": "3.65n", "az": "3.75n", "sample": "7.49n", "sae": "7.5n", "gain_end": "7.55n",
-         "decision": "12.15n", "end": "12.25n"}
+         "decision": "10.9n", "end": "11n"}
 SEARCH_BOUND = 0.15
 SEARCH_STEPS = 10
 SEARCH_JOBS = 6

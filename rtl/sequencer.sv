@@ -71,7 +71,6 @@ module sequencer (
   logic precharge_off;
   logic isolate_off_rise;
   logic offset_held_rise;
-  logic amplifier_on;
   logic wordline_lead_rise;
   logic wordline_rise;
   logic sense_rise;
@@ -79,9 +78,10 @@ module sequencer (
   logic write_rise;
   logic write_data;
 
-  // Keep the preamplifier on and AZ closed whenever no read holds an offset, in idle too. The
-  // auto-zero loop then holds the gates at V_az through writes and idle gaps of any length
-  // (doc/notes/idle-and-reset.md). Reset alone turns the preamplifier off.
+  // Keep the preamplifier on at every time, reset included, and AZ closed whenever no read
+  // holds an offset. The auto-zero loop then holds the gates at V_az through writes, idle gaps
+  // of any length and reset, so a read may follow the release of reset at once
+  // (doc/notes/idle-and-reset.md).
   // A read that starts in cycle 3 of a read, where precharge_off is high and the lock is off,
   // keeps the offset flop high, so AZ stays open from 1.5 T of the first read of a
   // back-to-back run to 4.5 T of the last. The equalize flop is high from 2.0 T to 4.0 T of a
@@ -97,7 +97,6 @@ module sequencer (
       precharge_off      <= 1'b0;
       isolate_off_rise   <= 1'b0;
       offset_held_rise   <= 1'b0;
-      amplifier_on       <= 1'b0;
       wordline_lead_rise <= 1'b0;
       wordline_rise      <= 1'b0;
       sense_rise         <= 1'b0;
@@ -108,7 +107,6 @@ module sequencer (
       precharge_off      <= locked;
       isolate_off_rise   <= reading_next;
       offset_held_rise   <= reading && (locked || (precharge_off && start_read));
-      amplifier_on       <= 1'b1;
       wordline_lead_rise <= phase[0];
       wordline_rise      <= phase[1];
       sense_rise         <= reading && phase[2];
@@ -151,7 +149,7 @@ module sequencer (
   assign PRE_N   = precharge_off;
   assign ISOLATE = !(reading && isolate_off_fall);
   assign AZ      = !offset_held_fall;
-  assign PA_EN   = amplifier_on;
+  assign PA_EN   = 1'b1;
   assign EQ      = !equalize_off;
   assign WL_EN   = wordline_rise && wordline_lead_fall;
   assign SAE     = sense_rise || sense_fall;

@@ -8,7 +8,6 @@ from pathlib import Path
 PERIOD = 2.5e-9
 FIRST_EDGE = 1.25e-9          # first rising clock edge at the source
 FIRST_OPERATION_EDGE = 4      # two edges of reset, two of synchronous release
-RESET_WAIT = 8                # cycles from PA_EN rising to the first read after reset
 RESET_LOW = 2                 # cycles that a reset within a bench holds RST_N low
 LONG_IDLE = 10                # cycles, longer than the auto-zero loop's settling from a rail
 EDGE = 50e-12                 # rise and fall of every bench source
@@ -34,8 +33,8 @@ def edge_time(index):
 
 
 def start_times(operations):
-    """Start of each operation, from the first edge after the reset wait."""
-    edge = FIRST_OPERATION_EDGE + RESET_WAIT
+    """Start of each operation, from the first edge that reset allows."""
+    edge = FIRST_OPERATION_EDGE
     times = []
     for operation in operations:
         times.append(edge_time(edge))
@@ -343,8 +342,8 @@ def idle(cycles):
 
 
 def reset():
-    """RST_N low for RESET_LOW cycles, its synchronous release, and the wait before a read."""
-    return Operation("reset", cycles=RESET_LOW + 3 + RESET_WAIT)
+    """RST_N low for RESET_LOW cycles, then its synchronous release."""
+    return Operation("reset", cycles=RESET_LOW + 3)
 
 
 def function_operations(rows):

@@ -79,9 +79,9 @@ def test_idle_and_reset_move_the_next_operation():
                   benches.read_cycle(3, 1)]
     starts = benches.start_times(operations)
     period = benches.PERIOD
-    assert starts[0] == pytest.approx(benches.edge_time(benches.FIRST_OPERATION_EDGE + benches.RESET_WAIT))
+    assert starts[0] == pytest.approx(benches.edge_time(benches.FIRST_OPERATION_EDGE))
     assert starts[2] - starts[0] == pytest.approx(5 * period)
-    assert starts[4] - starts[3] == pytest.approx((benches.RESET_LOW + 3 + benches.RESET_WAIT) * period)
+    assert starts[4] - starts[3] == pytest.approx((benches.RESET_LOW + 3) * period)
 
 
 def test_reset_source_releases_between_edges():

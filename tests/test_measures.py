@@ -82,7 +82,7 @@ def comparator_case(threshold):
     """Offset search around a comparator whose threshold is known, with the bench's own stimulus
     and start state."""
     text = (ROOT / "benches" / "offset.sp").read_text()
-    stimulus = deck_lines(text, (".param", "vstart", "vprior", "vidle", "vreset", "vwait",
+    stimulus = deck_lines(text, (".param", "vstart", "vprior", "vidle",
                                  "vinjp", "vinjn", "cinjp", "cinjn", "cbitline"))
     return "\n".join([
         "Offset search around a known comparator",
@@ -91,6 +91,10 @@ def comparator_case(threshold):
         *stimulus,
         "rbl bl 0 1g",
         "rblb blb 0 1g",
+        # the mux and sense amplifier seen from each line, so that a source volt gives the bench's
+        # 68 mV of bitline signal and the search's last bracket is as narrow as in the bench
+        "cload bl 0 61f",
+        "cloadb blb 0 61f",
         f"bdecision dout 0 v = (v(bl) - v(blb) > {threshold}) ? {{vdd}} : 0",
         "rdout dout 0 1k",
         offset_control(),

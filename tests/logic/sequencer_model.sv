@@ -30,7 +30,6 @@ module sequencer_model (
   bit previous_joined = 0;
   bit release_first   = 0;
   bit release_second  = 0;
-  bit powered         = 0;
 
   function automatic bit in_window(int age, int first, int last);
     return age != NONE && age >= first && age < last;
@@ -54,11 +53,10 @@ module sequencer_model (
     previous_joined = 0;
     release_first   = 0;
     release_second  = 0;
-    powered         = 0;
     PRE_N   = 0;
     ISOLATE = 1;
     AZ      = 1;
-    PA_EN   = 0;
+    PA_EN   = 1;
     EQ      = 1;
     WL_EN   = 0;
     SAE     = 0;
@@ -74,7 +72,7 @@ module sequencer_model (
   // Apply the timing table, in half cycles from the starting edge
   task automatic update();
     PRE_N = either(2, 8, 1, 1);
-    PA_EN = powered;
+    PA_EN = 1;
     AZ    = !(offset_held(current_age, current_read, current_joined)
               || offset_held(previous_age, previous_read, previous_joined));
     EQ    = !either(4, 8, 1, 0);
@@ -97,9 +95,6 @@ module sequencer_model (
       release_second = release_first;
       release_first  = 1;
       age_operations();
-
-      // Power the preamplifier from the first edge that can start an operation
-      if (released) powered = 1;
 
       // Start on exactly one request, once the last cycle of any operation is reached
       if (released && (current_age == NONE || current_age >= 8) && READ !== WRITE) begin

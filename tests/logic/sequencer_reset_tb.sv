@@ -12,7 +12,7 @@ module sequencer_reset_tb;
 
   // PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA
   localparam int         OUTPUTS     = 9;
-  localparam logic [8:0] RESET_LEVEL = 9'b0110_1_0000;
+  localparam logic [8:0] RESET_LEVEL = 9'b0111_1_0000;
 
   logic CLK   = 0;
   logic RST_N = 1;
@@ -186,7 +186,7 @@ module sequencer_reset_tb;
       end
     end
 
-    // PA_EN is high and AZ closed in a long idle gap, so reset must lower PA_EN there too
+    // reset in a long idle gap, where AZ is closed and EQ high
     begin_section("reset in a long idle gap");
     for (int read = 0; read <= 1; read++) begin
       cycle(read, !read, 1);

@@ -378,7 +378,7 @@ module sequencer_tb;
       end
     end
 
-    // PA_EN must rise at the third rising edge after the release with or without an operation
+    // release reset into an idle gap and into a write
     begin_section("reset released in idle and into a write");
     for (int read = 0; read <= 1; read++) begin
       operation(read, 1);

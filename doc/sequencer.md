@@ -13,14 +13,14 @@ The sequencer in `rtl/sequencer.sv` makes the phases of the sense path from the 
 | PRE_N | output | low | low | bitline precharge, active low |
 | ISOLATE | output | low after a read, high after a write | high | opens the isolation switches |
 | AZ | output | high | high | offset store |
-| PA_EN | output | high | low | preamplifier tail |
+| PA_EN | output | high | high | preamplifier tail, tied high |
 | EQ | output | high | high | preamplifier output equalizer |
 | WL_EN | output | low | low | wordline window |
 | SAE | output | low | low | sense enable |
 | WE | output | low | low | write enable |
 | WDATA | output | DIN of the last write | low | write data held for the write driver |
 
-The preamplifier runs at every time outside reset, and AZ is open only while reads hold their offset, so the auto-zero loop holds the gates at V_az through writes and idle gaps of any length. Reset alone turns the preamplifier off. After RST_N is released, PA_EN stays low until the third rising edge, which is also the first edge that can start an operation, so a read started at that edge has only its own 1.5 T of auto-zero to settle the loop from a cold start. ISOLATE stays low after a read until the next operation, and high after a write until the next read.
+The preamplifier runs at every time, reset included, and AZ is open only while reads hold their offset, so the auto-zero loop holds the gates at V_az through writes, idle gaps of any length and reset, and a read may start at the first edge that reset allows. ISOLATE stays low after a read until the next operation, and high after a write until the next read.
 
 AZ opens at 1.5 T of a read and stays open through a run of back-to-back reads, each started at 4.0 T of the one before, so the auto-zero loop keeps settling between them. It closes at 4.5 T of the last read of the run, which is 0.5 T into the idle cycle or the write that follows. A read after an idle cycle or a write therefore starts with AZ closed and opens it at its own 1.5 T.
 
@@ -45,7 +45,7 @@ Times are from the rising edge that starts the operation.
 
 A one-hot phase register of three flops, a lock flop and a read flag hold the state. A start sets phase[0], which shifts on through phase[1] and phase[2]. The lock flop is high in phases 0 to 2, so a request is taken in the last cycle of an operation or when idle, and the read flag holds the type of the last operation. Every request decode starts from the lock flop and the ports, because a decode that first formed a ready signal from the state did not fit in a cycle at ss_n40C_1v60 (`doc/notes/flow-setup-slack.md`).
 
-Every output flop is a rising-edge flop whose D is decoded from the state and the request, so each output changes at its edge with only a clock-to-Q delay. The D of `amplifier_on` is tied high, so it rises at the first edge after the synchroniser releases and falls only under reset. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. For the same reason the flop ahead of each copy drives the copy and at most one output gate, and it is a flop of its own even where it repeats a state flop. `isolate_off_rise` drives its copy alone, and the ISOLATE gate takes `reading`, which has the same waveform, because the isolation path missed setup at ss_n40C_1v60 with the gate on it (`doc/notes/flow-half-cycle-slack.md`). A read that starts in cycle 3 of a read keeps `offset_held_rise` high, so AZ does not close between back-to-back reads. Its decode tells such a start from `reading`, `precharge_off` with the lock flop low, and `start_read`. `equalize_off` decodes cycles 2 and 3 from `reading`, phase[1] and phase[2] rather than from the wordline and sense flops, which are ahead of half-cycle copies. The synthesis script marks every flop keep, so yosys does not merge such a flop into the state. No gate has two inputs that change at the same edge, so no output can glitch in operation.
+Every output flop is a rising-edge flop whose D is decoded from the state and the request, so each output changes at its edge with only a clock-to-Q delay. PA_EN is a tie cell through its output buffer. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. For the same reason the flop ahead of each copy drives the copy and at most one output gate, and it is a flop of its own even where it repeats a state flop. `isolate_off_rise` drives its copy alone, and the ISOLATE gate takes `reading`, which has the same waveform, because the isolation path missed setup at ss_n40C_1v60 with the gate on it (`doc/notes/flow-half-cycle-slack.md`). A read that starts in cycle 3 of a read keeps `offset_held_rise` high, so AZ does not close between back-to-back reads. Its decode tells such a start from `reading`, `precharge_off` with the lock flop low, and `start_read`. `equalize_off` decodes cycles 2 and 3 from `reading`, phase[1] and phase[2] rather than from the wordline and sense flops, which are ahead of half-cycle copies. The synthesis script marks every flop keep, so yosys does not merge such a flop into the state. No gate has two inputs that change at the same edge, so no output can glitch in operation.
 
 | Flop | High |
 |---|---|
@@ -55,7 +55,6 @@ Every output flop is a rising-edge flop whose D is decoded from the state and th
 | `reading`, `isolate_off_rise` | from the start of a read to the start of the next write |
 | `precharge_off` | in cycles 1 to 3 |
 | `offset_held_rise` | in cycles 1 to 3 of a read, and in cycle 0 of a read that starts in cycle 3 of a read |
-| `amplifier_on` | from the third rising edge after RST_N is released |
 | `wordline_lead_rise` | in cycle 1 |
 | `wordline_rise` | in cycle 2 |
 | `sense_rise` | in cycle 3 of a read |
@@ -66,7 +65,8 @@ Every output flop is a rising-edge flop whose D is decoded from the state and th
 
 | Output | Rising-edge flops | Gate |
 |---|---|---|
-| PRE_N, PA_EN | one, holding the level | none |
+| PRE_N | one, holding the level | none |
+| PA_EN | none, a tie cell | none |
 | ISOLATE | `reading` and `isolate_off_rise`, both holding the inverted level | NAND of `reading` and the copy of `isolate_off_rise` |
 | AZ | one, holding the inverted level | inverter of its copy |
 | EQ | `equalize_off`, holding the inverted level | inverter |
@@ -118,7 +118,7 @@ The bench `sequencer_tb.sv` drives the sequencer and a reference model of the ti
 - reset asserted in every half cycle of a read and of a write, alone or followed by another operation, with a read requested across the release so that the first operation after reset must start at the third rising edge,
 - reset asserted in every half cycle from the start of a read to 4.5 T of a read or a write that follows it back to back,
 - reset asserted in every half cycle from the start of a run of one, two or three back-to-back reads to 4.5 T of a read one idle cycle after the run, with the run followed by that read, by a write back to back or by nothing,
-- reset asserted in a long idle gap and released with no request, so that PA_EN rises in an idle cycle, and reset released into a write,
+- reset asserted in a long idle gap and released with no request, and reset released into a write,
 - 3000 random draws from a fixed seed, each a request for one cycle or a reset held for one to three cycles.
 
 The reset test `sequencer_reset_tb.sv` asserts reset with the clock stopped and with unknown requests, and then resets a read and a write in each of their half cycles. It resets a read followed back to back by a read or a write in every half cycle up to 4.5 T of the second. It resets a run of two or three back-to-back reads in every half cycle up to 4.5 T of a read one idle cycle after the run, with the run followed by that read, by a write back to back or by nothing. Last it resets the sequencer in a long idle gap after a read and after a write, where PA_EN is high. It fails on an unknown or floating (X or Z) output at any sample from the first reset on, and on any output away from its reset level while reset is asserted.
@@ -155,4 +155,4 @@ The gate netlist from before PA_EN was held high in idle was simulated in ngspic
 | PA_EN, SAE, WE falling at a half cycle | 445 | 796 |
 | WDATA | 305 to 345 | 503 to 595 |
 
-WL_EN is high for 1.32 ns at tt and 1.41 ns at ss_cold. Against the netlist with a busy flag and a two-bit counter, PA_EN rose 44 ps sooner at tt and 74 ps sooner at ss_cold, because its flop no longer drove the request decode, and every other edge moved by 19 ps or less. This simulation has not been repeated on the current netlist. There PA_EN comes from `amplifier_on` through its output buffer and moves only at reset. AZ falls at 1.5 T and rises at 4.5 T through `offset_held_fall`, an inverter and its buffer, and EQ moves at whole-cycle edges through `equalize_off`, an inverter and its buffer. ISOLATE rises at the start of a write from `reading`, a flop that also drives the request decode. None of these edges has been measured. In CI the sequencer acts in every whole-path bench and in the `logic` bench, and the `flow` bench places and routes it (`doc/flow.md`).
+WL_EN is high for 1.32 ns at tt and 1.41 ns at ss_cold. Against the netlist with a busy flag and a two-bit counter, PA_EN rose 44 ps sooner at tt and 74 ps sooner at ss_cold, because its flop no longer drove the request decode, and every other edge moved by 19 ps or less. This simulation has not been repeated on the current netlist. There PA_EN is tied high. AZ falls at 1.5 T and rises at 4.5 T through `offset_held_fall`, an inverter and its buffer, and EQ moves at whole-cycle edges through `equalize_off`, an inverter and its buffer. ISOLATE rises at the start of a write from `reading`, a flop that also drives the request decode. None of these edges has been measured. In CI the sequencer acts in every whole-path bench and in the `logic` bench, and the `flow` bench places and routes it (`doc/flow.md`).
