@@ -174,7 +174,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - serious
      - The sequencer keeps PA_EN high through writes, so the loop holds the gates at V_az
        (doc/notes/gate-common-mode.md).
-     - ``offset`` and ``az_settling`` start from the write state with PA_EN high.
+     - ``az_settling`` starts from the write state with PA_EN high, and ``offset`` from the
+       worst legal state (row 31).
    * - 22
      - LVS sees each VPP capacitor as a black box and passes with a comb cut off from its pin.
      - serious
@@ -235,3 +236,64 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
        (doc/notes/model-preamplifier-shares.md).
      - ``model``, and the goal ``model_agreement_pct``.
 
+   * - 30
+     - The preamplifier was off in idle and during reset, with AZ closed after a write, so its
+       loads pulled both gates up and the next read's 1.5 T auto-zero window could not bring them
+       back at the cold corners. The review's runs of the landed ``offset`` bench from such states
+       gave a mean offset of +33.6 mV at ``ss_cold`` after a write and a long idle, with 22 of 50
+       samples never deciding, and the first read after reset starts from the same state.
+     - serious
+     - PA_EN is high at every time, reset included, and AZ is closed in idle and reset, so the
+       loop runs through any idle gap and a read may follow reset at once. Only power-up needs
+       RST_N held for 10 cycles (doc/notes/idle-and-reset.md).
+     - ``offset`` from the worst of nine start states; ``read`` with reads after one idle cycle,
+       after a long idle and right after reset; ``function`` with idle gaps of both lengths and a
+       read after reset.
+   * - 31
+     - Every block bench started a read from a write with PA_EN high, which only back-to-back
+       traffic gives, so the offset and read rows never saw row 30.
+     - serious
+     - ``offset`` takes its start state as parameters, nine states were run at ``ss_cold`` and
+       ``sf_cold``, and the bench keeps the worst by the mean's size plus three sigma. ``read``
+       reads each value after a reset, a read and a write, back to back, after one idle cycle and
+       after a long idle.
+     - The start-state table of doc/notes/idle-and-reset.md;
+       ``tests/test_benches.py`` checks that ``read`` holds every start state.
+   * - 32
+     - With the loop kept running, a read right after a read still started 20 mV off at
+       ``ss_cold``: the decision leaves the preamplifier's outputs about 0.2 V apart, held by the
+       latch and the helpers, and closing AZ at 4.0 T leaves the loop 1.5 T, under one time
+       constant, to remove it. Shorting the outputs first and closing AZ later gave a 1 T window
+       that grew every offset by about 27 %.
+     - serious
+     - AZ stays open through a run of back-to-back reads, and an equalizer, guarded by the inverse
+       of AZ, shorts the preamplifier's outputs from the end of each decision to 2.0 T of the next
+       read. The stored levels float through a run, so the datasheet asks for an idle cycle or a
+       write at least every 10 us.
+     - ``offset`` after a read and after a write at ``ss_cold`` and ``sf_cold``; ``read`` holds
+       back-to-back reads of the same value.
+   * - 33
+     - No row ran the start-up bench, so CI never showed the self-biased preamplifier starting.
+     - moderate
+     - The locked row ``startup`` holds V_az from gates started at 0 V and at VDD within 2 mV.
+     - ``startup`` at every corner.
+   * - 34
+     - The stability bench carried the drawn sense amplifier's wiring as capacitors copied by
+       hand from one extraction, so a layout change would leave them stale.
+     - moderate
+     - A command bench reads every capacitor of the extracted cell from ``$SIGNOFF_NETLIST`` at
+       each run and places it in the broken loop (doc/notes/stability-extracted-wiring.md).
+     - ``stability``; ``tests/test_stability_bench.py``.
+   * - 35
+     - Netlist reading was written three times, in the model's device reader, the storage
+       capacitance reader and the density script, so a format fix could land in one only.
+     - minor
+     - One reader, ``model/spice_netlist.py``, serves all three.
+     - ``tests/test_spice_netlist.py`` and the three scripts' own tests.
+   * - 36
+     - The block benches drove each control through a sky130_fd_sc_hd__inv_1, which took about
+       1 ns to raise AZ at ``ss_cold``, a third of a 1 T window, where the sequencer drives it
+       through a buf_4.
+     - minor
+     - ``offset`` drives every control through a buf_4, as the sequencer's outputs are.
+     - ``offset``.

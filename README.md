@@ -18,7 +18,7 @@ read or write takes four cycles.
    +--------------------+ BL1/BLB1 | 2:1 T-gate|  |       | preamp       |  +-----------+  +---------+
    | dummy pair, WL low |--------->|           |  +-- wdriver (WE, WDATA)                   |
    +--------------------+          +-----------+                                   dfxtp_1 load
-   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
+   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA
 ```
 
 `doc/datasheet.md` is the datasheet: ports, timing, every figure with its run, and the plots.
@@ -26,51 +26,63 @@ read or write takes four cycles.
 ## Results
 
 The figures below come from `signoff run signoff/bamvel.toml` as `.ci/run` ran it on a clean
-clone. It ended in SIGNOFF PASS, with the two stretch rows printed as missed notes and listed in
-`signoff/pending`. The column mux and the sense amplifier are simulated
-from their extracted layouts, with wiring capacitance, and the bitcells, precharge, write driver
-and sequencer from their schematics. The tool's table marks each row "met on the schematic",
-because the configuration is of kind models, although its netlists hold the extracted cells. The
-worst corner is given unless the row is at typical only.
+clone of 8c34bc9, which took 1732 s in all. Every configuration ended in SIGNOFF PASS, with the
+stretch row offset_stretch printed as a missed note and listed in `signoff/pending`. The column
+mux and the sense amplifier are simulated from their extracted layouts, with wiring capacitance,
+and the bitcells, precharge, write driver and sequencer from their schematics. The tool's table
+marks each row "met on the schematic", because the configuration is of kind models, although
+its netlists hold the extracted cells. The worst corner is given unless the row is at typical
+only. The offset rows start from the worst legal state, a read followed by one idle cycle, and
+the read rows read each value after a reset, a read and a write, back to back, after one idle
+cycle and after a long idle (`doc/notes/idle-and-reset.md`).
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | extraction |
-| function: four words written and read back | 0 errors | 0 errors | all five corners | extraction |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.36 mV | fs_hot (3.54 mV at tt) | extraction |
-| offset_stretch | at most 3 mV | 4.36 mV, missed | fs_hot | extraction |
+| function: four words written and read back, with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.74 mV | fs_hot (3.67 mV at tt) | extraction |
+| offset_stretch | at most 3 mV | 4.74 mV, missed | fs_hot | extraction |
 | noise: input-referred, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
-| read_40mv (stretch) | 0 errors | 1 error, missed | ss_cold | extraction |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 1.02 ns | ss_cold | extraction |
-| kickback: peak at the cell side | at most 10 mV | 2.17 mV | ff_hot | extraction |
-| energy per read | at most 1 pJ | 0.91 pJ | tt | extraction |
-| stability: auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic, with the extracted wiring as capacitors |
-| model_offset: residual offset sigma from the model | at most 5 mV | 3.52 mV | tt | model, from block runs on the extraction |
-| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.47 % | tt | model and extraction |
+| read_40mv (stretch) | 0 errors | 0 errors | all five corners | extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 1.54 mV | ff_hot | extraction |
+| energy per read | at most 1 pJ | 0.705 pJ | tt | extraction |
+| stability: auto-zero loop phase margin | at least 60 deg | 100.7 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
+| startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.019 mV | fs_hot | extraction |
+| model_offset: residual offset sigma from the model | at most 5 mV | 3.70 mV | tt | model, from block runs on the extraction |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.90 % | tt | model and extraction |
 | logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | Icarus |
 | flow_violations: routing and DRC of the sequencer | 0 | 0 | | stock OpenROAD flow |
-| flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | stock OpenROAD flow |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | stock OpenROAD flow |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
-The drawn cells have their own configurations, each of which ended in SIGNOFF PASS with DRC, LVS
-and pex clean:
+The three planted faults of `signoff/bamvel.toml` and the one of `signoff/colmux.toml` were all
+caught in that run. The drawn cells have their own configurations, each of which ended in
+SIGNOFF PASS with DRC, LVS and pex clean:
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | mux_read: both polarities through the mux at 60 mV | 0 errors | 0 errors | all five corners | `signoff run signoff/colmux.toml` |
-| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.96 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
+| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.98 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
 | storage_capacitance: smaller plate-to-plate Cs | at least 25 fF | 151 fF | extraction | `signoff run signoff/sense_amp.toml` |
 
 `signoff run signoff/crossings.toml` runs the shortest bench of each block at the crossings of
-the corner ranges, and `doc/notes/crossings.md` records its figures. The two stretch rows that are not met are listed in `signoff/pending` with their best figures.
+the corner ranges, and `doc/notes/crossings.md` records its figures. The stretch row that is not
+met is listed in `signoff/pending` with its best figure.
 
 ## Getting started
 
-You need `signoff`, `ngspice`, `yosys`, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts under
-`$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`, as this machine has them, and Python 3.11. Two commands do the whole set-up from the project's root. The first
-installs the Python packages, builds the sequencer's gate netlist and the drawn cells, and writes
-and reads back four words through the whole path at typical:
+The project needs these tools, which come with the machine and are not installed by the project:
+`signoff`, ngspice, Yosys, Icarus Verilog (`iverilog`), Magic, KLayout, Netgen, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11, make and
+patch. `make setup` installs the Python packages that the scripts and tests import (NumPy,
+Matplotlib, pytest and gdstk) from PyPI. `.ci/run` first checks that every one of these tools is
+on the path and stops, naming the tool, when one is missing.
+
+Two commands do the whole set-up from the project's root. The first installs the Python packages,
+builds the sequencer's gate netlist and the drawn cells, and writes and reads back four words
+through the whole path at typical:
 
     make main
 
@@ -78,9 +90,9 @@ The second runs the project's own tests:
 
     make test
 
-`bash .ci/run` runs everything that CI runs: it builds the gm/ID tables and the sequencer from
-source, checks the generated testbenches, runs `signoff run` on every configuration in `signoff/`,
-runs the tests and prints the pending list with the time of each step.
+`bash .ci/run` runs everything that CI runs: it checks the tools, builds the gm/ID tables and the
+sequencer from source, checks the generated testbenches, runs `signoff run` on every configuration
+in `signoff/`, runs the tests and prints the pending list with the time of each step.
 
 ## Sign-off
 

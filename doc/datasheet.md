@@ -17,7 +17,7 @@ a read or a write takes four cycles.
    +--------------------+ BL1/BLB1 | 2:1 T-gate|  |       | preamp       |  +-----------+  +---------+
    | dummy pair, WL low |--------->|           |  +-- wdriver (WE, WDATA)
    +--------------------+          +-----------+
-   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, WL_EN, SAE, WE, WDATA
+   CLK, RST_N, READ, WRITE, DIN --> sequencer --> PRE_N, ISOLATE, AZ, PA_EN, EQ, WL_EN, SAE, WE, WDATA
 ```
 
 ## Ports
@@ -47,8 +47,9 @@ next one can start 4 T later. Times are from that edge.
 |---|---|---|
 | PRE_N (precharge off) | high 1.0 T to 4.0 T | high 1.0 T to 4.0 T |
 | ISOLATE | low from 0.5 T | high |
-| AZ (offset store) | high at 0, low from 1.5 T | high |
-| PA_EN | high from 0 to 4.5 T, or on into the next operation | high from 0 to 4.5 T, or on into the next operation |
+| AZ (offset store) | high at 0, low from 1.5 T to 4.5 T, or on through a following read | high |
+| EQ (output equalizer) | low 2.0 T to 4.0 T | high |
+| PA_EN | high, also in reset | high, also in reset |
 | WL_EN | high 2.0 T to 2.5 T | high 2.0 T to 2.5 T |
 | SAE | high 3.0 T to 4.5 T | low |
 | WE | low | high 1.0 T to 3.5 T |
@@ -56,49 +57,77 @@ next one can start 4 T later. Times are from that edge.
 DOUT is valid at SAE plus the decision delay, at most 2.0 ns, and holds until the next read's
 decision. During a read the selected bitline pair must reach at least 60 mV of difference at SAE.
 
+Between operations the path is idle: PA_EN and AZ stay high, so the preamplifier keeps its
+auto-zero loop running, EQ is high and PRE_N is low. ISOLATE stays low after a read and high
+after a write until the next operation. A read may follow a read or a write back to
+back, or any number of idle cycles. In a run of back-to-back reads AZ stays low, and the offset
+stored by the first read of the run serves every read of it. The equalizer, guarded inside the
+sense amplifier by AZ, shorts the preamplifier's outputs from the end of each decision until 2.0 T
+of the next read, so no decision is carried into the next one. The stored levels leak at about
+0.1 mV/us at 105 C (doc/notes/idle-and-reset.md), so you must break a run of back-to-back reads
+with one idle cycle or a write at least every 10 us (1000 reads).
+
+Reset (RST_N low) returns the sequencer to idle and leaves the preamplifier running, so a read
+may start at the first edge that reset allows, the third rising edge after RST_N rises. At power-up
+the auto-zero loop needs up to 22 ns to settle from either rail at ss_cold (`startup`), so you must
+hold RST_N low for at least 10 cycles after VDD is within its range.
+
 ## Results
 
 Every figure names its source and run. "Extraction" means that the column mux and the sense
 amplifier are simulated from their extracted layouts with wiring capacitance, and the bitcells,
 precharge, write driver and sequencer from their schematics. The whole-path figures come from
-`signoff run signoff/bamvel.toml` as `.ci/run` ran it on a clean clone, which ended in SIGNOFF
-PASS; the corner named is the worst.
+`signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of 8c34bc9 (1732 s) ran it, which ended in SIGNOFF PASS. The corner named
+is the worst. The offset rows start every search step from the worst of the start states that
+doc/notes/idle-and-reset.md compares, a read followed by one idle cycle, and the read rows read
+each value after a reset, a read and a write, back to back, after one idle cycle and after a long
+idle.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset sigma, 50 samples | at most 5 mV | 4.36 mV | fs_hot | extraction |
-| residual offset sigma at typical | at most 5 mV | 3.54 mV | tt | extraction |
-| residual offset sigma, stretch | at most 3 mV | 4.36 mV, missed | fs_hot | extraction |
+| residual offset sigma, 50 samples | at most 5 mV | 4.74 mV | fs_hot | extraction |
+| residual offset sigma at typical | at most 5 mV | 3.67 mV | tt | extraction |
+| residual offset sigma, stretch | at most 3 mV | 4.74 mV, missed | fs_hot | extraction |
 | input-referred noise, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
-| reads at 60 mV, both polarities | 0 errors | 0 errors | all five corners | extraction |
-| reads at 40 mV, stretch | 0 errors | 1 error, missed | ss_cold | extraction |
-| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 1.02 ns | ss_cold | extraction |
-| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
-| kickback at the cell side of the mux | at most 10 mV | 2.17 mV | ff_hot | extraction |
-| energy per read, sequencer excluded | at most 1 pJ | 0.91 pJ | tt | extraction |
-| auto-zero loop phase margin | at least 60 deg | 101.2 deg | fs_hot | schematic with the extracted wiring |
+| reads at 60 mV, both polarities, every start state | 0 errors | 0 errors | all five corners | extraction |
+| reads at 40 mV, stretch | 0 errors | 0 errors | all five corners | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
+| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.98 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
+| kickback at the cell side of the mux | at most 10 mV | 1.54 mV | ff_hot | extraction |
+| energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.705 pJ | tt | extraction |
+| energy per read with the whole 1.25 ns wordline window (1.37 V swing) | reported | 0.743 pJ | tt | extraction, `signoff sim signoff/bamvel.toml energy_window --corner tt` |
+| auto-zero loop phase margin | at least 60 deg | 100.7 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
+| start-up: V_az from both rails | within 2 mV | -0.019 mV | fs_hot | extraction |
 | storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
 | write and read of every word | 0 errors | 0 errors | tt | extraction |
-| write and read of a pattern | 0 errors | 0 errors | all five corners | extraction |
+| write and read of a pattern with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
 | reads through the mux alone | 0 errors | 0 errors | all five corners | extraction, `signoff run signoff/colmux.toml` |
-| residual offset sigma from the model | at most 5 mV | 3.52 mV | tt | model, from block runs on the extraction (`signoff sim signoff/bamvel.toml model`) |
-| model against the 50-sample run | within 25 % | 0.47 % | tt | model and extraction |
-| sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus (`signoff sim signoff/bamvel.toml logic`) |
-| sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow (`signoff sim signoff/bamvel.toml flow`) |
-| sequencer setup slack, 5 % derate | at least 0 ns | 0.011 ns | ss_n40C_1v60 | stock OpenROAD flow |
-| sequencer hold slack, 5 % derate | at least 0 ns | 0.209 ns | ff_n40C_1v95 | stock OpenROAD flow |
+| residual offset sigma from the model | at most 5 mV | 3.70 mV | tt | model, from block runs on the extraction |
+| model against the 50-sample run | within 25 % | 0.90 % | tt | model and extraction |
+| sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus |
+| sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
+| sequencer setup slack, 5 % derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
+
+The path draws its idle current from VDD whenever it is not reading or writing, in reset too. The
+`function` bench of the same run measures it in its 10-cycle idle gaps:
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Idle current (uA) | 29.4 | 10.9 | 53.9 | 11.8 | 26.6 |
 
 The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
-The read figures use a searched wordline pulse of 56 to 129 ps that gives the named swing within 1 mV
-(`doc/notes/swing-search.md`). The write-and-read rows use the sequencer's own wordline window.
+The read figures use a searched wordline pulse of 56 to 130 ps at 60 mV and 39 to 103 ps at 40 mV
+that gives the named swing within 1 mV (`doc/notes/swing-search.md`). The write-and-read rows use
+the sequencer's own wordline window.
 
 ![Offset histogram](plots/offset_histogram.png)
 
-The histogram shows the 50 mismatch samples of the offset row at fs_hot, the worst corner
-(`make offset-histogram` after `signoff run signoff/bamvel.toml`).
+The histogram shows the 50 mismatch samples of the offset row at fs_hot, the worst corner, in the
+same run (`make offset-histogram` after `signoff run signoff/bamvel.toml`).
 
 ## Read error against swing
 
@@ -112,15 +141,15 @@ noise alone.
 
 | Corner | Offset sigma, model (mV) | Noise (mV) | Swing for one error in 10^9 reads (mV) |
 |---|---|---|---|
-| tt | 3.52 | 0.72 | 21.8 |
-| ss_cold | 3.86 | 0.61 | 23.8 |
-| ff_hot | 3.67 | 0.88 | 23.0 |
-| sf_cold | 3.74 | 0.62 | 23.0 |
-| fs_hot | 4.34 | 0.85 | 26.8 |
+| tt | 3.70 | 0.71 | 23.0 |
+| ss_cold | 4.18 | 0.60 | 25.7 |
+| ff_hot | 4.19 | 0.88 | 26.4 |
+| sf_cold | 3.98 | 0.61 | 24.4 |
+| fs_hot | 4.84 | 0.84 | 29.5 |
 
-The 60 mV swing of the read row leaves a wide margin by this measure. The one wrong read of the
-40 mV stretch row at ss_cold, the first read after reset, has another cause than offset and noise
-(doc/notes/gate-common-mode.md).
+The table and the plot come from `make error-rate` on 8c34bc9, whose model runs start from the
+offset bench's worst start state. The 60 mV swing of the read row leaves a wide margin by this
+measure, and the 40 mV stretch row read every read right at every corner in the CI run.
 
 ## Storage capacitors
 

@@ -21,7 +21,7 @@ and is not listed, so that it is not counted as a part of the cell.
 
 The schematics of the parts hold no estimated wire capacitors, because LVS flattens the parts into
 the cell and refuses every ideal element. LVS drops the four input-pair dummies as shorted devices
-and merges the split fingers, and Netgen then reports 54 devices on 27 nets in each netlist.
+and merges the split fingers, and Netgen then reports 57 devices on 29 nets in each netlist (the run of doc/layout.md).
 
 ## Netlist seen by the benches
 
@@ -38,7 +38,8 @@ as `net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`.
 what `scripts/bitline_load.py` measures from SBL through the mux without the precharge, and a
 precharge instance on the pair. DOUT drives a sky130_fd_sc_hd__dfxtp_1. PA_EN, ISOLATE, PRE_N, AZ
 and SAE come through kit inverters with 50 ps source edges, in the read sequence with T = 2.5 ns,
-starting from the idle state after a write (PA_EN high, AZ closed). EQ is held low.
+starting from the idle state after a write (PA_EN high, AZ closed). EQ is high until 2.0 T and
+low from there, as the sequencer drives it.
 
 A 5 fF injection capacitor, part of the 21.7 fF, pulls one bitline down by a voltage step at the
 wordline time. The deck searches the step for each polarity until the split at SAE is the row's
@@ -55,18 +56,19 @@ the lines is not counted. DOUT starts opposite to the expected value, so every r
 A wrong or missing decision prints an error line and no `delay_ns`. The deck probes only `sbl`,
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
-The figures below are from `signoff run signoff/sense_amp.toml -j 2`, on the extracted cell with
+The figures below are from `signoff run signoff/sense_amp.toml` as `.ci/run` ran it on a clean
+clone of 8c34bc9, on the extracted cell with
 the sizes of `doc/notes/offset-margin.md` and the output equalizer of
 `doc/notes/idle-and-reset.md`. The run ended in SIGNOFF PASS, with DRC clean in KLayout and Magic,
 LVS matched and pex done. The extraction loads each StrongARM output with about 13.8 fF of wiring.
 
 | Corner | delay_ns |
 |---|---|
-| tt | 0.470 |
-| ss_cold | 0.963 |
-| ff_hot | 0.323 |
-| sf_cold | 0.759 |
-| fs_hot | 0.631 |
+| tt | 0.472 |
+| ss_cold | 0.980 |
+| ff_hot | 0.324 |
+| sf_cold | 0.768 |
+| fs_hot | 0.636 |
 
 ## Storage capacitance bench
 
@@ -92,9 +94,10 @@ In `signoff/bamvel.toml`, `sense_amp` has its layout and `parasitics = "c"`, as 
 signoff then extracts the cell, matches it against `spice/sense_amp.spice` with the parts listed
 in `[library]`, and puts the extracted `sense_amp` in place of the schematic that the decks
 include, so its parts are not used there. The parts stay listed for the `stability` bench, which
-breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch` directly, with
-`vppcap_estimate` for each capacitor. That bench carries the extracted wiring of the drawn cell as
-capacitors of its own. `signoff/crossings.toml` lists both drawn cells in the same way.
+breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch` directly. Its
+command, `scripts/stability_bench.py`, reads every capacitor of the extracted cell from
+`$SIGNOFF_NETLIST` at each run, Cs included, and places it in the broken loop
+(doc/notes/stability-extracted-wiring.md). `signoff/crossings.toml` lists both drawn cells in the same way.
 
 The whole path's figures with both drawn cells extracted are in the results table of the README,
 with the run that made them.

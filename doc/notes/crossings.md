@@ -107,6 +107,23 @@ are fixed values, so the res and cap settings still change nothing here. The off
 mismatch samples each) and the energy row (specified at typical only) were not run at the
 crossings.
 
+## Run with the idle and reset states
+
+With the preamplifier kept on in idle and reset, the guarded output equalizer and the benches'
+idle gaps and resets (doc/notes/idle-and-reset.md), `signoff run signoff/crossings.toml`, as
+`.ci/run` ran it on a clean clone, ended in SIGNOFF PASS in 278 s with these rows:
+
+| Row | Limit | ss_cold_low | ff_hot_1v62 | ff_hot_high |
+|---|---|---|---|---|
+| function errors | 0 | 0 | 0 | 0 |
+| mux_read errors | 0 | 0 | 0 | 0 |
+| stability phase_margin_deg | at least 60 | 101.2 | 102.0 | 103.9 |
+| sense_delay (ns) | at most 2.0 | 0.972 | 0.496 | 0.321 |
+| noise (mV) | at most 1.2 | 0.598 | 0.880 | 0.882 |
+| read errors | 0 | 0 | 0 | 0 |
+| delay (ns) | at most 2.0 | 0.824 | 0.437 | 0.303 |
+| kickback (mV) | at most 10 | 0.92 | 1.62 | 1.54 |
+
 ## Noise at fast and hot, low supply
 
 ### Seen

@@ -63,3 +63,8 @@ enabled starts unsettled whether PA_EN rises with reset or with the operation.
 
 No fix is made for the stretch row, which stays in `signoff/pending` with its best figure of one
 wrong read.
+
+The preamplifier now stays on in idle and in reset (doc/notes/idle-and-reset.md), so the first
+read after reset starts with the loop settled, and `read` reads each value right after a reset.
+`.ci/run` on a clean clone of 8c34bc9 met `read_40mv` at every corner, so the stretch row has
+left `signoff/pending`.

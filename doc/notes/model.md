@@ -61,20 +61,23 @@ and the plot and the table give the worse of the two.
 
 The bench runs at the corner that signoff gives it, with `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`, and writes its decks, their logs and `parameters.json` in `$SIGNOFF_DIR`.
-Its `cell` list holds the extracted `sense_amp` and `colmux`, the `precharge` schematic and the
-kit cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__dfxtp_1`, which the benches' circuits
-use, and the schematics of the sense amplifier's parts (`preamp`, `vppcap`, `strongarm`,
-`srlatch`) for the device list.
+Its `cell` list holds the extracted `sense_amp` and `colmux`, the `precharge` and `wdriver`
+schematics and the kit cells `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_4` and
+`sky130_fd_sc_hd__dfxtp_1`, which the benches' circuits use, and the schematics of the sense
+amplifier's parts (`preamp`, `vppcap`, `strongarm`, `srlatch`) for the device list. The runs take
+the offset bench's circuit with its start state, so the model sees the operation before the read
+that the mismatch run sees, and every sample time counts from the read's own start, which the
+deck gives as the source `vstart`.
 
 | Run | Circuit | Netlist | Gives |
 |---|---|---|---|
 | `gains` | `benches/offset.sp` without its control section | extracted sense amplifier and mux | alpha, A and the kit coefficients |
-| `search0` to `search5` | the same | the same | 35 searches: the nominal flip, and one for each of the 34 devices of the preamplifier and the StrongARM |
+| `search0` to `search5` | the same | the same | 39 searches: the nominal flip, and one for each of the 38 devices of the preamplifier and the StrongARM |
 | `noise` | `benches/noise.sp` without its control section | the same | v_gate, v_out, alpha_n and G |
 
 The searches run on the extraction, because the mismatch run that the model is compared with
 does, and the wiring and coupling capacitance of the drawn cell move alpha, A and the
-StrongARM's decision. The extraction's instances are named X0 to X52 and each finger is its own
+StrongARM's decision. The extraction's instances are named X0 to X56 and each finger is its own
 instance, so `model/devices.py` takes the cell's level from `spice/sense_amp.spice` and its parts
 from the netlist, names each part's inner net as the extraction does (`xlatch_drainp`), and
 matches every schematic device to the extracted devices of the same model, length, gate, bulk and
@@ -86,7 +89,7 @@ device, made again after each `reset` of the search.
 Each search is the binary search of `benches/offset.sp`, with the source step bracketed by
 +-0.15 V (+-10 mV of bitline signal) and 10 steps, which close it to 20 uV of bitline signal.
 Sensitivities under about 0.001 at the gates or 0.003 at the StrongARM's inputs are below that
-resolution. DOUT is counted against half the supply at 13.4 ns, as in `benches/offset.sp`
+resolution. DOUT is counted against half the supply 10.9 ns after the read starts, as in `benches/offset.sp`
 (`doc/notes/model-cold-decisions.md`). A 20 mV and a -10 mV step on the StrongARM's pair and
 cross-coupled NMOS gave the slope of the 10 mV step within 1.5 % at tt. The bench fails, and
 prints no figure, when ngspice reports an error or a failed measurement, when a search never
@@ -185,6 +188,27 @@ model, with the preamplifier's shares taken at SAE, was up to 32 % high at the c
 (`doc/notes/model-preamplifier-shares.md`). The table and the plot are from the third run, after
 both fixes, which took 11 min 54 s with `signoff sim ... -j 1` and two ngspice processes in the
 bench, 134 to 155 s of runs a corner.
+
+## Results with the idle and reset states
+
+The sections above describe the model on the landed design, whose runs started from a write. With
+the preamplifier kept on in idle, the output equalizer and the offset bench's worst start state (a
+read, then one idle cycle; doc/notes/idle-and-reset.md), `make error-rate` on 8c34bc9 gave the
+figures below, against the mismatch run of `.ci/run` on a clean clone of the same commit. It took
+23 min 35 s with `signoff sim ... -j 1`.
+
+| Corner | Model (mV) | Mismatch run (mV) | Model over run | alpha | A | Switches (mV) | Preamplifier (mV) | StrongARM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.70 | 3.67 | +0.9 % | 0.804 | 2.94 | 0.36 | 1.24 | 3.47 |
+| ss_cold | 4.18 | 4.11 | +1.8 % | 0.815 | 1.98 | 0.20 | 1.44 | 3.92 |
+| ff_hot | 4.19 | 4.13 | +1.4 % | 0.804 | 3.22 | 0.44 | 1.33 | 3.95 |
+| sf_cold | 3.98 | 3.91 | +1.7 % | 0.818 | 2.14 | 0.21 | 1.27 | 3.76 |
+| fs_hot | 4.84 | 4.74 | +1.9 % | 0.806 | 2.41 | 0.54 | 1.83 | 4.45 |
+
+The preamplifier's share fell from 2.25 to 1.24 mV at tt, because the equalizer removes the
+preamplifier's own output offset before each wordline, and the StrongARM's share rose from 2.64 to
+3.47 mV, as the gain at SAE that divides it fell from 3.52 to 2.94. The cause of that fall was not
+isolated. The StrongARM now sets the offset at every corner.
 
 ## Planted fault
 

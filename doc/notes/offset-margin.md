@@ -120,3 +120,22 @@ The schematic column is `signoff sim signoff/schematic/bamvel.toml offset --corn
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 50`, and the extraction column is
 `signoff run signoff/bamvel.toml`, which also gives noise of at most 0.88 mV (ff_hot) and
 0.92 pJ per read at tt on the extraction.
+
+## Stretch row
+
+The stretch row asks for 3 mV. Three attempts are recorded, each on the extraction at its worst
+corner, fs_hot:
+
+| Attempt | Change | Offset sigma at fs_hot (mV) |
+|---|---|---|
+| 1 | helpers at 0.75 of the loads (attempt A above), kept in the chosen sizes | 4.36, landed CI run, start from a write |
+| 2 | StrongARM pair 4/0.25 with a 4 um tail (the chosen sizes) | 4.36, the same run |
+| 3 | output equalizer that removes the preamplifier's own output offset before each wordline (doc/notes/idle-and-reset.md) | 4.74, CI run of this design, from the worst start state |
+
+The 50-sample sigma moves by about 20 % with the draw of random numbers, which every added device
+changes, so attempts 2 and 3 differ by less than that spread. At tt the model in the same CI run puts
+the StrongARM's share at 3.47 mV of 3.70 mV (8.21 mV at its inputs over a gain of 2.94 at SAE and
+alpha of 0.80), so the latch alone is over 3 mV there. One lead is left and has not been tried: energy per read fell to 0.71 pJ at tt,
+which leaves room for about 60 % more preamplifier current and so more gain at SAE, together
+with a larger StrongARM pair, whose decision at ss_cold (0.98 ns on the cell) has room under
+2 ns. The row stays in `signoff/pending` with its best figure.
