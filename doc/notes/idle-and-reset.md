@@ -43,7 +43,9 @@ had not yet crept back to the preamplifier's own output offset, which the input 
 the outputs in full. Attempt 5 therefore shorted the outputs just before every wordline as well.
 At fs_hot its 0.5 T pulse did not clear outputs that the helpers held latched at about 0.2 V after
 the previous decision, so the mean moved by 8 mV. Attempt 6 keeps the outputs shorted from the end
-of each decision to 2.0 T of the next read.
+of each decision to 2.0 T of the next read. From a long idle at fs_hot the equalizer's size
+mattered too: 5.14 mV with 0.5 um devices (attempt 5), 4.85 mV with 1 um (attempt 6) and 4.86 mV
+with 2 um, so the design uses 1 um.
 
 Attempt 1 ran on the landed layout, attempts 2 to 4 on a layout with one equalizer NMOS drawn in
 each half and the timing changed in the bench alone, and attempts 5 and 6 on hand-edited copies of
