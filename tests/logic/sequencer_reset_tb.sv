@@ -81,6 +81,17 @@ module sequencer_reset_tb;
     in_reset = 1;
   endtask
 
+  // Assert reset in a given half cycle from the edge just passed, half cycle 0 at once
+  task automatic reset_in_half_cycle(int half_cycle);
+    if (half_cycle == 0) begin
+      #(RESET_AT - DRIVE);
+    end else begin
+      repeat (half_cycle) @(CLK);
+      #(RESET_AT);
+    end
+    assert_reset();
+  endtask
+
   // Hold reset with unknown requests, then release it
   task automatic hold_and_release(int cycles);
     repeat (cycles) cycle('x, 'x, 'x);
@@ -113,13 +124,7 @@ module sequencer_reset_tb;
       for (int read = 0; read <= 1; read++) begin
         cycle(read, !read, 1);
         cycle(0, 0, 0);
-        if (half_cycle == 0) begin
-          #(RESET_AT - DRIVE);
-        end else begin
-          repeat (half_cycle) @(CLK);
-          #(RESET_AT);
-        end
-        assert_reset();
+        reset_in_half_cycle(half_cycle);
         hold_and_release(2);
         repeat (3) cycle(0, 0, 0);
       end
@@ -138,13 +143,7 @@ module sequencer_reset_tb;
             cycle(0, 0, 0);
           end
         join_none
-        if (half_cycle == 0) begin
-          #(RESET_AT - DRIVE);
-        end else begin
-          repeat (half_cycle) @(CLK);
-          #(RESET_AT);
-        end
-        assert_reset();
+        reset_in_half_cycle(half_cycle);
         disable fork;
         hold_and_release(2);
         repeat (3) cycle(0, 0, 0);

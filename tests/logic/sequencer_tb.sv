@@ -129,6 +129,17 @@ module sequencer_tb;
     repeat (2) cycle(read, write, 1);
   endtask
 
+  // Assert reset in a given half cycle from the edge just passed, half cycle 0 at once
+  task automatic reset_in_half_cycle(int half_cycle);
+    if (half_cycle == 0) begin
+      #(RESET_AT - DRIVE);
+      RST_N = 0;
+    end else begin
+      repeat (half_cycle) @(CLK);
+      assert_reset();
+    end
+  endtask
+
   // Reset an operation in a given half cycle, optionally with another operation following it
   task automatic reset_operation(bit read, bit followed, int half_cycle);
     cycle(read, !read, 1);
@@ -144,13 +155,7 @@ module sequencer_tb;
         end
       join_none
     end
-    if (half_cycle == 0) begin
-      #(RESET_AT - DRIVE);
-      RST_N = 0;
-    end else begin
-      repeat (half_cycle) @(CLK);
-      assert_reset();
-    end
+    reset_in_half_cycle(half_cycle);
     disable fork;
     hold_and_release(2, 1, 0);
     idle(3);
@@ -170,13 +175,7 @@ module sequencer_tb;
         cycle(0, 0, 0);
       end
     join_none
-    if (half_cycle == 0) begin
-      #(RESET_AT - DRIVE);
-      RST_N = 0;
-    end else begin
-      repeat (half_cycle) @(CLK);
-      assert_reset();
-    end
+    reset_in_half_cycle(half_cycle);
     disable fork;
     hold_and_release(2, 1, 0);
     idle(3);
