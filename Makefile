@@ -44,8 +44,10 @@ check-benches:
 # drawn cells, with their devices from Magic's generators
 layout: build/layout/colmux.gds build/layout/sense_amp.gds
 
-build/layout/colmux.gds build/layout/vppcap.gds build/layout/sense_amp.gds &: layout/draw.py
-	$(PYTHON) layout/draw.py --output build/layout
+build/layout/%.gds: layout/%.py layout/common.py
+	$(PYTHON) layout/$*.py --output build/layout
+
+build/layout/sense_amp.gds: layout/vppcap.py
 
 # plots of the drawn cells for the docs
 layout-plots: doc/plots/colmux_layout.png doc/plots/sense_amp_layout.png

@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import bitline_load  # noqa: E402
-import draw  # noqa: E402
+import common  # noqa: E402
 import spice_netlist  # noqa: E402
 import vpp  # noqa: E402
+import vppcap  # noqa: E402
 
 # Dielectric between neighbouring plate layers, met1 to met4, as the mean of the three via heights
 VERTICAL_SPACING = sum(vpp.VIA_HEIGHT.values()) / len(vpp.VIA_HEIGHT)
@@ -90,7 +91,7 @@ def vpp_variants(folder):
     names = {}
     for spacing in SPACINGS:
         name = f"vpp_{round(spacing * 1000)}"
-        library.add(draw.vppcap(VARIANT_FINGERS, VARIANT_LENGTH, spacing, name))
+        library.add(vppcap.vppcap(VARIANT_FINGERS, VARIANT_LENGTH, spacing, name))
         names[spacing] = name
     library.write_gds(str(folder / "variants.gds"))
     script = ["gds read variants.gds"]
@@ -123,7 +124,7 @@ def read(path):
 def drawn_vpp(folder):
     """The capacitor as the sense amplifier holds it, on its own."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = draw.vppcap(name="vpp_drawn")
+    cell = vppcap.vppcap(name="vpp_drawn")
     library.add(cell)
     library.write_gds(str(folder / "drawn.gds"))
     run_magic(["gds read drawn.gds"] + extract_script("vpp_drawn"), folder, "drawn")
@@ -216,7 +217,7 @@ def main(argv=None):
     rows = vpp_variants(options.output)
     coupling, bottom, area = drawn_vpp(options.output)
     density, share = figures(coupling, bottom, area)
-    rows.append({"capacitor": "vpp drawn", "spacing_um": draw.FINGER_SPACE, "ratio": draw.FINGER_SPACE / VERTICAL_SPACING,
+    rows.append({"capacitor": "vpp drawn", "spacing_um": vppcap.FINGER_SPACE, "ratio": vppcap.FINGER_SPACE / VERTICAL_SPACING,
                  "coupling_ff": coupling, "bottom_ff": bottom, "area_um2": area,
                  "density_ff_um2": density, "bottom_share": share})
     progress(f"drawn VPP: {coupling:.2f} fF on {area:.1f} um2")
@@ -251,5 +252,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DensityError, bitline_load.LoadError, draw.LayoutError) as error:
+    except (DensityError, bitline_load.LoadError, common.LayoutError) as error:
         sys.exit(f"error: {error}")

@@ -8,7 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-import draw  # noqa: E402
+import colmux  # noqa: E402
+import common  # noqa: E402
+import sense_amp  # noqa: E402
+import vppcap  # noqa: E402
 
 
 def progress(message):
@@ -34,7 +37,7 @@ def rectangles(cell, layer, mirror_axis=None):
 
 def test_vppcap_footprint_follows_fingers_and_length():
     progress("VPP capacitor of 6 fingers of 3 um")
-    cell = draw.vppcap(6, 3.0)
+    cell = vppcap.vppcap(6, 3.0)
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert (x1 - x0) == pytest.approx(6 * 0.4 + 5 * 0.3)
     assert (y1 - y0) == pytest.approx(3.0 + 2 * 0.3 + 2 * 0.4)
@@ -42,8 +45,8 @@ def test_vppcap_footprint_follows_fingers_and_length():
 
 def test_vppcap_is_two_combs_a_spacing_apart_in_every_layer():
     progress("VPP capacitor combs in met1 to met4")
-    cell = draw.vppcap(6, 3.0)
-    for layer in draw.PLATE_LAYERS:
+    cell = vppcap.vppcap(6, 3.0)
+    for layer in vppcap.PLATE_LAYERS:
         combs = merged(cell, layer)
         assert len(combs) == 2, layer
         # grown by just under and just over half the 0.3 um spacing, the combs must not touch and then touch
@@ -55,8 +58,8 @@ def test_vppcap_is_two_combs_a_spacing_apart_in_every_layer():
 
 def test_vppcap_labels_each_plate_on_its_own_comb():
     progress("VPP capacitor plate labels")
-    cell = draw.vppcap(6, 3.0)
-    combs = merged(cell, draw.MET1)
+    cell = vppcap.vppcap(6, 3.0)
+    combs = merged(cell, common.MET1)
     owners = {}
     for label in cell.labels:
         owners[label.text] = [index for index, comb in enumerate(combs) if comb.contain(label.origin)]
@@ -66,26 +69,26 @@ def test_vppcap_labels_each_plate_on_its_own_comb():
 
 def test_vppcap_refuses_a_single_finger_and_a_short_length():
     progress("VPP capacitor with one finger, and with fingers too short for a via")
-    with pytest.raises(draw.LayoutError, match="two fingers"):
-        draw.vppcap(1, 3.0)
-    with pytest.raises(draw.LayoutError, match="two fingers"):
-        draw.vppcap(6, 0.2)
+    with pytest.raises(common.LayoutError, match="two fingers"):
+        vppcap.vppcap(1, 3.0)
+    with pytest.raises(common.LayoutError, match="two fingers"):
+        vppcap.vppcap(6, 0.2)
 
 
 def test_terminals_refuses_a_device_without_guard_ring():
     progress("device reader on a bare diffusion")
     cell = gdstk.Cell("bare")
-    draw.rectangle(cell, draw.DIFF, 0, 0, 1, 1)
-    with pytest.raises(draw.LayoutError, match="guard ring"):
-        draw.terminals(cell)
+    common.rectangle(cell, common.DIFF, 0, 0, 1, 1)
+    with pytest.raises(common.LayoutError, match="guard ring"):
+        common.terminals(cell)
 
 
 def test_colmux_is_mirrored_and_labels_every_port(tmp_path):
     progress("column mux from Magic's devices")
-    cell = draw.colmux(draw.generate(draw.MUX_DEVICES, tmp_path))
+    cell = colmux.colmux(common.generate(colmux.MUX_DEVICES, tmp_path))
     (x0, _), (x1, _) = cell.bounding_box()
     axis = (x0 + x1) / 2
-    for layer in (draw.MET1, draw.VIA1, draw.MET2):
+    for layer in (common.MET1, common.VIA1, common.MET2):
         assert rectangles(cell, layer) == rectangles(cell, layer, mirror_axis=axis), layer
     origins = {(round(reference.origin[0], 4), round(reference.origin[1], 4)) for reference in cell.references}
     assert origins == {(round(2 * axis - x, 4), y) for x, y in origins}
@@ -138,8 +141,8 @@ def schematic_devices(name):
 @pytest.fixture(scope="module")
 def sense(tmp_path_factory):
     progress("sense amplifier from Magic's devices")
-    cells = draw.generate(draw.sense_devices(), tmp_path_factory.mktemp("devices"))
-    layout = draw.SenseAmp(cells, draw.vppcap())
+    cells = common.generate(sense_amp.sense_devices(), tmp_path_factory.mktemp("devices"))
+    layout = sense_amp.SenseAmp(cells, vppcap.vppcap())
     layout.draw()
     return layout
 
@@ -147,7 +150,7 @@ def sense(tmp_path_factory):
 def test_sense_sizes_match_the_schematics():
     progress("sense amplifier sizes against spice/preamp, strongarm and srlatch")
     covered = set()
-    for role, (generator, width, length, _, _) in draw.SENSE_SIZES.items():
+    for role, (generator, width, length, _, _) in sense_amp.SENSE_SIZES.items():
         name, instances = ROLES[role]
         devices = schematic_devices(name)
         for instance in instances:
@@ -159,8 +162,8 @@ def test_sense_sizes_match_the_schematics():
 
 def test_sense_draws_each_schematic_width_once(sense):
     progress("drawn fingers add up to the schematic widths")
-    for role, (_, width, _, fingers, _) in draw.SENSE_SIZES.items():
-        rail = draw.rail(role)
+    for role, (_, width, _, fingers, _) in sense_amp.SENSE_SIZES.items():
+        rail = sense_amp.rail(role)
         drawn = [device for row in sense.placed.values() for device in row
                  if device.role == role and set(device.nets) != {rail}]
         assert len(drawn) * width / fingers == pytest.approx(width * len(ROLES[role][1])), role
@@ -171,7 +174,7 @@ def test_sense_halves_mirror_with_p_and_n_exchanged(sense):
     for row in sense.placed.values():
         found = {(round(device.x, 4), device.role, device.nets) for device in row}
         for x, role, (left, gate, right) in found:
-            swap = [draw.MIRROR.get(net, net) for net in (right, gate, left)]
+            swap = [sense_amp.MIRROR.get(net, net) for net in (right, gate, left)]
             assert (round(-x, 4), role, tuple(swap)) in found or x == 0, (role, x)
 
 
@@ -208,7 +211,7 @@ def test_sense_clocks_are_symmetric_about_the_axis(sense):
 
 def wiring(layout, net, mirrored=False):
     """Routing shapes of a net in met1 and met3, without the via landings."""
-    vias = {draw.MET1: draw.LANDING, draw.MET3: draw.JUMPER_WIDTH}
+    vias = {common.MET1: common.LANDING, common.MET3: sense_amp.JUMPER_WIDTH}
     found = set()
     for layer, x0, y0, x1, y1 in shapes(layout, net, mirrored):
         if layer not in vias:
@@ -266,22 +269,22 @@ def test_sense_labels_every_port(sense):
 
 def test_sense_refuses_fingers_it_cannot_draw(monkeypatch):
     progress("sense amplifier sizes that cannot be drawn")
-    sizes = dict(draw.SENSE_SIZES)
+    sizes = dict(sense_amp.SENSE_SIZES)
     sizes["tail"] = ("nfet_01v8", 3.0, 0.15, 3, "split")
-    monkeypatch.setattr(draw, "SENSE_SIZES", sizes)
-    with pytest.raises(draw.LayoutError, match="even number"):
-        draw.per_half("tail")
+    monkeypatch.setattr(sense_amp, "SENSE_SIZES", sizes)
+    with pytest.raises(common.LayoutError, match="even number"):
+        sense_amp.per_half("tail")
     sizes["pair"] = ("nfet_01v8_lvt", 0.8, 0.5, 2, "side")
-    with pytest.raises(draw.LayoutError, match="under the 0.42 um minimum"):
-        draw.sense_devices()
+    with pytest.raises(common.LayoutError, match="under the 0.42 um minimum"):
+        sense_amp.sense_devices()
 
 
 def test_router_refuses_two_nets_too_close():
     progress("routing check")
-    router = draw.Router(gdstk.Cell("scratch"))
-    router.add(draw.MET2, "inp", 0, 0, 1, 0.32)
-    router.add(draw.MET2, "inp", 0, 0.4, 1, 0.72)
+    router = sense_amp.Router(gdstk.Cell("scratch"))
+    router.add(common.MET2, "inp", 0, 0, 1, 0.32)
+    router.add(common.MET2, "inp", 0, 0.4, 1, 0.72)
     router.check()
-    router.add(draw.MET2, "AZ", 0, 0.82, 1, 1.14)
-    with pytest.raises(draw.LayoutError, match="inp and AZ"):
+    router.add(common.MET2, "AZ", 0, 0.82, 1, 1.14)
+    with pytest.raises(common.LayoutError, match="inp and AZ"):
         router.check()

@@ -1,6 +1,6 @@
 # Layout
 
-The drawn cells come from one gdstk script, `layout/draw.py`. It takes its transistors from Magic's own sky130 generators, run once in a batch Magic session, places them, and draws every wire at coordinates chosen by hand. Each cell has its own part of the script: the column mux, the VPP capacitor and the sense amplifier. You build the layouts and their plots with:
+The drawn cells come from short gdstk scripts, one a cell, in `layout/`: `colmux.py`, `vppcap.py` and `sense_amp.py`, with the layers, shapes, device generation and GDS writer that they share in `common.py`. They take their transistors from Magic's own sky130 generators, run once a cell in a batch Magic session, place them, and draw every wire at coordinates chosen by hand. You build the layouts and their plots with:
 
     make layout          # build/layout/colmux.gds, vppcap.gds and sense_amp.gds
     make layout-plots    # doc/plots/colmux_layout.png and sense_amp_layout.png, through klayout -zz and layout/plot.py

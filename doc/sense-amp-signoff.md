@@ -10,7 +10,7 @@ the command bench `capacitor`. Both rows hold at the five locked corners.
 
 | Cell | Layout | Schematic | Why it is listed |
 |---|---|---|---|
-| sense_amp | `build/layout/sense_amp.gds`, from `layout/draw.py` | `spice/sense_amp.spice` | the cell that is drawn and judged |
+| sense_amp | `build/layout/sense_amp.gds`, from `layout/sense_amp.py` | `spice/sense_amp.spice` | the cell that is drawn and judged |
 | preamp, strongarm, srlatch | none | `spice/{cell}.spice` | `spice/sense_amp.spice` includes none of its parts, so signoff takes them from these entries |
 | vppcap | none | `spice/vppcap.spice`, pins only | each capacitor is a black box in LVS |
 

@@ -3,7 +3,7 @@
 ## Seen
 
 The first output equalizer was one device split into a finger in each half. With the two fingers
-next to the axis in the NMOS group of the load row, `layout/draw.py` stopped with "outp and outn
+next to the axis in the NMOS group of the load row, `layout/draw.py` (now `layout/sense_amp.py`) stopped with "outp and outn
 come within 0.14 um in layer (68, 20) near (0.915, 32.730)". With the fingers at the outer end of
 that group, the cell passed DRC, LVS and extraction (`signoff run signoff/sense_amp.toml --only
 drc,lvs,pex`), but the extracted `outp` carried 95.9 aF less than `outn`, where the cell without

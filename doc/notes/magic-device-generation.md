@@ -14,6 +14,6 @@ call works relative to that device instead of the scratch cell.
 
 ## Fix
 
-`layout/draw.py` loads a new wrapper cell for each device, sets the box to the origin, generates
+`layout/common.py` loads a new wrapper cell for each device, sets the box to the origin, generates
 the device and writes the wrapper to its own GDS file. It then reads each file back with gdstk
 and keeps only the one device cell that the wrapper references.

@@ -214,7 +214,7 @@ isolated. The StrongARM now sets the offset at every corner.
 
 `tests/faults/small_latch_pair.patch` draws the StrongARM's input pair at the kit's minimum size,
 two fingers of 0.42 by 0.15 um where 4 by 0.25 um is meant, in both `spice/strongarm.spice` and
-`layout/draw.py`. Its `[[fault]]` entry in `signoff/bamvel.toml` rebuilds the layout and expects
+`layout/sense_amp.py`. Its `[[fault]]` entry in `signoff/bamvel.toml` rebuilds the layout and expects
 `spec:model_offset` to fail. The patch was applied to a copy of the project, where `make layout`
 built the cell and `signoff run signoff/sense_amp.toml --only lvs` passed. In that copy
 `signoff sim signoff/bamvel.toml model --corner tt -j 1` gave 6.33 mV, a missed row, with each

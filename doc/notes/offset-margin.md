@@ -13,7 +13,7 @@ Every figure below comes from `signoff sim signoff/schematic/bamvel.toml BENCH -
 which holds the mux and sense amplifier as schematics and each VPP capacitor as 151 fF plate to
 plate with 14.6 fF per plate to VSS (`spice/vppcap_schematic.spice`). Offset runs use 50 samples
 with the tool's fixed seeds. The sense delays marked "extracted" come from
-`signoff run signoff/sense_amp.toml` with the StrongARM sizes drawn in `layout/draw.py`.
+`signoff run signoff/sense_amp.toml` with the StrongARM sizes drawn in `layout/sense_amp.py`.
 
 ## Breakdown at ss_cold
 

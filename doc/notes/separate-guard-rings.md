@@ -20,7 +20,7 @@ capacitors' tap ring, the licons of the crossing stripes came within 0.03 um of 
 
 ## Fix
 
-`layout/draw.py` bridges the 0.3 um gap between neighbouring rings with met1 and with the ring's
+`layout/sense_amp.py` bridges the 0.3 um gap between neighbouring rings with met1 and with the ring's
 implant, and draws one n-well over each PMOS group. Where a supply strap lands, the ring's met1 is
 widened to the via landing over its whole height. The contacts of a tap stripe stay 0.4 um clear
 of its ends.

@@ -9,7 +9,7 @@
 
 The patch netlists the capacitor from 12 fingers by editing the values in `spice/vppcap.spice`,
 which is now the drawn capacitor's box with its pins only. The capacitance now comes from the
-layout's extraction, so the slip it stands for can only be made in `layout/draw.py`.
+layout's extraction, so the slip it stands for can only be made in the layout scripts.
 
 ## Fix
 
@@ -22,7 +22,7 @@ float and the capacitor grew to 32 fingers of 12.5 um, `signoff run signoff/bamv
 capacitor was not measured.
 
 The fault is now `tests/faults/short_capacitor.patch`, a slipped digit that sets the capacitor's
-facing length to 3.5 um where 12.5 um was meant, in both defaults of `layout/draw.py`. Drawing
+facing length to 3.5 um where 12.5 um was meant, in the defaults of `layout/vppcap.py` and `layout/sense_amp.py`. Drawing
 fewer fingers is no use as a fault, because the spine then no longer reaches the switch row's
 stubs and the script's routing check stops the build. `signoff run signoff/bamvel.toml --only
 faults` passed with it: `noise` on the faulted extraction gave 1.280 mV at ff_hot and 1.268 mV at

@@ -27,7 +27,7 @@ one dielectric constant for the whole stack.
 `spice/vppcap.spice` is now the pins-only box that the drawn sense amplifier needs, and the values
 come from extraction. Both spines of the cell now run its full width (doc/notes/capacitor-edges.md),
 and a VSS shield of met1 to met4 stands beside each capacitor in `sense_amp`. A scratch cell, not
-kept in the project, held the capacitor block exactly as `storage()` in `layout/draw.py` draws it,
+kept in the project, held the capacitor block exactly as `storage()` in `layout/sense_amp.py` draws it,
 with one nfet_01v8 for LVS, and was extracted with `signoff extract`. The shield spacing was
 chosen from these figures:
 
