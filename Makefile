@@ -42,12 +42,16 @@ check-benches:
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
 # drawn cells, with their devices from Magic's generators
-layout: build/layout/colmux.gds build/layout/sense_amp.gds
+layout: build/layout/colmux.gds build/layout/sense_amp.gds build/lef/colmux.lef build/lef/sense_amp.lef
 
 build/layout/%.gds: layout/%.py layout/common.py
 	$(PYTHON) layout/$*.py --output build/layout
 
 build/layout/sense_amp.gds: layout/vppcap.py
+
+# LEF view of each drawn cell, written by Magic
+build/lef/%.lef: build/layout/%.gds layout/lef.py
+	$(PYTHON) layout/lef.py $< --output $@
 
 # plots of the drawn cells for the docs
 layout-plots: doc/plots/colmux_layout.png doc/plots/sense_amp_layout.png

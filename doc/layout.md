@@ -77,7 +77,7 @@ A layout that holds the capacitor must follow these conventions:
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 
-`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 58.2 um (3307 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/draw.py` draws it from three tables at the top of its part of the script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 58.2 um (3307 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/sense_amp.py` draws it from three tables at the top of that script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
 
 The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
 
@@ -196,3 +196,24 @@ The same run gave 0.962 ns at ss_cold on the cell without an output equalizer, a
 ### Resizing
 
 A change of width or length is an edit of `SENSE_SIZES` and the schematic, then `make layout`: the rings, rows and channels move with the generated pads, and `tests/test_layout.py` holds the table to `spice/preamp.spice`, `strongarm.spice` and `srlatch.spice`. A finger must be at least 0.42 um wide, and a role split between the halves needs an even number of fingers. More fingers of a side role lie side by side in each half, so a preamplifier pair of two fingers would lie as dummy, A, A | B, B, dummy. A new device or net needs its entry in `SENSE_FLOOR`, and a link that names a row entry by its index in `SENSE_LINKS` must follow it. A capacitor of another size comes from `--fingers` and `--length`, but its plate B spine must still reach every stub of the switch row, or the routing check stops the script, and `spice/vppcap_estimate.spice` must be measured again.
+
+## LEF views
+
+Every drawn cell is handed to the level above as a LEF view, `build/lef/CELL.lef`, next to its GDS. `make layout` writes the views of `colmux` and `sense_amp` after their layouts, and you can write one alone with:
+
+    python3 layout/lef.py build/layout/colmux.gds --output build/lef/colmux.lef
+
+The script reads the GDS in one batch Magic session and writes the macro with `lef write -pinonly`. Magic's script and log are kept in `build/lef/CELL/`. The macro is a block (CLASS BLOCK) with no site, and its SIZE is the bounding box of the layout. Magic keeps every shape in the layout's own coordinates and gives the offset of the lower-left corner in ORIGIN.
+
+A PIN is the pin shape (datatype 16) under a port label of the top cell, on that label's metal, and nothing more. Every other shape of li1 and metal is written under OBS, the rest of each port's net included, together with the wells. A router can therefore reach a port only at its pin shape and must keep clear of everything else in the cell. In `colmux` each bitline pin is the 0.23 by 0.30 um piece of met1 strap in the gap between the rows.
+
+| Cell | Layout (um) | LEF SIZE (um) | Pins |
+|---|---|---|---|
+| colmux | 6.85 by 9.345 | 6.85 by 9.345 | 12 |
+| sense_amp | 56.82 by 58.21 | 56.82 by 58.21 | 11 |
+
+The script fails when Magic fails, when it writes no LEF, or when the macro lacks a PIN for a port label. Magic itself exits with 0 after a failed command and reads a missing GDS as an empty cell, so the script traps those errors in its own Tcl and counts the pins afterwards. `tests/test_lef.py` checks the pin count against small LEF files in `tests/cases/lef/` and runs Magic on a cell of one strap.
+
+Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`) compares the size, the pins and the cover with the layout. A new cell drawn to `build/layout/CELL.gds` needs only `build/lef/CELL.lef` in the `layout` target and the `lef` key in its configuration.
+
+Note that Magic writes no DIRECTION or USE, so VDD and VSS appear as signal pins. In `sense_amp` only the labelled rails are pins (the outer met3 rail on the left for VSS and the inner one on the right for VDD), and the other two rails are under OBS. A plain `lef write` without `-pinonly` would make each pin the whole net on every layer, wells included.
