@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sequencer logic benches check-benches layout layout-plots density offset-histogram main signoff crossings error-rate test clean
+.PHONY: all setup tables sequencer logic benches check-benches layout extract layout-plots density offset-histogram main signoff crossings error-rate test clean
 
 all: tables sequencer check-benches layout
 
@@ -31,30 +31,38 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/netlist_to_
 logic: build/sequencer/sequencer.v
 	$(PYTHON) scripts/logic_bench.py --work build/logic
 
-# whole-path testbenches
+# whole-path and column testbenches
 benches:
 	$(PYTHON) scripts/write_benches.py
+	$(PYTHON) scripts/write_column_bench.py
 
 # fail when a committed bench differs from what its generator writes
 check-benches:
 	mkdir -p build/benches
 	$(PYTHON) scripts/write_benches.py --output build/benches
+	$(PYTHON) scripts/write_column_bench.py --output build/benches
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
 # drawn cells, with their devices from Magic's generators
-layout: build/layout/colmux.gds build/layout/sense_amp.gds build/lef/colmux.lef build/lef/sense_amp.lef
+DRAWN := colmux sense_amp column
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lef/%.lef)
 
 build/layout/%.gds: layout/%.py layout/common.py
 	$(PYTHON) layout/$*.py --output build/layout
 
 build/layout/sense_amp.gds: layout/vppcap.py
+build/layout/column.gds: layout/bitcell.py
+
+# flat extracted netlist of each drawn cell, which scripts/bitline_load.py reads
+extract: layout
+	for cell in $(DRAWN); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
 
 # LEF view of each drawn cell, written by Magic
 build/lef/%.lef: build/layout/%.gds layout/lef.py
 	$(PYTHON) layout/lef.py $< --output $@
 
 # plots of the drawn cells for the docs
-layout-plots: doc/plots/colmux_layout.png doc/plots/sense_amp_layout.png
+layout-plots: $(DRAWN:%=doc/plots/%_layout.png) doc/plots/bitcell_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
@@ -87,7 +95,7 @@ error-rate: sequencer layout
 	$(PYTHON) model/error_rate.py build/runs/error-rate/spec/model --corners $(MODEL_CORNERS) \
 		--plot doc/plots/read_error.png
 
-test: setup
+test: setup extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

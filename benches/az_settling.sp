@@ -29,15 +29,15 @@ vinjn injn 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {-step/2})
 * bitlines with the junctions and wire of 16 cells, and the unselected pair
 * The injection source is an AC ground, so the injection capacitor is part of the line's load.
 * Keep cinjp plus cbitline at what scripts/bitline_load.py measures on the column without its
-* precharge (12.85 fF at tt, 12.5 to 13.2 fF over the corners).
+* precharge on the extracted column (10.27 fF at tt, 9.98 to 10.78 fF over the corners).
 cinjp injp bl 5f
 cinjn injn blb 5f
-cbitline bl 0 7.9f
-cbitlineb blb 0 7.9f
+cbitline bl 0 5.3f
+cbitlineb blb 0 5.3f
 xprecharge bl blb pre_n vdd precharge
 xprecharge_dummy bl1 blb1 pre_n vdd precharge
-cdummy bl1 0 12.9f    $ whole load of one line, cells and wire
-cdummyb blb1 0 12.9f  $ same as cdummy
+cdummy bl1 0 10.3f    $ whole load of one line, cells and wire
+cdummyb blb1 0 10.3f  $ same as cdummy
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1

@@ -23,8 +23,8 @@ xhold hold_b 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 * common-mode replica: a preamplifier through the same read, its latch held in reset
 * Only the mean of its outputs is used, so its own offset does not reach the latch under test.
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 21.7f    $ column and mux seen from SBL, as in the stability bench
-cbitlineb sblb 0 21.7f  $ same as cbitline
+cbitline sbl 0 22.2f    $ column and mux seen from SBL, as in the stability bench
+cbitlineb sblb 0 22.2f  $ same as cbitline
 xreplica sbl sblb capp capn inp inn outp outn outn outp isolate az pa_en eq vdd 0 preamp
 xcapp capp inp 0 vppcap
 xcapn capn inn 0 vppcap

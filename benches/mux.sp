@@ -39,18 +39,18 @@ rblb0 blb0_source blb0 5k
 rbl1 bl1_source bl1 5k
 rblb1 blb1_source blb1 5k
 
-* columns: cells and wire of each line beside its precharge (scripts/bitline_load.py)
-cbl0 bl0 0 12.9f    $ 12.85 fF at tt
-cblb0 blb0 0 12.9f  $ same as cbl0
-cbl1 bl1 0 12.9f    $ same as cbl0
-cblb1 blb1 0 12.9f  $ same as cbl0
+* columns: cells and wire of each line of the extracted column beside its precharge (scripts/bitline_load.py)
+cbl0 bl0 0 10.3f    $ 10.27 fF at tt
+cblb0 blb0 0 10.3f  $ same as cbl0
+cbl1 bl1 0 10.3f    $ same as cbl0
+cblb1 blb1 0 10.3f  $ same as cbl0
 xprecharge0 bl0 blb0 pre_n vdd precharge
 xprecharge1 bl1 blb1 pre_n vdd precharge
 
 * mux and the sense amplifier with the write driver on the sense bitlines
 xdut bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n sbl sblb vdd 0 colmux
-csense sbl 0 41.4f    $ sense amplifier and write driver in the read phase, 41.42 fF at tt, 40.5 to 41.6 fF over the corners (scripts/bitline_load.py)
-csenseb sblb 0 41.4f  $ same as csense
+csense sbl 0 50.6f    $ extracted sense amplifier and write driver in the read phase, 50.63 fF at tt, 49.8 to 50.8 fF over the corners (scripts/bitline_load.py)
+csenseb sblb 0 50.6f  $ same as csense
 
 .control
 save v(bl0) v(blb0) v(bl1) v(blb1) v(sbl) v(sblb)

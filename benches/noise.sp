@@ -24,12 +24,12 @@ vbitline bitline_drive 0 dc {vdd} ac 0.5
 vbitlineb bitlineb_drive 0 dc {vdd} ac 0.5 180
 rbitline bitline_drive bl 1g
 rbitlineb bitlineb_drive blb 1g
-cbitline bl 0 12.9f    $ cells and wire of the column without its precharge (scripts/bitline_load.py)
-cbitlineb blb 0 12.9f  $ same as cbitline
+cbitline bl 0 10.3f    $ cells and wire of the extracted column without its precharge (scripts/bitline_load.py)
+cbitlineb blb 0 10.3f  $ same as cbitline
 xprecharge bl blb pre_n vdd precharge
 xprecharge_dummy bl1 blb1 high vdd precharge
-cdummy bl1 0 12.9f    $ same as cbitline
-cdummyb blb1 0 12.9f  $ same as cbitline
+cdummy bl1 0 10.3f    $ same as cbitline
+cdummyb blb1 0 10.3f  $ same as cbitline
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 

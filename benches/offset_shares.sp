@@ -29,12 +29,12 @@ vinjn injn 0 pwl(0 0 {start+2*t} 0 {start+2*t+100p} {-step/2})
 * bitlines as in the offset bench
 cinjp injp bl 5f
 cinjn injn blb 5f
-cbitline bl 0 7.9f
-cbitlineb blb 0 7.9f
+cbitline bl 0 5.3f
+cbitlineb blb 0 5.3f
 xprecharge bl blb pre_n vdd precharge
 xprecharge_dummy bl1 blb1 pre_n vdd precharge
-cdummy bl1 0 12.9f
-cdummyb blb1 0 12.9f
+cdummy bl1 0 10.3f
+cdummyb blb1 0 10.3f
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1

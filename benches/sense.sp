@@ -31,8 +31,8 @@ cinjectn injectn sblb 5f
 * sense bitlines, precharged, with the column and mux seen through the mux
 * Keep cbitline plus cinjectp at what scripts/bitline_load.py measures from SBL without the precharge.
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 16.7f    $ 21.74 fF at tt less the 5 fF injection capacitor
-cbitlineb sblb 0 16.7f  $ same as cbitline
+cbitline sbl 0 17.2f    $ 22.20 fF at tt on the extracted column and mux, less the 5 fF injection capacitor
+cbitlineb sblb 0 17.2f  $ same as cbitline
 
 * sense amplifier, with a flop as the output load
 vhigh high 0 {vdd}

@@ -17,8 +17,8 @@ xpre_n high 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 
 * sense bitlines, precharged, with the selected column's load
 xprecharge sbl sblb pre_n vdd precharge
-cbitline sbl 0 21.7f    $ column and mux seen from SBL without the precharge, 21.74 fF at tt (scripts/bitline_load.py)
-cbitlineb sblb 0 21.7f  $ same as cbitline
+cbitline sbl 0 22.2f    $ extracted column and mux seen from SBL without the precharge, 22.20 fF at tt (scripts/bitline_load.py)
+cbitlineb sblb 0 22.2f  $ same as cbitline
 
 * preamplifier with both feedback paths broken: xp/xn feed the switches, yp/yn are the outputs
 xpreamp sbl sblb capp capn inp inn yn yp xp xn isolate az pa_en eq vdd_preamp 0 preamp

@@ -16,12 +16,12 @@ xpre_n high 0 0 vdd vdd pre_n sky130_fd_sc_hd__inv_1
 
 * two sense amplifiers on their own sense bitlines, one started from each rail
 xprecharge_low sbl_low sblb_low pre_n vdd precharge
-cbitline_low sbl_low 0 21.7f    $ column and mux seen from SBL, as in the stability bench
-cbitlineb_low sblb_low 0 21.7f  $ same as cbitline_low
+cbitline_low sbl_low 0 22.2f    $ column and mux seen from SBL, as in the stability bench
+cbitlineb_low sblb_low 0 22.2f  $ same as cbitline_low
 xsense_low sbl_low sblb_low isolate az pa_en eq sae dout_low dout_n_low vdd 0 sense_amp
 xprecharge_high sbl_high sblb_high pre_n vdd precharge
-cbitline_high sbl_high 0 21.7f    $ same as cbitline_low
-cbitlineb_high sblb_high 0 21.7f  $ same as cbitline_low
+cbitline_high sbl_high 0 22.2f    $ same as cbitline_low
+cbitlineb_high sblb_high 0 22.2f  $ same as cbitline_low
 xsense_high sbl_high sblb_high isolate az pa_en eq sae dout_high dout_n_high vdd 0 sense_amp
 
 * gates at 0 V in one, at VDD in the other; the output latches start low

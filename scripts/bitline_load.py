@@ -1,9 +1,10 @@
 """Bitline loads for the block benches
 
-The offset, noise, stability and mux benches stand in for the sixteen cells, and the mux bench
-for the sense amplifier, with one capacitor per line. This script measures those loads on the
-subcircuits by a small-signal probe at 1 MHz, C = Im(I) / (2 pi f V), so that the benches'
-capacitors follow the circuits.
+The offset, noise, stability and mux benches stand in for the sixteen cells, the mux bench for
+the sense amplifier, and the column bench for the mux and the sense amplifier, with one
+capacitor per line. This script measures those loads on the extracted column, mux and sense
+amplifier by a small-signal probe at 1 MHz, C = Im(I) / (2 pi f V), so that the benches'
+capacitors follow the drawn cells.
 """
 import argparse
 import math
@@ -32,7 +33,7 @@ def probe_deck(corner, circuit, includes, prepare=()):
     The control lines in prepare run before the ac analysis, to set the circuit's state.
     """
     lines = ["Bitline load probe", gmid.model_header(corner).rstrip()]
-    lines += [f".include {ROOT / 'spice' / name}.spice" for name in includes]
+    lines += [f".include {path}" for path in includes]
     lines += [
         f"vdd vdd 0 {SUPPLY}",
         f"vhigh high 0 {SUPPLY}",
@@ -85,25 +86,28 @@ COLUMN_AND_MUX = "\n".join([
     f"xdummy bl1 blb1 {LOW_WORDLINES} high vdd 0 column",
     "xcolmux bl other bl1 blb1 high 0 0 high probe sblb vdd 0 colmux",
 ])
-COLUMN_FILES = ["bitcell", "precharge", "column"]
 
 # Sense amplifier and write driver in the read phase: ISOLATE, AZ, SAE and WE low, PA_EN high
 # The gate nodes float in the read phase, so an operating point would leave them wherever leakage
 # puts them. Hold each at its auto-zero level through 1 GOhm instead, which is under 1 % of the
 # gate node's admittance at 1 MHz.
-SENSE = "\n".join([
-    # spice/vppcap.spice is the drawn capacitor's pins only, so stand its extracted estimate in for it
-    ".subckt vppcap A B VSS",
-    "xestimate A B VSS vppcap_estimate",
-    ".ends vppcap",
-    f"vaz az 0 dc {SUPPLY}",
-    "vgate gate 0 dc 0",
-    "xsense probe other 0 az high 0 0 dout dout_n vdd 0 sense_amp",
-    "rholdp xsense.inp gate 1g",
-    "rholdn xsense.inn gate 1g",
-    "xwdriver probe other 0 0 vdd 0 wdriver",
+def sense(line, other):
+    return "\n".join([
+        f"vaz az 0 dc {SUPPLY}",
+        "vgate gate 0 dc 0",
+        f"xsense {line} {other} 0 az high 0 0 dout dout_n vdd 0 sense_amp",
+        "rholdp xsense.inp gate 1g",
+        "rholdn xsense.inn gate 1g",
+        f"xwdriver {line} {other} 0 0 vdd 0 wdriver",
+    ])
+
+
+SENSE = sense("probe", "other")
+MUX_AND_SENSE = "\n".join([
+    sense("sbl", "sblb"),
+    f"xdummy bl1 blb1 {LOW_WORDLINES} high vdd 0 column",
+    "xcolmux probe other bl1 blb1 high 0 0 high sbl sblb vdd 0 colmux",
 ])
-SENSE_FILES = ["preamp", "vppcap_estimate", "strongarm", "srlatch", "sense_amp", "wdriver"]
 SENSE_PREPARE = (
     "op",
     "let gate_level = v(xsense.inp)",
@@ -111,37 +115,61 @@ SENSE_PREPARE = (
     "alter vaz dc = 0",
 )
 
+# Drawn cells come from their extraction, written by signoff extract
+EXTRACTED = ("column", "colmux", "sense_amp")
+SCHEMATIC = ("precharge", "wdriver")
 
-def loads(corner, folder):
-    """Cell-side load without the precharge, the same seen through the mux, and the sense input, in F."""
+
+def netlists(folder):
+    """The extracted netlist of each drawn cell and the schematic of the rest; a missing one is an error."""
+    paths = {}
+    for name in EXTRACTED:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise LoadError(f"{path} is missing: run make extract")
+        paths[name] = path
+    for name in SCHEMATIC:
+        paths[name] = ROOT / "spice" / f"{name}.spice"
+    return paths
+
+
+def loads(corner, folder, extracted=ROOT / "build" / "extracted"):
+    """Cell-side load without the precharge, the same seen through the mux, the sense input, and
+    the mux and sense input seen from the column, in F."""
     folder = Path(folder)
+    paths = netlists(extracted)
     figures = {}
     for name, circuit, includes, prepare in (
-        ("column", COLUMN, COLUMN_FILES, ()),
+        ("column", COLUMN, ["column"], ()),
         ("precharge", PRECHARGE, ["precharge"], ()),
-        ("column_and_mux", COLUMN_AND_MUX, COLUMN_FILES + ["colmux"], ()),
-        ("sense_input", SENSE, SENSE_FILES, SENSE_PREPARE),
+        ("column_and_mux", COLUMN_AND_MUX, ["column", "colmux"], ()),
+        ("sense_input", SENSE, ["sense_amp", "wdriver"], SENSE_PREPARE),
+        ("mux_and_sense", MUX_AND_SENSE, ["column", "colmux", "sense_amp", "wdriver"], SENSE_PREPARE),
     ):
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
         print(f"probing {name} at {corner}", flush=True)
-        figures[name] = measure(corner, circuit, includes, run_folder, prepare)
+        figures[name] = measure(corner, circuit, [paths[cell] for cell in includes], run_folder, prepare)
     return {
         "cells_and_wire": figures["column"] - figures["precharge"],
         "through_mux": figures["column_and_mux"] - figures["precharge"],
         "sense_input": figures["sense_input"],
+        "mux_and_sense": figures["mux_and_sense"],
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of the extracted netlists")
     options = parser.parse_args(argv)
     with tempfile.TemporaryDirectory() as folder:
-        figures = loads(options.corner, folder)
+        figures = loads(options.corner, folder, options.extracted)
     print(f"cells and wire per line, beside a precharge instance: {figures['cells_and_wire'] * 1e15:.2f} fF")
     print(f"column and mux seen from SBL, beside a precharge instance: {figures['through_mux'] * 1e15:.2f} fF")
     print(f"sense amplifier and write driver seen from SBL in the read phase: {figures['sense_input'] * 1e15:.2f} fF")
+    print(f"mux, sense amplifier and write driver seen from the column in the read phase: {figures['mux_and_sense'] * 1e15:.2f} fF")
 
 
 if __name__ == "__main__":

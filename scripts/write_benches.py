@@ -113,7 +113,12 @@ def wordline_source(operations, row):
 
 
 def cell_initial_conditions(operations):
-    """Start each cell opposite to its first write, or as its first read expects."""
+    """Start each cell opposite to its first write, or as its first read expects.
+
+    The storage nodes are named as in the column's flat extraction (xcell0_q), because signoff
+    maps a schematic name onto an extraction only for a drawn cell at the deck's top level, and
+    ngspice stops on an initial condition of a node that does not exist.
+    """
     lines = []
     for row in range(ROWS):
         first = next((operation for operation in operations
@@ -125,8 +130,8 @@ def cell_initial_conditions(operations):
         else:
             value = first.value
         high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-        lines.append(f".ic v(xdut.xcolumn.xcell{row}.q)={high} v(xdut.xcolumn.xcell{row}.qb)={low}")
-        lines.append(f".ic v(xdut.xdummy.xcell{row}.q)=0 v(xdut.xdummy.xcell{row}.qb)={{vdd}}")
+        lines.append(f".ic v(xdut.xcolumn.xcell{row}_q)={high} v(xdut.xcolumn.xcell{row}_qb)={low}")
+        lines.append(f".ic v(xdut.xdummy.xcell{row}_q)=0 v(xdut.xdummy.xcell{row}_qb)={{vdd}}")
     return lines
 
 

@@ -10,9 +10,4 @@ xdown_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 p
 xdown_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42     $ same as xdown_q
 xup_q Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ pull-up ratio 0.63, weak enough to write at fs_hot
 xup_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ same as xup_q
-
-* estimated wiring
-cq Q VSS 0.3f      $ storage node strap and cross-coupling in li1, about 2 um
-cqb QB VSS 0.3f    $ same as cq
-cwl WL VSS 0.5f    $ wordline across the cell in poly and met2, about 3 um
 .ends bitcell

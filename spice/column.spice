@@ -21,9 +21,4 @@ xcell15 BL BLB WL15 VDD VSS bitcell
 
 * precharge and equalizer
 xprecharge BL BLB PRE_N VDD precharge
-
-* estimated bitline wiring
-* The cell pitch is taken as 2.5 um along the bitline, so 16 cells and the stub to the mux give about 42 um of met1 at 0.2 fF/um.
-cbl BL VSS 8.4f      $ BL in met1 over 16 cells and the mux stub
-cblb BLB VSS 8.4f    $ same as cbl
 .ends column

@@ -66,7 +66,7 @@ def test_line_load_sums_every_capacitor(tmp_path):
 
 
 def test_bench_capacitors_follow_the_column(tmp_path):
-    progress("column, mux and sense input at tt")
+    progress("extracted column, mux and sense input at tt")
     loads = bitline_load.loads("tt", tmp_path)
     lines = {
         ("offset", "bl"): ("cinjp", "cbitline"),
@@ -84,9 +84,20 @@ def test_bench_capacitors_follow_the_column(tmp_path):
     }
     for (bench, line), names in lines.items():
         assert line_load(bench, line, names) == pytest.approx(loads["cells_and_wire"], rel=0.05, abs=0), (bench, line)
-    for name in ("cbitline", "cbitlineb"):
-        assert bench_capacitor("stability", name) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), name
+    for bench, names in (("stability", ("cbitline", "cbitlineb")), ("latch_offset", ("cbitline", "cbitlineb")),
+                         ("startup", ("cbitline_low", "cbitlineb_low", "cbitline_high", "cbitlineb_high"))):
+        for name in names:
+            assert bench_capacitor(bench, name) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), (bench, name)
+    for name, line in (("cload_bl", "bl"), ("cload_blb", "blb")):
+        assert bench_capacitor("column", name, line) == pytest.approx(loads["mux_and_sense"], rel=0.05, abs=0), name
     for name in ("csense", "csenseb"):
         assert bench_capacitor("mux", name) == pytest.approx(loads["sense_input"], rel=0.05, abs=0), name
     for line, names in (("sbl", ("cbitline", "cinjectp")), ("sblb", ("cbitlineb", "cinjectn"))):
         assert line_load("sense", line, names) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), line
+
+
+def test_probe_refuses_a_missing_extraction(tmp_path):
+    progress("extraction folder without the column")
+    (tmp_path / "colmux.spice").write_text("* colmux\n")
+    with pytest.raises(bitline_load.LoadError, match="column.spice is missing"):
+        bitline_load.netlists(tmp_path)
