@@ -44,7 +44,7 @@ check-benches:
 	for deck in build/benches/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
 # drawn cells, with their devices from Magic's generators
-DRAWN := colmux sense_amp column
+DRAWN := colmux sense_amp column wdriver
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lef/%.lef)
 
 build/layout/%.gds: layout/%.py layout/common.py

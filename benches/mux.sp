@@ -49,8 +49,8 @@ xprecharge1 bl1 blb1 pre_n vdd precharge
 
 * mux and the sense amplifier with the write driver on the sense bitlines
 xdut bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n sbl sblb vdd 0 colmux
-csense sbl 0 50.6f    $ extracted sense amplifier and write driver in the read phase, 50.63 fF at tt, 49.8 to 50.8 fF over the corners (scripts/bitline_load.py)
-csenseb sblb 0 50.6f  $ same as csense
+csense sbl 0 54.1f    $ extracted sense amplifier and write driver in the read phase, 54.13 fF at tt, 53.3 to 54.3 fF over the corners (scripts/bitline_load.py)
+csenseb sblb 0 54.1f  $ same as csense
 
 .control
 save v(bl0) v(blb0) v(bl1) v(blb1) v(sbl) v(sblb)

@@ -29,12 +29,12 @@ SENSE_SIZES = {
     "switch_p": ("pfet_01v8_lvt", 1.0, 0.35, 1, "side"),          # xazpp, xaznp
     "dummy_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),           # xdumpn, xdumnn
     "dummy_p": ("pfet_01v8_lvt", 0.5, 0.35, 1, "side"),           # xdumpp, xdumnp
-    "pair": ("nfet_01v8_lvt", 1.2, 1.0, 1, "side"),               # xinp, xinn
+    "pair": ("nfet_01v8_lvt", 1.8, 1.0, 1, "side"),               # xinp, xinn
     "equalizer": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),         # xequalizep, xequalizen
     "guard": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),             # xguardp, xguardn
-    "load": ("pfet_01v8_lvt", 1.2, 1.5, 1, "side"),               # xloadp, xloadn
-    "helper": ("pfet_01v8_lvt", 0.9, 1.5, 1, "side"),             # xhelpp, xhelpn
-    "tail": ("nfet_01v8", 3.0, 0.15, 2, "split"),                 # xtail
+    "load": ("pfet_01v8_lvt", 1.8, 1.5, 1, "side"),               # xloadp, xloadn
+    "helper": ("pfet_01v8_lvt", 1.35, 1.5, 1, "side"),             # xhelpp, xhelpn
+    "tail": ("nfet_01v8", 4.5, 0.15, 2, "split"),                 # xtail
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2, "split"),           # StrongARM xtail
     "latch_pair": ("nfet_01v8_lvt", 4.0, 0.25, 2, "split"),        # StrongARM xinp, xinn, interdigitated
     "latch_n": ("nfet_01v8", 1.0, 0.15, 1, "side"),               # xnp, xnn

@@ -116,8 +116,8 @@ SENSE_PREPARE = (
 )
 
 # Drawn cells come from their extraction, written by signoff extract
-EXTRACTED = ("column", "colmux", "sense_amp")
-SCHEMATIC = ("precharge", "wdriver")
+EXTRACTED = ("column", "colmux", "sense_amp", "wdriver")
+SCHEMATIC = ("precharge",)
 
 
 def netlists(folder):

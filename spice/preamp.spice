@@ -18,16 +18,16 @@ xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xkeepp
 
 * input pair
-xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 10.7 uA/um at tt, gm/ID 7 (gm/ID table, L 1); 1.2 um2 keeps the pair's share near 2 mV at ss_cold (doc/notes/offset-margin.md)
-xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as xinp
+xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 10.7 uA/um at tt, gm/ID 7 (gm/ID table, L 1); 1.8 um, 1.5 times the first cut, for the gain at SAE that the extracted column's lighter bitline needs (doc/notes/offset-margin.md)
+xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ same as xinp
 
 * diode loads
-xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 6.1 uA/um at tt, gm/ID 3.7 (gm/ID table, L 1.5), so the load takes the overdrive; same W/L as the pair keeps V_az and sets 12.8 uA a branch at tt
-xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as xloadp
+xloadp OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 6.1 uA/um at tt, gm/ID 3.7 (gm/ID table, L 1.5), so the load takes the overdrive; same W/L as the pair keeps V_az and sets 19.0 uA a branch at tt
+xloadn OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ same as xloadp
 
 * cross-coupled helpers
-xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ 0.75 of the diode's gm at the same L, so the differential load stays positive; A about 9.6 at tt
-xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ same as xhelpp
+xhelpp OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1.5 ad=0.3915 as=0.3915 pd=3.28 ps=3.28   $ 0.75 of the diode's gm at the same L, so the differential load stays positive; A about 9.6 at tt
+xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1.5 ad=0.3915 as=0.3915 pd=3.28 ps=3.28   $ same as xhelpp
 
 * output equalizer
 * Short the outputs whenever AZ is open outside a read's amplify phase, so that neither the last
@@ -40,7 +40,7 @@ xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29
 xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58    $ same as xequalizep
 
 * switched tail
-xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ triode switch, VDS under 20 mV at ff_hot
+xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=6.58 ps=6.58   $ triode switch, VDS 13.7 mV at ff_hot
 
 * auto-zero switches
 xazpn INP AZ FBP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, conducts at V_az of 0.6 V at the cold corners; 2 um settles the loop at ss_cold before AZ opens

@@ -90,8 +90,9 @@ def test_bench_capacitors_follow_the_column(tmp_path):
             assert bench_capacitor(bench, name) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), (bench, name)
     for name, line in (("cload_bl", "bl"), ("cload_blb", "blb")):
         assert bench_capacitor("column", name, line) == pytest.approx(loads["mux_and_sense"], rel=0.05, abs=0), name
-    for name in ("csense", "csenseb"):
-        assert bench_capacitor("mux", name) == pytest.approx(loads["sense_input"], rel=0.05, abs=0), name
+    for bench in ("mux", "write"):
+        for name in ("csense", "csenseb"):
+            assert bench_capacitor(bench, name) == pytest.approx(loads["sense_input"], rel=0.05, abs=0), (bench, name)
     for line, names in (("sbl", ("cbitline", "cinjectp")), ("sblb", ("cbitlineb", "cinjectn"))):
         assert line_load("sense", line, names) == pytest.approx(loads["through_mux"], rel=0.05, abs=0), line
 

@@ -217,3 +217,103 @@ The script fails when Magic fails, when it writes no LEF, or when the macro lack
 Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`) compares the size, the pins and the cover with the layout. A new cell drawn to `build/layout/CELL.gds` needs only `build/lef/CELL.lef` in the `layout` target and the `lef` key in its configuration.
 
 Note that Magic writes no DIRECTION or USE, so VDD and VSS appear as signal pins. In `sense_amp` only the labelled rails are pins (the outer met3 rail on the left for VSS and the inner one on the right for VDD), and the other two rails are under OBS. A plain `lef write` without `-pinonly` would make each pin the whole net on every layer, wells included.
+
+## Bitcell and column
+
+![bitcell layout](plots/bitcell_layout.png)
+
+The bitcell of `spice/bitcell.spice` is drawn by hand on the kit's layers in `layout/bitcell.py`, with no generated device, so that it fits a pitch of 1.94 um along the bitlines. It is 5.51 um wide (10.69 um2). Each NMOS strip at an outer side holds the access device (0.42/0.5 um) above the pull-down (0.42/0.15 um) on one vertical diffusion, and the two pull-ups (0.42/0.8 um) lie in an n-well strip on the axis. The wordline is one poly line across the cell, which forms both access gates, and a met2 line above it is strapped to it on the axis. Each inverter's gate runs in poly from its NMOS to its PMOS and on to a pad next to the axis, where the other side's storage node lands in li1.
+
+The supply row lies along the bottom edge and the bitline contacts along the top edge, each centred on the edge, so that a mirrored neighbour shares them. The supply row holds the sources of all four inverter devices, an n-tap between the PMOS sources and a p-tap beyond each NMOS, joined in li1: a VDD bar over the PMOS sources and the n-tap, and a VSS stub from each NMOS source to its p-tap. Because every second cell boundary is a supply row, every diffusion of the column, the precharge included, lies within 4 um of a tap of each kind.
+
+The BLB half is the mirror image of the BL half in every layer except li1. The two storage nodes must cross, and a crossing cannot be its own mirror image, so Q runs below the gate pads and QB above them (doc/notes/bitcell-cross-coupling.md). The met1 lines run the whole cell along the bitlines, all 0.23 um wide:
+
+| Line | Centre (um from the axis) | Contacts in the cell |
+|---|---|---|
+| VSS | -2.425, 2.425 | p-tap and NMOS source, through the li1 stub |
+| BL, BLB | -1.74, 1.74 | access drain on the top edge |
+| VDD | -0.8, 0.8 | PMOS source, through the li1 bar |
+
+![column layout](plots/column_layout.png)
+
+`layout/column.py` draws the cell `column` of `spice/column.spice`: 16 bitcells on a pitch of 1.94 um, every other one turned over, under the precharge. The cell is 5.51 um wide and 36.27 um tall (199.85 um2, the figure `column.area_um2`). WL0 is in the bottom cell, next to the pins, and WL15 in the top one. You build both GDS files and the plots with:
+
+    python3 layout/column.py --output build/layout     # build/layout/column.gds and bitcell.gds
+    klayout -zz -r layout/plot.py -rd gds=build/layout/bitcell.gds -rd png=doc/plots/bitcell_layout.png
+    klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/plots/column_layout.png
+
+The precharge stands 0.45 um above the supply row of the top cell, in the same n-well strip. Both charge devices (2/0.15 um) lie on one horizontal diffusion as BL, gate, VDD, gate, BLB, so they share the VDD contact column, which li1 joins to the supply row below. The equalizer (1/0.15 um) lies above them on a diffusion of its own, between the same BL and BLB contact columns. The three gates are one poly shape, contacted above the equalizer on the axis and strapped to the PRE_N line in met2. The BL and BLB contact columns reach the met1 bitlines through li1 jogs under the VDD lines, just above the supply row. The VSS lines run the whole height on both long edges, so a column tiled beside this one sees VSS, and a met2 strap below the bottom cell joins them.
+
+| Port | Layer | Place |
+|---|---|---|
+| BL, BLB | met1 | bottom ends of the bitlines, 1.74 um left and right of the axis |
+| WL0 to WL15 | met2 | lines across the full width, one a cell, WL0 at the bottom |
+| PRE_N | met2 | line across the full width at the top |
+| VDD | met1 | bottom end of the left VDD line; the right one is joined through every supply row |
+| VSS | met1 | bottom end of the left VSS line; the right one is joined by the strap |
+
+Every port is a shape of the top cell with a pin shape and a text label. `tests/test_column_layout.py` checks the mirror image of the bitcell, the channel sizes against the schematics, the wordlines across both bitlines, the order of the wordlines and the port labels.
+
+### Extracted figures
+
+`signoff extract signoff/column.toml column` writes the flat extraction to `build/extracted/column.spice`, with 65.8 fF of wiring capacitance in all. The bitline capacitances are:
+
+| Coupling of the line to | BL (fF) | BLB (fF) |
+|---|---|---|
+| VSS | 2.740 | 2.740 |
+| VDD | 1.947 | 1.947 |
+| the 16 wordlines | 1.251 | 1.251 |
+| the largest single wordline (WL15) | 0.083 | 0.083 |
+| the storage nodes on its own side | 0.744 | 0.717 |
+| the storage nodes on the other side | 0.154 | 0.163 |
+| the other bitline | 0.063 | 0.063 |
+| PRE_N | 0.049 | 0.049 |
+| total | 6.948 | 6.931 |
+
+A wordline carries 1.92 fF (1.94 fF for WL0 and 1.91 fF for WL15), of which 0.60 fF is coupling to the wordline that shares its bitline contact row. WL7, in the middle, couples 0.48 fF to VDD and 0.33 fF to VSS. PRE_N carries 1.12 fF, and each storage node 0.84 to 0.96 fF. The capacitors that the schematics held before the layout estimated 8.4 fF of wire a bitline, 1.0 fF on PRE_N, 0.5 fF a wordline and 0.3 fF a storage node, so the wordline and the storage nodes are about four and three times the estimate, and the bitline is lower.
+
+`signoff run signoff/column.toml --only drc,lvs,pex` passes DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors) and the extraction.
+
+## Write driver
+
+![wdriver layout](plots/wdriver_layout.png)
+
+`wdriver` holds the ten devices of `spice/wdriver.spice` in one cell of 7.56 by 14.53 um (109.8 um2, the figure `wdriver.area_um2`). You build it with `python3 layout/wdriver.py --output build/layout`, which writes `build/layout/wdriver.gds`. Every device has one finger and its own guard ring, as in the mux. The two enable devices (1/0.15 um) form the top row. Below them, the data row holds the SBLB data device, the two clamps and the SBL data device, all 1/0.15 um and turned over so that their gates point down, with their rings overlapping. The two inverters sit below the data row, WE on the left and DIN on the right. Their NMOS devices (0.42/0.15 um) form one row and their PMOS devices (0.84/0.15 um) the row below, in one n-well.
+
+The SBLB stack is on the left and the SBL stack is its mirror image, so the two sense bitlines see the same wiring. In each stack the enable device's inner strap runs down to the data device's inner strap, and a met1 bar in the gap between the rows carries this stack node on to the clamp beside it. The sense bitline leaves the enable device's outer strap in a short stub that ends level with that bar. Gate lines run in met2 between the data row and the inverters (WE_N, DIN and WE, top to bottom) and below the PMOS row (DIN and WE). The vertical links are in met1. DIN runs up the left column to the SBLB data gate, and DIN_N runs from the inverter drains up the right column to the SBL data gate. WE_N goes round the left side to the clamps, and WE comes down the right side from the bar over the enable gates. Each NMOS ring is joined to the rings of the next row in met1, and the PMOS rings overlap.
+
+| Port | Layer | Place |
+|---|---|---|
+| SBL, SBLB | met1 | stub below the outer strap of each enable device, SBLB on the left |
+| WE | met1 | bar across the top, over both enable gates |
+| DIN | met2 | upper track below the PMOS row |
+| VDD | met1 | left side of the WE inverter's PMOS guard ring |
+| VSS | met1 | outer side of the SBLB data device's guard ring |
+
+The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of wiring capacitance. Each sense bitline couples 0.27 fF to its own stack node. SBL carries 0.288 fF to VSS and 0.032 fF to WE, and SBLB carries 0.292 fF and 0.026 fF, because the WE link runs down the SBL side. The clamps keep the stack nodes still while WE is low (doc/notes/write-driver-stack-coupling.md).
+
+### Sign-off of the write driver
+
+`signoff/wdriver.toml` holds one row, `write_drive`, on the extracted driver. Its bench, `benches/write.sp`, places the driver on the sense bitlines of the extracted mux, with pair 0 selected into the extracted column and the dummy column on pair 1.
+
+| Part | Value | Source |
+|---|---|---|
+| SBL, SBLB | 50.6 fF each, kept through the writes | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
+| PRE_N, WL_EN, WE, DIN | sky130_fd_sc_hd__buf_2 from 50 ps PWL edges | write timing of doc/sequencer.md |
+| WL0, WL15 | sky130_fd_sc_hd__and2_2 of WL_EN and a row select | |
+| SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 | |
+| read split | 60 mV held through 100 Ohm from 1.1 T to 2.5 T | |
+
+The bench runs seven operations of 4 T back to back. The first five are writes of 1, 0 and 1 into cell 0 (WL0, nearest the mux) and of 0 and 1 into cell 15. Each write after the first finds the cell holding the opposite value and the bitlines just after a write of that value. A write is an error when the cell's storage nodes are on the wrong side of VDD/2 as WL falls, or when either node is more than 10 % of VDD from its rail at 4.0 T. The last two operations are reads with WE low and DIN toggling every 0.5 ns. The split is held positive, then negative, and released at 2.5 T. A second mux and column without the driver hold the same split and cell states. A read is an error when the driver's path moves the split by more than 1 mV beyond what this reference path does between 2.5 T and 4.0 T. Every failed measure counts as an error. The bench prints `errors` and, when both reads were measured, `largest_drift_mv` for the driver and `path_drift_mv` for the whole path.
+
+`signoff run signoff/wdriver.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, and `write_drive` met at every corner on the extracted driver, mux and column.
+
+| Corner | errors | driver's shift of the split (mV) | whole path's shift (mV) |
+|---|---|---|---|
+| tt | 0 | 0.069 | 0.069 |
+| ss_cold | 0 | 0.047 | 0.047 |
+| ff_hot | 0 | 0.104 | 0.508 |
+| sf_cold | 0 | 0.054 | 0.054 |
+| fs_hot | 0 | 0.083 | 0.585 |
+
+At the hot corners most of the path's shift comes from the leakage of the column's access devices. A driver without the clamps moved the split by 1.57 mV at tt, on the schematic column.
