@@ -297,3 +297,38 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - minor
      - ``offset`` drives every control through a buf_4, as the sequencer's outputs are.
      - ``offset``.
+   * - 37
+     - The drawn column carries 10.27 fF of cells and wire a line at tt, where the schematic's estimated wiring gave 12.85 fF, and the lighter line raised the offset sigma at ``fs_hot`` from 4.74 to 5.44 mV over the 5 mV limit.
+     - serious
+     - The preamplifier's pair, loads, helpers and tail are 1.5 times as wide, which keeps V_az and raises the gain at SAE. Twice as wide met the offset with more margin but drew 1.13 pJ a read (doc/notes/offset-margin.md).
+     - ``offset`` and ``energy``; ``signoff sim signoff/bamvel.toml offset --corner fs_hot,tt`` before and after.
+   * - 38
+     - With WE low, a DIN edge kicked the write driver's floating stack node, and 0.33 fF of wiring carried the kick into the sense bitlines, which moved a 60 mV read split by 1.57 mV at tt.
+     - serious
+     - A WE inverter and a clamp NMOS on each stack node hold the node at VSS while WE is low (doc/notes/write-driver-stack-coupling.md).
+     - ``write`` of ``signoff/wdriver.toml``, which counts a driver's shift of the split over 1 mV.
+   * - 39
+     - Signoff rewrites a schematic node name into the extracted one only for a drawn cell at the deck's top level, so the whole-path benches' initial conditions on ``xdut.xcolumn.xcell0.q`` stopped ngspice once the column was drawn.
+     - moderate
+     - The bench writer names the storage nodes as the flat extraction does (doc/notes/extracted-cell-names.md).
+     - every whole-path bench of ``signoff/bamvel.toml``.
+   * - 40
+     - The bitcell can't be its own mirror image, because Q and QB both cross the axis.
+     - minor
+     - Every layer but li1 is symmetric, and the storage nodes cross in li1 between the PMOS strips. A wordline couples 0.085 fF to Q and 0.129 fF to QB (doc/notes/bitcell-cross-coupling.md).
+     - ``tests/test_column_layout.py``; ``column`` of ``signoff/column.toml``.
+   * - 41
+     - The precharge's p+ implant met the bitcells' along 0.235 um only, a neck under psdm.2.
+     - minor
+     - The precharge implant spans the bitcells' PMOS implant (doc/notes/precharge-implant-neck.md).
+     - DRC of ``signoff/column.toml``.
+   * - 42
+     - A write-driver track centred between two guard rings fell off the 5 nm grid.
+     - minor
+     - The layout script snaps every midpoint track to the grid (doc/notes/write-driver-offgrid-track.md).
+     - DRC of ``signoff/wdriver.toml``.
+   * - 43
+     - A wordline of the drawn column carries 1.92 fF a cell, against the 0.5 fF that the schematic estimated, because the wordlines of two mirrored cells couple 0.60 fF across their shared contact row.
+     - moderate
+     - No change to the column. The whole-path benches drive the extracted wordlines from kit buffers, and the macro's row driver budget of about 60 fF must take 16 columns of 1.92 fF.
+     - ``column``, ``write`` and the whole-path benches on the extraction.

@@ -106,10 +106,10 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | Folder | Contents |
 |---|---|
 | `spice/` | leaf cells, one hand-written subcircuit each, and the levels `column`, `sense_amp` and `bamvel` |
-| `benches/` | one ngspice testbench for each row; six of them are written by `scripts/write_benches.py` |
+| `benches/` | one ngspice testbench for each row; the whole-path benches are written by `scripts/write_benches.py` and the column bench by `scripts/write_column_bench.py` |
 | `rtl/` | the sequencer |
-| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writer, bitline load probe, the logic and flow benches, and the datasheet plots |
-| `layout/` | the gdstk script that draws the column mux, the VPP capacitor and the sense amplifier |
+| `scripts/` | gm/ID tables, sequencer synthesis and SPICE conversion, testbench writers, bitline load probe, the logic and flow benches, and the datasheet plots |
+| `layout/` | one gdstk script for each drawn cell (bitcell, column, column mux, write driver, VPP capacitor, sense amplifier), their shared helpers, and the LEF writer |
 | `model/` | the residual-offset, noise and read-error model with its `model` bench, and the VPP capacitance estimate |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `signoff/` | sign-off configurations, locked limits copies and pending list; `signoff/schematic/` holds the whole path on its schematics for `signoff sim` |

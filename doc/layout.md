@@ -77,7 +77,7 @@ A layout that holds the capacitor must follow these conventions:
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 
-`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.8 by 58.2 um (3307 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/sense_amp.py` draws it from three tables at the top of that script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.82 by 58.96 um (3350 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/sense_amp.py` draws it from three tables at the top of that script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
 
 The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
 
@@ -104,7 +104,7 @@ Each device sends its gate to the channel on one side and both diffusion straps 
 
 ### Matching
 
-- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.2 by 1 um each. The StrongARM's pair is split into fingers of 2 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
+- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.8 by 1 um each. The StrongARM's pair is split into fingers of 2 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
 - The auto-zero switches and their charge-injection dummies, the loads, the helpers and every other side device are mirrored between the halves. The tails, the AZ inverter and the PMOS of the ISOLATE inverter are split into two fingers, one in each half.
 - The output equalizer is two series stacks, one in each half. The left stack lies at the outer end of the NMOS group of the load row as `xequalizep` (`outp`, EQ, `equalize_p`) and then `xguardp` (`equalize_p`, `az_n`, `outn`), and the right stack is its mirror image with `xequalizen` and `xguardn`. The inner node joins the two neighbouring straps on a short track of its own at the bottom of the latch input channel, which `equalize_p` and `equalize_n` share as the two halves of one line. Each output therefore meets an EQ device in one half and a guard in the other. No equalizer net reaches below the preamp channel, so the stacks stay clear of `inp` and `inn`.
 - Plate B of each capacitor faces the switch row, and each gate node is plate B's spine, the pair's gate stub and the switch straps' stubs straight onto it. The two routes are mirror images of the same length with the same neighbours.
@@ -127,57 +127,57 @@ Every port is a metal shape of the top cell with a pin shape and a text label.
 
 ### Extracted figures
 
-`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 575 fF of wiring capacitance. The two gate nodes carry the same load to within 2 aF:
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 579 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
 
 | Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
 |---|---|---|
 | its plate A, the storage capacitance | 150950 | 150950 |
-| VSS, plate B to the substrate and shields included | 15851 | 15852 |
-| its own preamplifier output | 1046 | 1046 |
-| VDD | 752 | 752 |
-| AZ | 182.7 | 183.9 |
-| `az_n` | 120.2 | 119.4 |
-| `tail` | 69.7 | 69.7 |
-| the other gate node | 36 | 36 |
+| VSS, plate B to the substrate and shields included | 15841 | 15842 |
+| its own preamplifier output | 1080 | 1080 |
+| VDD | 751 | 751 |
+| AZ | 186.8 | 188.0 |
+| `az_n` | 120.2 | 119.5 |
+| `tail` | 102.2 | 102.2 |
+| the other gate node | 32 | 32 |
 | EQ | 6.2 | 6.2 |
-| the other preamplifier output | 3.8 | 3.8 |
-| PA_EN | 2.0 | 2.0 |
+| the other preamplifier output | 3.6 | 3.6 |
+| PA_EN | 1.1 | 0 |
 | SAE, ISOLATE, `isolate_n`, `equalize_p`, `equalize_n` | 0 | 0 |
-| total | 169020 | 169022 |
+| total | 169073 | 169073 |
 
-Without the devices' own capacitance, the wiring alone would give an attenuation of 150.95 / 169.02 = 0.893. The clocks' imbalance between the two sides is:
+Without the devices' own capacitance, the wiring alone would give an attenuation of 150.95 / 169.07 = 0.893. The clocks' imbalance between the two sides is:
 
 | Clock | `inp` less `inn` (aF) | `outp` less `outn` (aF) | `latchp` less `latchn` (aF) |
 |---|---|---|---|
-| AZ | -1.2 | 0.3 | 0.0 |
+| AZ | -1.2 | 1.3 | 0.0 |
 | `az_n` | 0.8 | 0.1 | 0 |
-| PA_EN | 0.0 | 0.3 | -1.1 |
-| EQ | 0.0 | 0.4 | 0 |
+| PA_EN | 1.1 | 0.3 | -1.1 |
+| EQ | 0 | 0.3 | 0 |
 | SAE | 0 | -4.3 | -0.2 |
 | ISOLATE, `isolate_n` | 0 | 0 | 0 |
 
-A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.96 fF each and its outputs 14.01 and 13.92 fF. The preamplifier outputs carry 20.22 fF each, and `outp` carries 0.8 aF less than `outn`. Each net is compared with its mirror image:
+A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.96 fF each and its outputs 14.01 and 13.92 fF. The preamplifier outputs carry 20.88 fF each, and `outp` carries 3.2 aF less than `outn`. Each net is compared with its mirror image:
 
 | Coupling of `outp` to | (aF) | Coupling of `outn` to | (aF) | `outp` less `outn` (aF) |
 |---|---|---|---|---|
-| VSS | 5381.8 | VSS | 5381.2 | 0.6 |
-| SAE | 3376.9 | SAE | 3381.3 | -4.3 |
-| `outn` | 3278.2 | `outp` | 3278.2 | 0 |
-| VDD | 2487.7 | VDD | 2485.7 | 2.0 |
-| `az_n` | 1822.8 | `az_n` | 1822.7 | 0.1 |
-| `inn` | 1046.3 | `inp` | 1046.3 | 0 |
-| AZ | 853.3 | AZ | 853.0 | 0.3 |
-| PA_EN | 455.7 | PA_EN | 455.4 | 0.3 |
-| EQ | 330.8 | EQ | 330.5 | 0.4 |
-| `equalize_n`, at its guard | 325.4 | `equalize_p`, at its guard | 325.2 | 0.2 |
-| `equalize_p`, at its EQ device | 320.6 | `equalize_n`, at its EQ device | 320.3 | 0.3 |
-| `tail` | 159.1 | `tail` | 159.0 | 0.0 |
+| VSS | 5499.6 | VSS | 5500.7 | -1.0 |
+| SAE | 3376.9 | SAE | 3381.2 | -4.3 |
+| `outn` | 3348.8 | `outp` | 3348.8 | 0 |
+| VDD | 2813.3 | VDD | 2813.0 | 0.3 |
+| `az_n` | 1823.9 | `az_n` | 1823.8 | 0.1 |
+| `inn` | 1079.5 | `inp` | 1079.5 | 0 |
+| AZ | 864.9 | AZ | 863.7 | 1.3 |
+| PA_EN | 455.3 | PA_EN | 455.0 | 0.3 |
+| EQ | 331.2 | EQ | 330.9 | 0.3 |
+| `equalize_n`, at its guard | 361.8 | `equalize_p`, at its guard | 361.5 | 0.2 |
+| `equalize_p`, at its EQ device | 356.4 | `equalize_n`, at its EQ device | 356.2 | 0.2 |
+| `tail` | 182.9 | `tail` | 182.9 | 0.0 |
 | `latchp` | 114.2 | `latchn` | 114.6 | -0.4 |
-| StrongARM tail | 101.4 | StrongARM tail | 101.5 | -0.1 |
-| `drainp` | 90.2 | `drainn` | 90.1 | 0.2 |
+| StrongARM tail | 101.3 | StrongARM tail | 101.5 | -0.1 |
+| `drainp` | 90.2 | `drainn` | 90.0 | 0.2 |
 | `latchn` | 73.3 | `latchp` | 73.5 | -0.2 |
-| `inp` | 3.8 | `inn` | 3.8 | 0 |
-| total | 20221.3 | | 20222.1 | -0.8 |
+| `inp` | 3.6 | `inn` | 3.6 | 0 |
+| total | 20877.4 | | 20880.6 | -3.2 |
 
 ### Sign-off of the sense amplifier
 
@@ -185,13 +185,13 @@ A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes
 
 | Corner | sense_delay (ns) |
 |---|---|
-| tt | 0.472 |
-| ss_cold | 0.980 |
-| ff_hot | 0.324 |
-| sf_cold | 0.768 |
-| fs_hot | 0.636 |
+| tt | 0.463 |
+| ss_cold | 0.955 |
+| ff_hot | 0.320 |
+| sf_cold | 0.743 |
+| fs_hot | 0.627 |
 
-The same run gave 0.962 ns at ss_cold on the cell without an output equalizer, and 0.963 ns with the earlier equalizer, a single device split into one finger in each half.
+An earlier run, before the preamplifier was widened by half, gave 0.962 ns at ss_cold on the cell without an output equalizer, and 0.963 ns with the earlier equalizer, a single device split into one finger in each half.
 
 ### Resizing
 
@@ -199,7 +199,7 @@ A change of width or length is an edit of `SENSE_SIZES` and the schematic, then 
 
 ## LEF views
 
-Every drawn cell is handed to the level above as a LEF view, `build/lef/CELL.lef`, next to its GDS. `make layout` writes the views of `colmux` and `sense_amp` after their layouts, and you can write one alone with:
+Every drawn cell is handed to the level above as a LEF view, `build/lef/CELL.lef`, next to its GDS. `make layout` writes the views of `colmux`, `sense_amp`, `column` and `wdriver` after their layouts, and you can write one alone with:
 
     python3 layout/lef.py build/layout/colmux.gds --output build/lef/colmux.lef
 
@@ -210,11 +210,13 @@ A PIN is the pin shape (datatype 16) under a port label of the top cell, on that
 | Cell | Layout (um) | LEF SIZE (um) | Pins |
 |---|---|---|---|
 | colmux | 6.85 by 9.345 | 6.85 by 9.345 | 12 |
-| sense_amp | 56.82 by 58.21 | 56.82 by 58.21 | 11 |
+| sense_amp | 56.82 by 58.96 | 56.82 by 58.96 | 11 |
+| column | 5.51 by 36.27 | 5.52 by 36.27 | 21 |
+| wdriver | 7.56 by 14.525 | 7.56 by 14.525 | 6 |
 
 The script fails when Magic fails, when it writes no LEF, or when the macro lacks a PIN for a port label. Magic itself exits with 0 after a failed command and reads a missing GDS as an empty cell, so the script traps those errors in its own Tcl and counts the pins afterwards. `tests/test_lef.py` checks the pin count against small LEF files in `tests/cases/lef/` and runs Magic on a cell of one strap.
 
-Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`) compares the size, the pins and the cover with the layout. A new cell drawn to `build/layout/CELL.gds` needs only `build/lef/CELL.lef` in the `layout` target and the `lef` key in its configuration.
+Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`, `column` and `wdriver`) compares the size, the pins and the cover with the layout. The column's view is 10 nm wider than its layout (5.52 against 5.51 um), which the check allows for a block. A new cell drawn to `build/layout/CELL.gds` needs only its name in `DRAWN` in the Makefile and the `lef` key in its configuration.
 
 Note that Magic writes no DIRECTION or USE, so VDD and VSS appear as signal pins. In `sense_amp` only the labelled rails are pins (the outer met3 rail on the left for VSS and the inner one on the right for VDD), and the other two rails are under OBS. A plain `lef write` without `-pinonly` would make each pin the whole net on every layer, wells included.
 

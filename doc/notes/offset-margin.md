@@ -139,3 +139,24 @@ alpha of 0.80), so the latch alone is over 3 mV there. One lead is left and has 
 which leaves room for about 60 % more preamplifier current and so more gain at SAE, together
 with a larger StrongARM pair, whose decision at ss_cold (0.98 ns on the cell) has room under
 2 ns. The row stays in `signoff/pending` with its best figure.
+
+## Drawn column
+
+Once the column was drawn, `scripts/bitline_load.py` measured 10.27 fF of cells and wire a line on
+its extraction at tt, where the schematic's estimated wiring had given 12.85 fF, and the offset
+bench's line load followed. With the sizes above, the offset sigma of 50 samples rose to 5.44 mV
+at fs_hot and 4.16 mV at tt (`signoff sim signoff/bamvel.toml offset --corner fs_hot,tt`), so the
+offset row failed at fs_hot. The StrongARM's share is set by the preamplifier's gain at SAE, and
+the energy at tt had room, so the preamplifier's pair, loads, helpers and tail switch were widened
+together, which keeps their ratios and V_az and raises the branch current:
+
+| Attempt | Preamplifier pair, loads, helpers, tail | Offset at fs_hot (mV) | Energy at tt (pJ) | Result |
+|---|---|---|---|---|
+| drawn column, sizes above | 1.2/1, 1.2/1.5, 0.9/1.5, 3 | 5.44 | not run | over 5 mV |
+| 1 | 1.5 times: 1.8/1, 1.8/1.5, 1.35/1.5, 4.5 | 4.22 | 0.916 | chosen |
+| 2 | 2 times: 2.4/1, 2.4/1.5, 1.8/1.5, 6 | 3.69 | 1.129 | energy over 1 pJ |
+
+Each attempt redrew the sense amplifier (DRC, LVS and pex pass) and ran the offset bench at fs_hot
+on 50 samples and the energy bench at tt, in a copy of the project. Attempt 1 gives 19.0 uA a
+branch at tt (12.8 uA before) and keeps the auto-zero loop's phase margin at 101.3 deg at fs_hot
+(`stability`), with V_az 0.779 V at tt and 0.690 V at ss_cold.
