@@ -1,5 +1,7 @@
 Write driver writing both ends of a column through the mux, and leaving a read split alone
 .param t=2.5n op={4*t} edge=50p swing=0.06 data_delay=0.1n
+* Solve with KLU, as the whole-path benches do.
+.options klu
 
 * set the supplies
 vdd vdd 0 {vdd}

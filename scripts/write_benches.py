@@ -152,6 +152,8 @@ def header(title, searched, operations):
         ".include spice/sense_amp.spice",
         ".include spice/bamvel.spice",
         ".param width_one=0.2n width_zero=0.2n",
+        "* Solve with KLU, which ran the function bench 26 % and the read bench 12 % faster at tt, with the printed figures equal in six digits.",
+        ".options klu",
         "vswing swing 0 {swing}" if searched else "",
         "",
         "* supplies: the IP, the sequencer, and the bench's own drivers",

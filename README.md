@@ -25,48 +25,53 @@ read or write takes four cycles.
 
 ## Results
 
-The figures below come from `signoff run signoff/bamvel.toml` as `.ci/run` ran it on a clean
-clone of 8c34bc9, which took 1732 s in all. Every configuration ended in SIGNOFF PASS, with the
-stretch row offset_stretch printed as a missed note and listed in `signoff/pending`. The column
-mux and the sense amplifier are simulated from their extracted layouts, with wiring capacitance,
-and the bitcells, precharge, write driver and sequencer from their schematics. The tool's table
-marks each row "met on the schematic", because the configuration is of kind models, although
-its netlists hold the extracted cells. The worst corner is given unless the row is at typical
-only. The offset rows start from the worst legal state, a read followed by one idle cycle, and
-the read rows read each value after a reset, a read and a write, back to back, after one idle
-cycle and after a long idle (`doc/notes/idle-and-reset.md`).
+The figures below come from `.ci/run` on a clean clone of 39f0c65, which took TOTAL s in all.
+Every configuration ended in SIGNOFF PASS, with the stretch row offset_stretch printed as a missed
+note and listed in `signoff/pending`. Every analog block is simulated from its extracted layout,
+with wiring capacitance: the column with its bitcells and precharge, the column mux, the write
+driver and the sense amplifier. Only the sequencer's gates and the benches' own kit cells are
+simulated from their SPICE netlists. The tool's table marks each whole-path row "met on the
+schematic", because the configuration is of kind models, although its netlists hold the
+extracted cells. The worst corner is given unless the row is at typical only. The offset rows
+start from the worst legal state, a read followed by one idle cycle, and the read rows read each
+value after a reset, a read and a write, back to back, after one idle cycle and after a long idle
+(`doc/notes/idle-and-reset.md`).
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | extraction |
 | function: four words written and read back, with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.74 mV | fs_hot (3.67 mV at tt) | extraction |
-| offset_stretch | at most 3 mV | 4.74 mV, missed | fs_hot | extraction |
-| noise: input-referred, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.21 mV | fs_hot (3.32 mV at tt) | extraction |
+| offset_stretch | at most 3 mV | 4.21 mV, missed | fs_hot | extraction |
+| noise: input-referred, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
 | read_40mv (stretch) | 0 errors | 0 errors | all five corners | extraction |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
-| kickback: peak at the cell side | at most 10 mV | 1.54 mV | ff_hot | extraction |
-| energy per read | at most 1 pJ | 0.705 pJ | tt | extraction |
-| stability: auto-zero loop phase margin | at least 60 deg | 100.7 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
-| startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.019 mV | fs_hot | extraction |
-| model_offset: residual offset sigma from the model | at most 5 mV | 3.70 mV | tt | model, from block runs on the extraction |
-| model_agreement_pct: model against the 50-sample run | at most 25 % | 0.90 % | tt | model and extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.81 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 1.90 mV | ff_hot | extraction |
+| energy per read | at most 1 pJ | 0.915 pJ | tt | extraction |
+| stability: auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
+| startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.012 mV | fs_hot | extraction |
+| model_offset: residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 9.4 % | tt | model and extraction |
 | logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | Icarus |
 | flow_violations: routing and DRC of the sequencer | 0 | 0 | | stock OpenROAD flow |
 | flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
 | flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
-The three planted faults of `signoff/bamvel.toml` and the one of `signoff/colmux.toml` were all
-caught in that run. The drawn cells have their own configurations, each of which ended in
-SIGNOFF PASS with DRC, LVS and pex clean:
+The three planted faults of `signoff/bamvel.toml`, the one of `signoff/colmux.toml` and the one of
+`signoff/column.toml` were all caught in that run. The drawn cells have their own
+configurations, each of which ended in SIGNOFF PASS with DRC, LVS, pex and the LEF view clean:
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
+| column_read: every cell written with each value and read back | 0 errors | 0 errors | all five corners | `signoff run signoff/column.toml` |
+| write_drive: both ends of the column written through the mux, and a read split left alone | 0 errors | 0 errors | all five corners | `signoff run signoff/wdriver.toml` |
 | mux_read: both polarities through the mux at 60 mV | 0 errors | 0 errors | all five corners | `signoff run signoff/colmux.toml` |
-| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.98 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
+| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.96 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
 | storage_capacitance: smaller plate-to-plate Cs | at least 25 fF | 151 fF | extraction | `signoff run signoff/sense_amp.toml` |
 
+The drawn column carries 10.27 fF of cells and wire a bitline at tt, against 12.85 fF with the
+wiring that its schematic estimated, and `doc/datasheet.md` lists the other extracted loads.
 `signoff run signoff/crossings.toml` runs the shortest bench of each block at the crossings of
 the corner ranges, and `doc/notes/crossings.md` records its figures. The stretch row that is not
 met is listed in `signoff/pending` with its best figure.

@@ -74,53 +74,68 @@ hold RST_N low for at least 10 cycles after VDD is within its range.
 
 ## Results
 
-Every figure names its source and run. "Extraction" means that the column mux and the sense
-amplifier are simulated from their extracted layouts with wiring capacitance, and the bitcells,
-precharge, write driver and sequencer from their schematics. The whole-path figures come from
-`signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of 8c34bc9 (1732 s) ran it, which ended in SIGNOFF PASS. The corner named
-is the worst. The offset rows start every search step from the worst of the start states that
-doc/notes/idle-and-reset.md compares, a read followed by one idle cycle, and the read rows read
-each value after a reset, a read and a write, back to back, after one idle cycle and after a long
-idle.
+Every figure names its source and run. "Extraction" means that every analog block is simulated
+from its extracted layout with wiring capacitance: the column with its sixteen bitcells and its
+precharge, the column mux, the write driver and the sense amplifier. Only the sequencer's gates
+and the testbenches' own kit cells are simulated from their SPICE netlists. The whole-path
+figures come from `signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of 39f0c65 ran
+it, which ended in SIGNOFF PASS, and the figures of the drawn cells from the runs of their own
+configurations in the same CI run. The corner named is the worst. The offset rows start every
+search step from the worst of the start states that doc/notes/idle-and-reset.md compares, a read
+followed by one idle cycle, and the read rows read each value after a reset, a read and a write,
+back to back, after one idle cycle and after a long idle.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset sigma, 50 samples | at most 5 mV | 4.74 mV | fs_hot | extraction |
-| residual offset sigma at typical | at most 5 mV | 3.67 mV | tt | extraction |
-| residual offset sigma, stretch | at most 3 mV | 4.74 mV, missed | fs_hot | extraction |
-| input-referred noise, estimate from .noise | at most 1.2 mV | 0.88 mV | ff_hot | extraction |
+| residual offset sigma, 50 samples | at most 5 mV | 4.21 mV | fs_hot | extraction |
+| residual offset sigma at typical | at most 5 mV | 3.32 mV | tt | extraction |
+| residual offset sigma, stretch | at most 3 mV | 4.21 mV, missed | fs_hot | extraction |
+| input-referred noise, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
 | reads at 60 mV, both polarities, every start state | 0 errors | 0 errors | all five corners | extraction |
 | reads at 40 mV, stretch | 0 errors | 0 errors | all five corners | extraction |
-| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
-| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.98 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
-| kickback at the cell side of the mux | at most 10 mV | 1.54 mV | ff_hot | extraction |
-| energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.705 pJ | tt | extraction |
-| energy per read with the whole 1.25 ns wordline window (1.37 V swing) | reported | 0.743 pJ | tt | extraction, `signoff sim signoff/bamvel.toml energy_window --corner tt` |
-| auto-zero loop phase margin | at least 60 deg | 100.7 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
-| start-up: V_az from both rails | within 2 mV | -0.019 mV | fs_hot | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.81 ns | ss_cold | extraction |
+| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
+| kickback at the cell side of the mux | at most 10 mV | 1.90 mV | ff_hot | extraction |
+| energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.915 pJ | tt | extraction |
+| auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
+| start-up: V_az from both rails | within 2 mV | -0.012 mV | fs_hot | extraction |
 | storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
 | write and read of every word | 0 errors | 0 errors | tt | extraction |
 | write and read of a pattern with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
 | reads through the mux alone | 0 errors | 0 errors | all five corners | extraction, `signoff run signoff/colmux.toml` |
-| residual offset sigma from the model | at most 5 mV | 3.70 mV | tt | model, from block runs on the extraction |
-| model against the 50-sample run | within 25 % | 0.90 % | tt | model and extraction |
+| every cell of the column written with each value and read back, at least 60 mV in the wordline window | 0 errors | 0 errors (smallest split 514 mV, fs_hot) | all five corners | extraction, `signoff run signoff/column.toml` |
+| writes through the mux into both ends of the column, and a read split left alone while WE is low | 0 errors | 0 errors (largest shift 0.10 mV, ff_hot) | all five corners | extraction, `signoff run signoff/wdriver.toml` |
+| residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
+| model against the 50-sample run | within 25 % | 9.4 % | tt | model and extraction |
 | sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
 | sequencer setup slack, 5 % derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
 | sequencer hold slack, 5 % derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
+
+The bitline capacitances come from the extracted column and are reported, not judged.
+`scripts/bitline_load.py` probes the extracted netlists at 1 MHz, and the block benches take
+their line loads from it.
+
+| Figure | tt | Over the corners | Estimate before the layout |
+|---|---|---|---|
+| wiring on one bitline (extraction, `column.spice`) | 6.95 fF | | 8.4 fF |
+| cells and wire of one line, precharge excluded | 10.27 fF | 9.98 to 10.78 fF | 12.85 fF |
+| column and mux seen from SBL, precharge excluded | 22.20 fF | 21.60 to 22.74 fF | 21.74 fF |
+| sense amplifier and write driver seen from SBL in a read | 54.13 fF | 53.34 to 54.31 fF | 41.42 fF |
+| one wordline across the column | 1.92 fF | | 0.5 fF |
 
 The path draws its idle current from VDD whenever it is not reading or writing, in reset too. The
 `function` bench of the same run measures it in its 10-cycle idle gaps:
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Idle current (uA) | 29.4 | 10.9 | 53.9 | 11.8 | 26.6 |
+| Idle current (uA) | 41.7 | 14.8 | 76.1 | 15.8 | 37.6 |
 
 The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
-The read figures use a searched wordline pulse of 56 to 130 ps at 60 mV and 39 to 103 ps at 40 mV
+The read figures use a searched wordline pulse of 67 to 137 ps at 60 mV and 57 to 120 ps at 40 mV
 that gives the named swing within 1 mV (`doc/notes/swing-search.md`). The write-and-read rows use
 the sequencer's own wordline window.
 
@@ -181,12 +196,27 @@ met4 (0.27, 0.42 and 0.39 um). The bottom plate is the larger of the two plates'
 the substrate. The MiM capacitor is about 3.5 times denser and has under a quarter of the bottom plate
 share.
 
+## Layout
+
+Every analog block is drawn by a short gdstk script in `layout/` and signed off by its own
+configuration on DRC in KLayout and Magic, LVS, extraction and a LEF view (doc/layout.md).
+
+| Bitcell | Column | Column mux | Write driver |
+|---|---|---|---|
+| ![bitcell](plots/bitcell_layout.png) | ![column](plots/column_layout.png) | ![colmux](plots/colmux_layout.png) | ![wdriver](plots/wdriver_layout.png) |
+
+![sense amplifier](plots/sense_amp_layout.png)
+
 ## Area
 
-Area is reported, not judged.
+Area is reported, not judged. The figure of each signed-off cell is signoff's `CELL.area_um2` of its own
+configuration in the CI run above, and the bitcell and the capacitor are read from their layouts.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| sense_amp | 56.8 by 57.2 | 3251 |
+| sense_amp | 56.82 by 58.96 | 3350 |
+| column, 16 bitcells with the precharge and equalizer | 5.51 by 36.27 | 199.8 |
+| bitcell, inside the column | 5.51 by 1.94 | 10.7 |
+| wdriver | 7.56 by 14.53 | 109.8 |
 | colmux | 6.85 by 9.35 | 64.0 |
-| vppcap, each | 22.1 by 13.9 | 307 |
+| vppcap, each, inside the sense amplifier | 22.1 by 13.9 | 307 |

@@ -5,7 +5,7 @@ The drawn cells come from short gdstk scripts, one a cell, in `layout/`: `colmux
     make layout          # build/layout/colmux.gds, vppcap.gds and sense_amp.gds
     make layout-plots    # doc/plots/colmux_layout.png and sense_amp_layout.png, through klayout -zz and layout/plot.py
 
-The generated device GDS files stay under `build/layout/devices/`. `make setup` installs gdstk, and CI runs `make layout` before the sign-off runs, because `signoff/bamvel.toml` simulates the extracted mux and sense amplifier.
+The generated device GDS files stay under `build/layout/devices/`. `make setup` installs gdstk, and CI runs `make layout` before the sign-off runs, because `signoff/bamvel.toml` simulates every analog block from its extraction. `make extract` writes the flat extraction of each drawn cell to `build/extracted/`, which `scripts/bitline_load.py` and the tests read.
 
 ## Column mux
 
@@ -33,9 +33,9 @@ Every port is a met1 or met2 shape of the top cell with a pin shape and a text l
 
 | Part | Value | Source |
 |---|---|---|
-| each bitline | 12.9 fF beside one precharge instance per pair | cells and wire of the column, `scripts/bitline_load.py` |
+| each bitline | 10.3 fF beside one precharge instance per pair | cells and wire of the extracted column, `scripts/bitline_load.py` |
 | split source | PWL through 5 kOhm on every line, 100 ps edges | leaves each line within 1 mV of its split at the decision |
-| SBL, SBLB | 27.9 fF each | sense amplifier and write driver in the read phase, `scripts/bitline_load.py` with the extracted capacitor estimate |
+| SBL, SBLB | 54.1 fF each | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
 | PRE_N, SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 from 50 ps PWL edges | |
 
 The bench runs four cases of 3 ns in one transient. Each case precharges all four lines for 1 ns, splits them 0.25 ns later, and is judged 1.25 ns after the split. With SEL0 high, pair 0 is split positive and then negative. With SEL1 high, pair 1 is split the same way. The other pair always holds the opposite split, so a mux that passes the wrong pair, or both, gives the wrong sign or a small split. A case is an error when SBL - SBLB has the wrong sign or is less than half the swing (30 mV at 60 mV, six times the 5 mV offset sigma of the sense path), and a failed measure counts as an error too. The bench prints `errors` and, when every case was measured, `smallest_split_mv`. `tests/test_mux_bench.py` runs the bench's own control block on known waveforms.
@@ -197,29 +197,6 @@ An earlier run, before the preamplifier was widened by half, gave 0.962 ns at ss
 
 A change of width or length is an edit of `SENSE_SIZES` and the schematic, then `make layout`: the rings, rows and channels move with the generated pads, and `tests/test_layout.py` holds the table to `spice/preamp.spice`, `strongarm.spice` and `srlatch.spice`. A finger must be at least 0.42 um wide, and a role split between the halves needs an even number of fingers. More fingers of a side role lie side by side in each half, so a preamplifier pair of two fingers would lie as dummy, A, A | B, B, dummy. A new device or net needs its entry in `SENSE_FLOOR`, and a link that names a row entry by its index in `SENSE_LINKS` must follow it. A capacitor of another size comes from `--fingers` and `--length`, but its plate B spine must still reach every stub of the switch row, or the routing check stops the script, and `spice/vppcap_estimate.spice` must be measured again.
 
-## LEF views
-
-Every drawn cell is handed to the level above as a LEF view, `build/lef/CELL.lef`, next to its GDS. `make layout` writes the views of `colmux`, `sense_amp`, `column` and `wdriver` after their layouts, and you can write one alone with:
-
-    python3 layout/lef.py build/layout/colmux.gds --output build/lef/colmux.lef
-
-The script reads the GDS in one batch Magic session and writes the macro with `lef write -pinonly`. Magic's script and log are kept in `build/lef/CELL/`. The macro is a block (CLASS BLOCK) with no site, and its SIZE is the bounding box of the layout. Magic keeps every shape in the layout's own coordinates and gives the offset of the lower-left corner in ORIGIN.
-
-A PIN is the pin shape (datatype 16) under a port label of the top cell, on that label's metal, and nothing more. Every other shape of li1 and metal is written under OBS, the rest of each port's net included, together with the wells. A router can therefore reach a port only at its pin shape and must keep clear of everything else in the cell. In `colmux` each bitline pin is the 0.23 by 0.30 um piece of met1 strap in the gap between the rows.
-
-| Cell | Layout (um) | LEF SIZE (um) | Pins |
-|---|---|---|---|
-| colmux | 6.85 by 9.345 | 6.85 by 9.345 | 12 |
-| sense_amp | 56.82 by 58.96 | 56.82 by 58.96 | 11 |
-| column | 5.51 by 36.27 | 5.52 by 36.27 | 21 |
-| wdriver | 7.56 by 14.525 | 7.56 by 14.525 | 6 |
-
-The script fails when Magic fails, when it writes no LEF, or when the macro lacks a PIN for a port label. Magic itself exits with 0 after a failed command and reads a missing GDS as an empty cell, so the script traps those errors in its own Tcl and counts the pins afterwards. `tests/test_lef.py` checks the pin count against small LEF files in `tests/cases/lef/` and runs Magic on a cell of one strap.
-
-Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`, `column` and `wdriver`) compares the size, the pins and the cover with the layout. The column's view is 10 nm wider than its layout (5.52 against 5.51 um), which the check allows for a block. A new cell drawn to `build/layout/CELL.gds` needs only its name in `DRAWN` in the Makefile and the `lef` key in its configuration.
-
-Note that Magic writes no DIRECTION or USE, so VDD and VSS appear as signal pins. In `sense_amp` only the labelled rails are pins (the outer met3 rail on the left for VSS and the inner one on the right for VDD), and the other two rails are under OBS. A plain `lef write` without `-pinonly` would make each pin the whole net on every layer, wells included.
-
 ## Bitcell and column
 
 ![bitcell layout](plots/bitcell_layout.png)
@@ -274,7 +251,16 @@ Every port is a shape of the top cell with a pin shape and a text label. `tests/
 
 A wordline carries 1.92 fF (1.94 fF for WL0 and 1.91 fF for WL15), of which 0.60 fF is coupling to the wordline that shares its bitline contact row. WL7, in the middle, couples 0.48 fF to VDD and 0.33 fF to VSS. PRE_N carries 1.12 fF, and each storage node 0.84 to 0.96 fF. The capacitors that the schematics held before the layout estimated 8.4 fF of wire a bitline, 1.0 fF on PRE_N, 0.5 fF a wordline and 0.3 fF a storage node, so the wordline and the storage nodes are about four and three times the estimate, and the bitline is lower.
 
-`signoff run signoff/column.toml --only drc,lvs,pex` passes DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors) and the extraction.
+### Sign-off of the column
+
+`signoff/column.toml` holds one row, `column_read`, on the extracted column. Its bench, `benches/column.sp`, is written by `scripts/write_column_bench.py`. It drives PRE_N through a sky130_fd_sc_hd__buf_4 and each wordline through a buf_2 from 50 ps edges with the sequencer's timing, writes through 7.6 kOhm to VSS (the write driver's stack and the mux at mid-rail at fs_hot, its weakest corner), and loads each bitline with 66.0 fF, the extracted mux, sense amplifier and write driver seen from the column in a read (`scripts/bitline_load.py`). It writes each value into every cell and reads it back, each read right after a write of the other value into the next cell, so that the line that must stay high was just pulled to VSS and has had only the 1.0 T of precharge before the wordline. A read is an error when the split as the wordline falls is of the wrong sign or under 60 mV.
+
+`signoff run signoff/column.toml` ends in SIGNOFF PASS in the CI run on a clean clone of 39f0c65: DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors), the extraction, the LEF view, `column_read` at every corner, and the planted fault `tests/faults/mirrored_wordline_pin.patch`, a sign slip that puts the wordline pin of each turned-over cell on its neighbour's wordline, which LVS catches.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 | 0 |
+| smallest split as the wordline falls (mV) | 924 | 725 | 1107 | 995 | 514 |
 
 ## Write driver
 
@@ -300,7 +286,7 @@ The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of
 
 | Part | Value | Source |
 |---|---|---|
-| SBL, SBLB | 50.6 fF each, kept through the writes | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
+| SBL, SBLB | 54.1 fF each, kept through the writes | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
 | PRE_N, WL_EN, WE, DIN | sky130_fd_sc_hd__buf_2 from 50 ps PWL edges | write timing of doc/sequencer.md |
 | WL0, WL15 | sky130_fd_sc_hd__and2_2 of WL_EN and a row select | |
 | SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 | |
@@ -308,14 +294,37 @@ The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of
 
 The bench runs seven operations of 4 T back to back. The first five are writes of 1, 0 and 1 into cell 0 (WL0, nearest the mux) and of 0 and 1 into cell 15. Each write after the first finds the cell holding the opposite value and the bitlines just after a write of that value. A write is an error when the cell's storage nodes are on the wrong side of VDD/2 as WL falls, or when either node is more than 10 % of VDD from its rail at 4.0 T. The last two operations are reads with WE low and DIN toggling every 0.5 ns. The split is held positive, then negative, and released at 2.5 T. A second mux and column without the driver hold the same split and cell states. A read is an error when the driver's path moves the split by more than 1 mV beyond what this reference path does between 2.5 T and 4.0 T. Every failed measure counts as an error. The bench prints `errors` and, when both reads were measured, `largest_drift_mv` for the driver and `path_drift_mv` for the whole path.
 
-`signoff run signoff/wdriver.toml -j 2` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, and `write_drive` met at every corner on the extracted driver, mux and column.
+`signoff run signoff/wdriver.toml` ends in SIGNOFF PASS in the CI run on a clean clone of 39f0c65: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, the LEF view, and `write_drive` met at every corner on the extracted driver, mux and column.
 
 | Corner | errors | driver's shift of the split (mV) | whole path's shift (mV) |
 |---|---|---|---|
-| tt | 0 | 0.069 | 0.069 |
-| ss_cold | 0 | 0.047 | 0.047 |
-| ff_hot | 0 | 0.104 | 0.508 |
-| sf_cold | 0 | 0.054 | 0.054 |
-| fs_hot | 0 | 0.083 | 0.585 |
+| tt | 0 | 0.066 | 0.066 |
+| ss_cold | 0 | 0.045 | 0.045 |
+| ff_hot | 0 | 0.098 | 0.484 |
+| sf_cold | 0 | 0.051 | 0.051 |
+| fs_hot | 0 | 0.079 | 0.559 |
 
 At the hot corners most of the path's shift comes from the leakage of the column's access devices. A driver without the clamps moved the split by 1.57 mV at tt, on the schematic column.
+
+## LEF views
+
+Every drawn cell is handed to the level above as a LEF view, `build/lef/CELL.lef`, next to its GDS. `make layout` writes the views of `colmux`, `sense_amp`, `column` and `wdriver` after their layouts, and you can write one alone with:
+
+    python3 layout/lef.py build/layout/colmux.gds --output build/lef/colmux.lef
+
+The script reads the GDS in one batch Magic session and writes the macro with `lef write -pinonly`. Magic's script and log are kept in `build/lef/CELL/`. The macro is a block (CLASS BLOCK) with no site, and its SIZE is the bounding box of the layout. Magic keeps every shape in the layout's own coordinates and gives the offset of the lower-left corner in ORIGIN.
+
+A PIN is the pin shape (datatype 16) under a port label of the top cell, on that label's metal, and nothing more. Every other shape of li1 and metal is written under OBS, the rest of each port's net included, together with the wells. A router can therefore reach a port only at its pin shape and must keep clear of everything else in the cell. In `colmux` each bitline pin is the 0.23 by 0.30 um piece of met1 strap in the gap between the rows.
+
+| Cell | Layout (um) | LEF SIZE (um) | Pins |
+|---|---|---|---|
+| colmux | 6.85 by 9.345 | 6.85 by 9.345 | 12 |
+| sense_amp | 56.82 by 58.96 | 56.82 by 58.96 | 11 |
+| column | 5.51 by 36.27 | 5.52 by 36.27 | 21 |
+| wdriver | 7.56 by 14.525 | 7.56 by 14.525 | 6 |
+
+The script fails when Magic fails, when it writes no LEF, or when the macro lacks a PIN for a port label. Magic itself exits with 0 after a failed command and reads a missing GDS as an empty cell, so the script traps those errors in its own Tcl and counts the pins afterwards. `tests/test_lef.py` checks the pin count against small LEF files in `tests/cases/lef/` and runs Magic on a cell of one strap.
+
+Each configuration names the view with its `lef` key, and the `lef` check of `signoff run signoff/colmux.toml --only lef` (and of `sense_amp`, `column` and `wdriver`) compares the size, the pins and the cover with the layout. The column's view is 10 nm wider than its layout (5.52 against 5.51 um), which the check allows for a block. A new cell drawn to `build/layout/CELL.gds` needs only its name in `DRAWN` in the Makefile and the `lef` key in its configuration.
+
+Note that Magic writes no DIRECTION or USE, so VDD and VSS appear as signal pins. In `sense_amp` only the labelled rails are pins (the outer met3 rail on the left for VSS and the inner one on the right for VDD), and the other two rails are under OBS. A plain `lef write` without `-pinonly` would make each pin the whole net on every layer, wells included.

@@ -34,14 +34,14 @@ as `net_3_0_3_m2`, with a line `Rfloat0 net_3_0_3_m2 0 1e15`.
 
 ## Decision delay bench
 
-`benches/sense.sp` holds the sense amplifier alone. Each sense bitline carries 21.7 fF, which is
-what `scripts/bitline_load.py` measures from SBL through the mux without the precharge, and a
+`benches/sense.sp` holds the sense amplifier alone. Each sense bitline carries 22.2 fF, which is
+what `scripts/bitline_load.py` measures from SBL through the extracted mux into the extracted column without the precharge, and a
 precharge instance on the pair. DOUT drives a sky130_fd_sc_hd__dfxtp_1. PA_EN, ISOLATE, PRE_N, AZ
 and SAE come through kit inverters with 50 ps source edges, in the read sequence with T = 2.5 ns,
 starting from the idle state after a write (PA_EN high, AZ closed). EQ is high until 2.0 T and
 low from there, as the sequencer drives it.
 
-A 5 fF injection capacitor, part of the 21.7 fF, pulls one bitline down by a voltage step at the
+A 5 fF injection capacitor, part of the 22.2 fF, pulls one bitline down by a voltage step at the
 wordline time. The deck searches the step for each polarity until the split at SAE is the row's
 `swing` within 1 mV, and fails when it is not within 2 mV after six runs. The split is the change
 of the differential from the step to SAE's 50 % point, so what the precharge release leaves on
@@ -57,18 +57,18 @@ A wrong or missing decision prints an error line and no `delay_ns`. The deck pro
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
 The figures below are from `signoff run signoff/sense_amp.toml` as `.ci/run` ran it on a clean
-clone of 8c34bc9, on the extracted cell with
-the sizes of `doc/notes/offset-margin.md` and the output equalizer of
-`doc/notes/idle-and-reset.md`. The run ended in SIGNOFF PASS, with DRC clean in KLayout and Magic,
-LVS matched and pex done. The extraction loads each StrongARM output with about 13.8 fF of wiring.
+clone of 39f0c65, on the extracted cell with the preamplifier widened by half for the drawn column
+(doc/notes/offset-margin.md) and the output equalizer of `doc/notes/idle-and-reset.md`. The run
+ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, pex done and the LEF view
+checked. The extraction loads each StrongARM output with about 14 fF of wiring.
 
 | Corner | delay_ns |
 |---|---|
-| tt | 0.472 |
-| ss_cold | 0.980 |
-| ff_hot | 0.324 |
-| sf_cold | 0.768 |
-| fs_hot | 0.636 |
+| tt | 0.463 |
+| ss_cold | 0.955 |
+| ff_hot | 0.320 |
+| sf_cold | 0.743 |
+| fs_hot | 0.627 |
 
 ## Storage capacitance bench
 
@@ -97,7 +97,7 @@ include, so its parts are not used there. The parts stay listed for the `stabili
 breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch` directly. Its
 command, `scripts/stability_bench.py`, reads every capacitor of the extracted cell from
 `$SIGNOFF_NETLIST` at each run, Cs included, and places it in the broken loop
-(doc/notes/stability-extracted-wiring.md). `signoff/crossings.toml` lists both drawn cells in the same way.
+(doc/notes/stability-extracted-wiring.md). `signoff/crossings.toml` lists the drawn cells in the same way.
 
-The whole path's figures with both drawn cells extracted are in the results table of the README,
+The whole path's figures with every analog block extracted are in the results table of the README,
 with the run that made them.

@@ -16,3 +16,9 @@ The capacitors were estimated before the column was built, and they were never c
 now carry 12.9 fF per line beside their precharge instance (22.5 fF in the stability bench, which
 has no mux). `tests/test_bitline_load.py` fails when a bench's capacitor is more than 5 % away from
 the probe at tt. The README's results table comes from the `signoff run` after this change.
+
+Once the column, the mux, the write driver and the sense amplifier were drawn, the probe reads
+their extracted netlists from `build/extracted/` (`make extract`), and the benches carry 10.3 fF
+a line beside their precharge, 22.2 fF through the mux, and 54.1 fF for the sense amplifier and
+write driver in a read.
+

@@ -160,3 +160,17 @@ Each attempt redrew the sense amplifier (DRC, LVS and pex pass) and ran the offs
 on 50 samples and the energy bench at tt, in a copy of the project. Attempt 1 gives 19.0 uA a
 branch at tt (12.8 uA before) and keeps the auto-zero loop's phase margin at 101.3 deg at fs_hot
 (`stability`), with V_az 0.779 V at tt and 0.690 V at ss_cold.
+
+The sizes of attempt 1 replace the preamplifier's sizes of the fix above. In the CI run on a clean
+clone of 39f0c65, every analog block extracted, the offset sigma over 50 samples is:
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Offset sigma (mV) | 3.32 | 3.63 | 3.76 | 3.55 | 4.21 |
+
+The energy per read at tt is 0.915 pJ in the same run, and the model puts the StrongARM's share at
+2.83 mV of 3.01 mV at tt (7.99 mV at its inputs over a gain of 3.61 at SAE and alpha of 0.78).
+For the stretch row this is a fourth attempt, 4.21 mV at fs_hot against 3 mV. Attempt 2 gave
+3.69 mV but drew 1.13 pJ a read, so the stretch row is out of reach within the energy limit by
+widening the preamplifier alone, and it stays in `signoff/pending` with 4.21 mV.
+
