@@ -85,7 +85,7 @@ signoff: all
 # shortest bench of each block at the crossings of the corner ranges
 CROSSINGS_JOBS ?= 2
 crossings: all
-	$(SIGNOFF) run signoff/crossings.toml -j $(CROSSINGS_JOBS) --out build/signoff/crossings
+	$(SIGNOFF) run signoff/targets/crossings.toml -j $(CROSSINGS_JOBS) --out build/signoff/crossings
 
 # residual-offset model at the five locked corners, and its read error against swing
 MODEL_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot

@@ -193,9 +193,9 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - The locked corners leave out slow and cold with low passives and fast and hot at 1.62 V or
        with high passives.
      - moderate
-     - ``signoff/crossings.toml`` runs the shortest bench of each block there
+     - ``signoff/targets/crossings.toml`` runs the shortest bench of each block there
        (doc/notes/crossings.md).
-     - ``make crossings``, and ``.ci/run``.
+     - ``make crossings``, outside CI.
    * - 25
      - The tests compared capacitances in farads with ``pytest.approx`` and its default absolute
        tolerance of 1e-12, so any value passed, and the mux bench kept 27.9 fF where the sense

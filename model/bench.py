@@ -37,7 +37,7 @@ TIMES = {"before": "3.65n", "az": "3.75n", "sample": "7.49n", "sae": "7.5n", "ga
          "decision": "10.9n", "end": "11n"}
 SEARCH_BOUND = 0.15
 SEARCH_STEPS = 10
-SEARCH_JOBS = 6
+SEARCH_JOBS = 8
 RAIL_SHARE = 0.1
 RUN_MINUTES = 20
 

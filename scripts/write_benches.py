@@ -82,6 +82,9 @@ def data_source(operations):
             continue
         level = "{vdd}" if operation.value else 0
         opposite = 0 if operation.value else "{vdd}"
+        # Drop the return to 0 where the next write takes DIN at that same time
+        if points[-1][0] >= start - PERIOD / 2:
+            points.pop()
         points += [(start - PERIOD / 2, level), (start + PERIOD / 2, opposite), (start + 3.5 * PERIOD, 0)]
     return pwl(points, "vdin", "din_source")
 
@@ -237,18 +240,45 @@ def read_checks(operations):
     return lines
 
 
-def swing_search(operations):
-    """Bracketed regula falsi on each polarity's wordline width until the swing at SAE is within 1 mV."""
+def search_end(operations):
+    """End of each search run: the bench's own end where its last operation is a searched read,
+    so that the last run can be measured in place of a new one."""
+    positions = search_positions(operations)
+    if max(positions.values()) == len(operations) - 1:
+        return end_time(operations)
+    return start_times(operations)[max(positions.values())] + 4 * PERIOD
+
+
+def search_positions(operations):
+    """The first read of each value, whose swing the search sets."""
     positions = {}
     for value in (1, 0):
         positions[value] = next(position for position, operation in enumerate(operations)
                                 if operation.kind == "read" and operation.value == value)
+    return positions
+
+
+def clamp(name, low, high, indent):
+    """Control lines that hold vector name within low and high."""
+    pad = " " * indent
+    return [f"{pad}if {name} < {low}", f"{pad}  let {name} = {low}", f"{pad}end",
+            f"{pad}if {name} > {high}", f"{pad}  let {name} = {high}", f"{pad}end"]
+
+
+def swing_search(operations):
+    """Set each polarity's wordline width until the swing at SAE is within 1 mV of the target.
+
+    The first step scales the part of the pulse after its rising edge by the swing's ratio to
+    the target. Later steps are secants on the last two runs, kept 10 % inside the bracket of
+    widths below and above the target, with bisection where the secant leaves it or its slope is
+    not positive.
+    """
+    positions = search_positions(operations)
     starts = start_times(operations)
-    search_end = starts[max(positions.values())] + 4 * PERIOD
     names = {1: "one", 0: "zero"}
-    lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2"]
+    lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2", f"let edge = {EDGE:.6g}"]
     for name in names.values():
-        lines += [f"let width_{name}_now = 80p", f"let width_{name}_last = 80p",
+        lines += [f"let width_{name}_now = 80p", f"let width_{name}_last = 0",
                   f"let swing_{name}_now = 0", f"let swing_{name}_last = 0",
                   f"let low_{name} = 0", f"let high_{name} = 0", f"let low_swing_{name} = 0",
                   f"let high_swing_{name} = 0", f"let found_low_{name} = 0", f"let found_high_{name} = 0"]
@@ -259,7 +289,7 @@ def swing_search(operations):
         "  alterparam width_one = $&width_one_now",
         "  alterparam width_zero = $&width_zero_now",
         "  reset",
-        f"  tran 50p {search_end:.6g}",
+        f"  tran 50p {search_end(operations):.6g}",
         "  let bitline_difference = v(xdut.bl0) - v(xdut.blb0)",
     ]
     for value, name in names.items():
@@ -276,16 +306,18 @@ def swing_search(operations):
             f"  let swing_{name}_now = abs(difference_{name} - before_{name})",
         ]
     lines += [
+        "  echo \"search $&step: widths $&width_one_now s and $&width_zero_now s, swings $&swing_one_now V and $&swing_zero_now V\"",
         "  if abs(swing_one_now - target) < 1e-3",
         "    if abs(swing_zero_now - target) < 1e-3",
         "      let converged = 1",
         "    end",
         "  end",
     ]
-    # Regula falsi, kept 10 % inside the bracket so that the bracket always shrinks
     for name in names.values():
         lines += [
             f"  if abs(swing_{name}_now - target) >= 1e-3",
+            "",
+            "    * bracket",
             f"    if swing_{name}_now < target",
             f"      let low_{name} = width_{name}_now",
             f"      let low_swing_{name} = swing_{name}_now",
@@ -295,35 +327,45 @@ def swing_search(operations):
             f"      let high_swing_{name} = swing_{name}_now",
             f"      let found_high_{name} = 1",
             "    end",
-            f"    let next = width_{name}_now * 1.5",
-            f"    if found_high_{name}",
-            f"      let next = width_{name}_now * 0.7",
+            "",
+            "    * first step, then secant",
+            f"    let next = width_{name}_now * 2",
+            f"    if swing_{name}_now > 1e-6",
+            f"      let next = edge + (width_{name}_now - edge) * target / swing_{name}_now",
             "    end",
+            f"    if width_{name}_last > 0",
+            f"      let slope = (swing_{name}_now - swing_{name}_last) / (width_{name}_now - width_{name}_last)",
+            "      if slope > 0",
+            f"        let next = width_{name}_now + (target - swing_{name}_now) / slope",
+            "      end",
+            "    end",
+            "",
+            "    * one side found: step toward the target, at most double or halve",
+            f"    if found_low_{name} & (found_high_{name} = 0)",
+            *clamp("next", f"width_{name}_now * 1.01", f"width_{name}_now * 2", indent=6),
+            "    end",
+            f"    if found_high_{name} & (found_low_{name} = 0)",
+            *clamp("next", f"width_{name}_now * 0.5", f"width_{name}_now * 0.99", indent=6),
+            "    end",
+            "",
+            "    * both sides found: bisect where the secant leaves the bracket",
             f"    if found_low_{name} & found_high_{name}",
             f"      let span = high_{name} - low_{name}",
-            f"      let next = low_{name} + (target - low_swing_{name}) / (high_swing_{name} - low_swing_{name}) * span",
-            f"      if next < low_{name} + 0.1 * span",
-            f"        let next = low_{name} + 0.1 * span",
-            "      end",
-            f"      if next > high_{name} - 0.1 * span",
-            f"        let next = high_{name} - 0.1 * span",
+            f"      if (next < low_{name} + 0.1 * span) | (next > high_{name} - 0.1 * span)",
+            f"        let next = low_{name} + 0.5 * span",
             "      end",
             "    end",
             f"    let width_{name}_last = width_{name}_now",
+            f"    let swing_{name}_last = swing_{name}_now",
             f"    let width_{name}_now = next",
             "  end",
-            f"  let swing_{name}_last = swing_{name}_now",
         ]
     lines += [
-        "  echo \"search $&step: widths $&width_one_last s and $&width_zero_last s, swings $&swing_one_last V and $&swing_zero_last V\"",
         "  let step = step + 1",
         "end",
         "if converged = 0",
         "  echo \"error: the wordline search did not reach the swing\"",
         "end",
-        "alterparam width_one = $&width_one_now",
-        "alterparam width_zero = $&width_zero_now",
-        "reset",
     ]
     return lines
 
@@ -429,7 +471,13 @@ def control(bench):
         lines += swing_search(operations)
     else:
         lines.append("let half = @vdd[dc] / 2")
-    measures = [f"tran 50p {end_time(operations):.6g}"]
+    measures = []
+    if not bench.searched:
+        measures.append(f"tran 50p {end_time(operations):.6g}")
+    elif search_end(operations) < end_time(operations):
+        # Run the whole bench with the widths found
+        measures += ["alterparam width_one = $&width_one_now", "alterparam width_zero = $&width_zero_now",
+                     "reset", f"tran 50p {end_time(operations):.6g}"]
     measures += getattr(sys.modules[__name__], f"measure_{bench.name}")(operations)
     if bench.searched:
         # Print no figure unless the swing was reached

@@ -143,6 +143,67 @@ def test_idle_current_reads_a_known_load(tmp_path):
     assert float(match.group(1)) == pytest.approx(20, rel=0.01)
 
 
+def search_deck(swing_one, swing_zero):
+    """The wordline search of the delay bench on a stand-in path whose swing is a known
+    expression of each polarity's width."""
+    operations = benches.pair_operations()
+    starts = benches.start_times(operations)
+    rise = [benches.wordline_time(start) + 0.2e-9 for start in starts]
+    sae = [start + 3 * benches.PERIOD for start in starts]
+    lines = [
+        "Wordline search on a known swing",
+        ".param width_one=0.2n width_zero=0.2n",
+        "vswing swing 0 0.06",
+        "vdd vdd 0 1.8",
+        ".subckt path ground",
+        f"bbitline bl0 ground v = {{{swing_one}}} * u(time - {rise[0]:.6g}) - {{{swing_zero}}} * u(time - {rise[1]:.6g})",
+        "rbitline bl0 ground 1meg",
+        "vbitline_bar blb0 ground 0",
+        f"vsae sae ground pwl(0 0 {sae[0]:.6g} 0 {sae[0] + 50e-12:.6g} 1.8 {sae[0] + 1e-9:.6g} 1.8 {sae[0] + 1.05e-9:.6g} 0"
+        f" {sae[1]:.6g} 0 {sae[1] + 50e-12:.6g} 1.8)",
+        ".ends",
+        "xdut 0 path",
+        ".control",
+        *benches.swing_search(operations),
+        'echo "converged = $&converged"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def search_result(output):
+    steps = re.findall(r"^search (\d+): widths (\S+) s and (\S+) s, swings (\S+) V and (\S+) V$", output, re.M)
+    converged = re.search(r"^converged = (\S+)$", output, re.M)
+    assert steps and converged, output[-2000:]
+    for step in steps:
+        print(f"search {step[0]}: widths {float(step[1]) * 1e12:.2f} ps and {float(step[2]) * 1e12:.2f} ps, "
+              f"swings {float(step[3]) * 1e3:.2f} mV and {float(step[4]) * 1e3:.2f} mV")
+    last = steps[-1]
+    return float(converged.group(1)), len(steps), float(last[1]), float(last[2])
+
+
+def test_search_finds_known_widths(tmp_path):
+    # convex for one, concave for zero: 60 mV at 75 ps and at 110 ps
+    swing_one = "0.06 * ((width_one - 45p) / 30p) * ((width_one - 45p) / 30p)"
+    swing_zero = "0.06 * sqrt((width_zero - 40p) / 70p)"
+    converged, steps, width_one, width_zero = search_result(run_ngspice(search_deck(swing_one, swing_zero), tmp_path))
+    assert converged == 1
+    assert width_one == pytest.approx(75e-12, abs=0.3e-12)
+    assert width_zero == pytest.approx(110e-12, abs=2.5e-12)
+    assert steps <= benches.SEARCH_STEPS
+
+
+def test_search_reports_a_swing_out_of_reach(tmp_path):
+    swing_one = "0.05 * (1 - exp(-(width_one - 40p) / 20p))"
+    swing_zero = "0.06 * sqrt((width_zero - 40p) / 70p)"
+    output = run_ngspice(search_deck(swing_one, swing_zero), tmp_path)
+    converged, steps, _, _ = search_result(output)
+    assert converged == 0
+    assert steps == benches.SEARCH_STEPS
+    assert "error: the wordline search did not reach the swing" in output
+
+
 def test_committed_benches_match_the_writer(tmp_path):
     benches.main(["--output", str(tmp_path)])
     for deck in tmp_path.glob("*.sp"):

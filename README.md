@@ -72,8 +72,8 @@ configurations, each of which ended in SIGNOFF PASS with DRC, LVS, pex and the L
 
 The drawn column carries 10.27 fF of cells and wire a bitline at tt, against 12.85 fF with the
 wiring that its schematic estimated, and `doc/datasheet.md` lists the other extracted loads.
-`signoff run signoff/crossings.toml` runs the shortest bench of each block at the crossings of
-the corner ranges, and `doc/notes/crossings.md` records its figures. The stretch row that is not
+`make crossings` runs the shortest bench of each block at the crossings of the corner ranges
+(`signoff/targets/crossings.toml`) outside CI, and `doc/notes/crossings.md` records its figures. The stretch row that is not
 met is listed in `signoff/pending` with its best figure.
 
 ## Getting started
@@ -97,7 +97,7 @@ The second runs the project's own tests:
 
 `bash .ci/run` runs everything that CI runs: it checks the tools, builds the gm/ID tables and the
 sequencer from source, checks the generated testbenches, runs `signoff run` on every configuration
-in `signoff/`, runs the tests and prints the pending list with the time of each step.
+in `signoff/` but not in its subfolders, runs the tests and prints the pending list with the time of each step.
 
 ## Sign-off
 
@@ -117,6 +117,6 @@ means signed off. SIGNOFF OPEN means that everything that failed is on the pendi
 | `layout/` | one gdstk script for each drawn cell (bitcell, column, column mux, write driver, VPP capacitor, sense amplifier), their shared helpers, and the LEF writer |
 | `model/` | the residual-offset, noise and read-error model with its `model` bench, and the VPP capacitance estimate |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| `signoff/` | sign-off configurations, locked limits copies and pending list; `signoff/schematic/` holds the whole path on its schematics for `signoff sim` |
+| `signoff/` | sign-off configurations, locked limits copies and pending list; `signoff/schematic/` holds the whole path on its schematics for `signoff sim`, and `signoff/targets/` the configuration of `make crossings`, which CI does not run |
 | `tests/` | the project's own tests, the sequencer's Icarus benches in `tests/logic/`, planted faults and test inputs |
 | `doc/` | design review, design notes and plots |

@@ -97,7 +97,7 @@ include, so its parts are not used there. The parts stay listed for the `stabili
 breaks the auto-zero loop and so instantiates `preamp`, `strongarm` and `srlatch` directly. Its
 command, `scripts/stability_bench.py`, reads every capacitor of the extracted cell from
 `$SIGNOFF_NETLIST` at each run, Cs included, and places it in the broken loop
-(doc/notes/stability-extracted-wiring.md). `signoff/crossings.toml` lists the drawn cells in the same way.
+(doc/notes/stability-extracted-wiring.md). `signoff/targets/crossings.toml` lists the drawn cells in the same way.
 
 The whole path's figures with every analog block extracted are in the results table of the README,
 with the run that made them.

@@ -1,9 +1,12 @@
 # Crossings of the corner ranges
 
 The locked corners pair slow transistors with cold, low supply and high passives, and fast
-transistors with hot, high supply and low passives. `signoff/crossings.toml` runs the shortest
-bench of each block at the three crossings that the specification's ranges also allow, with rows
-at the specification's limits. These rows are the project's own and are not locked.
+transistors with hot, high supply and low passives. `make crossings` runs the shortest bench of
+each block at the three crossings that the specification's ranges also allow, with rows at the
+specification's limits, from `signoff/targets/crossings.toml`. These rows are the project's own
+and are not locked. The specification runs the crossings outside CI, so `.ci/run` does not run
+this configuration. The runs below that name `signoff/crossings.toml` were made while the file
+still stood in `signoff/`.
 
 | Corner | Process | Supply (V) | Temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -13,7 +16,7 @@ at the specification's limits. These rows are the project's own and are not lock
 
 The run below was made while every circuit was still a schematic whose resistors and capacitors
 were ideal elements, and no kit resistor or capacitor was used, so the res and cap settings
-changed nothing in it. `signoff/crossings.toml` now lists the drawn mux and sense amplifier with
+changed nothing in it. The configuration now lists the drawn mux and sense amplifier with
 their layouts, as `signoff/bamvel.toml` does, and the run on the extracted cells follows it. The
 stability figures at ss_cold_low agree with those at the locked ss_cold corner in the five
 digits that `signoff sim` prints. The

@@ -105,6 +105,6 @@ The row needs at least 60 deg at every corner, and the worst corner stays fs_hot
 ## Plain deck
 
 `benches/stability.sp` still runs as a plain deck, with `vppcap_estimate` and no wiring.
-`signoff/schematic/bamvel.toml` and `signoff/crossings.toml` run it that way. Without the wiring
+`signoff/schematic/bamvel.toml` and `signoff/targets/crossings.toml` run it that way. Without the wiring
 the margin reads about 2 deg high and the crossover about 10 % high, as the table shows. A
 configuration that extracts `sense_amp` should use the command bench instead.

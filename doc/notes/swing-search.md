@@ -20,6 +20,34 @@ The search keeps a bracket of widths below and above the target and steps by reg
 start to SAE, which is what the cell develops. The short wordline is left as it is for now; a
 longer access device would lower the read current and lengthen the pulse.
 
+## Search time
+
+### Seen
+
+On a clean clone of e8285d4, `.ci/run` took 2421 s, over the 30 minutes that CI aims at. The
+regula falsi needed four to six runs a bench, and a run at tt at 60 mV went from 80 ps to 56 ps
+(1.3 mV) before its bracket closed from one side. The `delay`, `kickback` and `energy` benches
+then simulated the widths found once more, over the same two reads.
+
+### Cause
+
+The swing rises steeply and with a bend close to the wordline's 50 ps rising edge, so a fixed
+0.7 step from 80 ps lands near threshold, and regula falsi on such a bracket moves only its far
+end. Between neighbouring runs at tt the slope also varied from 0.8 to 2.6 mV/ps, and a run at
+80 ps gave 67.44 mV with the benches' 50 ps largest time step and 66.80 mV with 200 ps, so the
+swing carries a time-step error of the order of the search's 1 mV tolerance. The benches keep
+the 50 ps step for that reason, although 200 ps ran the `read` bench at tt on 16 % less CPU time.
+
+### Fix
+
+The first step scales the part of the pulse after the rising edge by the ratio of target to
+swing. Later steps take the secant of the last two runs, move at most a factor of 2 while only
+one side of the target is known, and bisect when the secant leaves the middle 80 % of the
+bracket. Where the last operation of a bench is a searched read, as in `delay`, `kickback` and
+`energy`, the search runs to the bench's end and its last run gives the figures.
+`tests/test_benches.py` runs the search on a stand-in path with a convex and a concave swing
+against width, and on one whose swing can't reach the target.
+
 ## Wordline of the searched reads
 
 The searched wordline pulses are short. In the clean run that `signoff run signoff/bamvel.toml --only faults`
