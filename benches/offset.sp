@@ -91,7 +91,12 @@ let time_decision = start + 4.36 * period
 let time_end = start + 4.4 * period
 let low_bound = -0.5
 let high_bound = 0.5
-let steps = 8
+* Probe 0.125 V of source (about 8 mV) on the side that the first step found, before bisecting.
+* Most samples lie inside it, and their bracket then closes to the same 3.9 mV of source in
+* seven steps instead of eight.
+let inner_bound = 0.125
+let resolution = 0.5 / 128
+let steps = 10
 let signal_low = 0
 let signal_high = 0
 let found_low = 0
@@ -102,10 +107,17 @@ let state_write = @vprior_write[dc]
 let state_idle = @vidle[dc]
 echo "start state: read $&state_read, write $&state_write, idle $&state_idle cycles"
 echo "read under test starts at $&start s"
+
 * Cap the time step at 40 ps, which moved no offset by more than 0.12 mV from a 10 ps cap on
 * 40 samples and halves the run time.
-while count < steps
+while (count < steps) & (high_bound - low_bound > resolution * 1.001)
   let middle = (low_bound + high_bound) / 2
+  if count = 1
+    let middle = inner_bound
+    if high_bound = 0
+      let middle = -inner_bound
+    end
+  end
   alterparam step = $&middle
   reset
   tran 10p $&time_end 0 40p

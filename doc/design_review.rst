@@ -332,3 +332,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - moderate
      - No change to the column. The whole-path benches drive the extracted wordlines from kit buffers, and the macro's row driver budget of about 60 fF must take 16 columns of 1.92 fF.
      - ``column``, ``write`` and the whole-path benches on the extraction.
+   * - 44
+     - ``.ci/run`` on a clean clone took 2421 s on e8285d4 and 2895 s on c315c4f, over the 30 minutes that CI aims at, with the eight cores busy throughout.
+     - moderate
+     - The crossings run from ``make crossings`` outside CI. The wordline search starts from a held wordline and the pair benches measure its last run, the offset search probes 8 mV before it bisects, and the model searches only the devices whose decision differs from the nominal's at the ends of its bracket (doc/notes/ci-time.md).
+     - ``.ci/run`` on a clean clone; ``tests/test_benches.py``, ``tests/test_measures.py`` and ``tests/test_model_bench.py``.

@@ -37,7 +37,7 @@ TIMES = {"before": "3.65n", "az": "3.75n", "sample": "7.49n", "sae": "7.5n", "ga
          "decision": "10.9n", "end": "11n"}
 SEARCH_BOUND = 0.15
 SEARCH_STEPS = 10
-SEARCH_JOBS = 8
+DEVICES_A_DECK = 2
 RAIL_SHARE = 0.1
 RUN_MINUTES = 20
 
@@ -49,7 +49,9 @@ class BenchError(Exception):
 
 
 def progress(message):
-    print(f"model: {message}", flush=True)
+    # Write each line whole, because the runs report from several threads
+    sys.stdout.write(f"model: {message}\n")
+    sys.stdout.flush()
 
 
 def fixture(path):
@@ -142,46 +144,67 @@ def gain_deck():
     return deck("Model runs: gains at SAE", circuit, control)
 
 
-def search_deck(searches, devices):
+def run_lines(tag, index, step, devices, source):
+    """One run of benches/offset.sp at a source with the device's threshold raised, which prints
+    the source, the bitline signal, the StrongARM's input difference at SAE and DOUT, and leaves
+    DOUT in decision."""
+    lines = [f"alterparam step = {source}", "reset"]
+    if index is not None:
+        lines += alter_lines(index, devices[index], step)
+    lines += [
+        "destroy all",
+        "tran 10p $&time_end",
+        "let bitline_difference = v(bl) - v(blb)",
+        f"let input_difference = v({INSTANCE}.outp) - v({INSTANCE}.outn)",
+        "meas tran bitline_az find bitline_difference at=$&time_az",
+        "meas tran bitline_sae find bitline_difference at=$&time_sae",
+        "meas tran input_sae find input_difference at=$&time_sample",
+        "meas tran dout_end find v(dout) at=$&time_decision",
+        "let signal = bitline_sae - bitline_az",
+        "let decision = dout_end",
+        f"echo \"step {tag} $&count {source} $&signal $&input_sae $&dout_end\"",
+        "let count = count + 1",
+    ]
+    return lines
+
+
+def search_deck(searches, devices, probes=None):
     """The binary search of benches/offset.sp on the source step, once for each (tag, device
-    index or None, threshold step). Each step prints the source, the bitline signal, the
-    StrongARM's input difference at SAE and DOUT. The threshold step is made after every reset
-    and taken back after its search, so nothing depends on what reset keeps."""
+    index or None, threshold step). The threshold step is made after every reset and taken
+    back after its search, so nothing depends on what reset keeps.
+
+    With probes, the nominal search's last bracket (low and high source), each device is first
+    run at both ends of it. Where the decisions are the nominal's, its flip lies in the same
+    bracket, which the whole search would have closed on with the same two runs, and the
+    search is left out.
+    """
     control = [f"save v(bl) v(blb) v(dout) v({INSTANCE}.outp) v({INSTANCE}.outn)",
                "let shifted = 0", "let middle = 0", "let low_bound = 0", "let high_bound = 0",
-               "let count = 0", "let decision = 0", "let half = @vdd[dc] / 2", *time_lines(),
-               *base_lines(devices)]
+               "let count = 0", "let decision = 0", "let agreed = 0", "let half = @vdd[dc] / 2",
+               *time_lines(), *base_lines(devices)]
     for tag, index, step in searches:
+        control += ["let count = 0", "let agreed = 0"]
+        if probes is not None:
+            # run both ends of the nominal bracket
+            low, high = probes
+            control += run_lines(tag, index, step, devices, f"{low:.12g}")
+            control += ["if decision <= half", "  let agreed = agreed + 1", "end"]
+            control += run_lines(tag, index, step, devices, f"{high:.12g}")
+            control += ["if decision > half", "  let agreed = agreed + 1", "end"]
         # bisect the source with the device's threshold raised
         control += [
-            f"let low_bound = {-SEARCH_BOUND:g}",
-            f"let high_bound = {SEARCH_BOUND:g}",
-            "let count = 0",
-            f"while count < {SEARCH_STEPS}",
-            "  let middle = (low_bound + high_bound) / 2",
-            "  alterparam step = $&middle",
-            "  reset",
-        ]
-        if index is not None:
-            control += ["  " + line for line in alter_lines(index, devices[index], step)]
-        control += [
-            "  destroy all",
-            "  tran 10p $&time_end",
-            "  let bitline_difference = v(bl) - v(blb)",
-            f"  let input_difference = v({INSTANCE}.outp) - v({INSTANCE}.outn)",
-            "  meas tran bitline_az find bitline_difference at=$&time_az",
-            "  meas tran bitline_sae find bitline_difference at=$&time_sae",
-            "  meas tran input_sae find input_difference at=$&time_sample",
-            "  meas tran dout_end find v(dout) at=$&time_decision",
-            "  let signal = bitline_sae - bitline_az",
-            "  let decision = dout_end",
-            f"  echo \"step {tag} $&count $&middle $&signal $&input_sae $&dout_end\"",
-            "  if decision > half",
-            "    let high_bound = middle",
-            "  else",
-            "    let low_bound = middle",
+            "if agreed < 2",
+            f"  let low_bound = {-SEARCH_BOUND:g}",
+            f"  let high_bound = {SEARCH_BOUND:g}",
+            f"  while count < {SEARCH_STEPS + (2 if probes is not None else 0)}",
+            "    let middle = (low_bound + high_bound) / 2",
+            *["    " + line for line in run_lines(tag, index, step, devices, "$&middle")],
+            "    if decision > half",
+            "      let high_bound = middle",
+            "    else",
+            "      let low_bound = middle",
+            "    end",
             "  end",
-            "  let count = count + 1",
             "end",
         ]
         if index is not None:
@@ -266,6 +289,41 @@ def read_gains(log, name="gains"):
     return coefficients, gate / bitline, output / gate
 
 
+def bracket(runs, supply, name):
+    """The runs of the highest source that left DOUT low and the lowest that set it."""
+    lows = [run for run in runs if run[3] <= supply / 2]
+    highs = [run for run in runs if run[3] > supply / 2]
+    if not lows or not highs:
+        raise BenchError(f"{name}: DOUT never changed, so the flip is outside "
+                         f"+-{SEARCH_BOUND:g} V of source")
+    low = max(lows, key=lambda run: run[0])
+    high = min(highs, key=lambda run: run[0])
+    if low[0] >= high[0]:
+        raise BenchError(f"{name}: DOUT is set at {high[0]:g} V but low at {low[0]:g} V")
+    return low, high
+
+
+def read_steps(log, name):
+    """Every step line by tag, as (source, bitline signal, StrongARM input, DOUT)."""
+    steps = {}
+    for fields in records(log, name)["step"]:
+        if len(fields) != 6:
+            raise BenchError(f"{name}: garbled step line {' '.join(fields)!r}")
+        tag = fields[0]
+        source, signal, latch_input, dout = (number(text, f"{name} {tag}") for text in fields[2:])
+        steps.setdefault(tag, []).append((source, signal, latch_input, dout))
+    return steps
+
+
+def nominal_probes(log, supply):
+    """The sources of the nominal search's last bracket, at which each device is run first."""
+    steps = read_steps(log, "nominal")
+    if set(steps) != {"nominal"} or len(steps["nominal"]) != SEARCH_STEPS:
+        raise BenchError("the nominal deck did not run one whole nominal search")
+    low, high = bracket(steps["nominal"], supply, "nominal")
+    return low[0], high[0]
+
+
 def read_searches(log, supply, name="search"):
     """Each search's flip, as (bitline signal, StrongARM input difference at SAE), and the
     number of its steps whose DOUT was still between the rails, by tag.
@@ -275,27 +333,13 @@ def read_searches(log, supply, name="search"):
     cold corners leave DOUT between the rails at 13.4 ns, and its level then still falls
     steadily with the input, so half the supply is a fixed point of that curve.
     """
-    steps = {}
-    for fields in records(log, name)["step"]:
-        if len(fields) != 6:
-            raise BenchError(f"{name}: garbled step line {' '.join(fields)!r}")
-        tag = fields[0]
-        source, signal, latch_input, dout = (number(text, f"{name} {tag}") for text in fields[2:])
-        steps.setdefault(tag, []).append((source, signal, latch_input, dout))
+    steps = read_steps(log, name)
     # bracket each flip by its closest decisions
     flips, between = {}, {}
     for tag, runs in steps.items():
-        if len(runs) != SEARCH_STEPS:
+        if len(runs) not in (SEARCH_STEPS, 2, SEARCH_STEPS + 2):
             raise BenchError(f"{name} {tag}: {len(runs)} of {SEARCH_STEPS} steps ran")
-        lows = [run for run in runs if run[3] <= supply / 2]
-        highs = [run for run in runs if run[3] > supply / 2]
-        if not lows or not highs:
-            raise BenchError(f"{name} {tag}: DOUT never changed, so the flip is outside "
-                             f"+-{SEARCH_BOUND:g} V of source")
-        low = max(lows, key=lambda run: run[0])
-        high = min(highs, key=lambda run: run[0])
-        if low[0] >= high[0]:
-            raise BenchError(f"{name} {tag}: DOUT is set at {high[0]:g} V but low at {low[0]:g} V")
+        low, high = bracket(runs, supply, f"{name} {tag}")
         flips[tag] = ((low[1] + high[1]) / 2, (low[2] + high[2]) / 2)
         between[tag] = sum(RAIL_SHARE * supply < run[3] < (1 - RAIL_SHARE) * supply for run in runs)
     return flips, between
@@ -401,16 +445,21 @@ def run_job(job, folder):
     return text
 
 
-def plan(devices):
-    """The decks: gains, noise, and one search for the nominal and each device, spread over
-    SEARCH_JOBS decks."""
-    searches = [("nominal", None, 0.0)] + [(device.name, index, STEP) for index, device in enumerate(devices)]
-    size = math.ceil(len(searches) / SEARCH_JOBS)
-    jobs = [Job("gains", gain_deck(), 2)]
-    for chunk_number, start in enumerate(range(0, len(searches), size)):
-        chunk = searches[start:start + size]
-        jobs.append(Job(f"search{chunk_number}", search_deck(chunk, devices), len(chunk) * SEARCH_STEPS))
-    jobs.append(Job("noise", noise_deck(), 4))
+def first_jobs():
+    """The decks that need no other run: gains, noise and the nominal search."""
+    return [Job("gains", gain_deck(), 2), Job("search_nominal", search_deck([("nominal", None, 0.0)], []), SEARCH_STEPS),
+            Job("noise", noise_deck(), 4)]
+
+
+def device_jobs(devices, probes):
+    """The device searches, DEVICES_A_DECK to a deck, so that the pool stays full while some
+    searches stop at the probes and others run whole."""
+    searches = [(device.name, index, STEP) for index, device in enumerate(devices)]
+    jobs = []
+    for chunk_number, start in enumerate(range(0, len(searches), DEVICES_A_DECK)):
+        chunk = searches[start:start + DEVICES_A_DECK]
+        jobs.append(Job(f"search{chunk_number}", search_deck(chunk, devices, probes),
+                        len(chunk) * (SEARCH_STEPS + 2)))
     return jobs
 
 
@@ -477,12 +526,16 @@ def main(argv=None):
         modelled = [device for device in devices if PARTS[device.block] is not None]
         progress(f"{len(devices)} devices matched to the extraction, {len(shorted)} shorted dummies "
                  f"left out, {len(modelled)} of the preamplifier and StrongARM searched")
-        # run the decks, and stop the rest at the first failure
-        jobs = plan(modelled)
+        # run the decks, the devices once the nominal bracket is known, and stop the rest at
+        # the first failure
         begin = time.monotonic()
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            futures = {job.name: pool.submit(run_job, job, folder) for job in jobs}
+            futures = {job.name: pool.submit(run_job, job, folder) for job in first_jobs()}
             try:
+                probes = nominal_probes(futures["search_nominal"].result(), supply)
+                progress(f"nominal bracket {probes[0]:.6g} V to {probes[1]:.6g} V of source")
+                for job in device_jobs(modelled, probes):
+                    futures[job.name] = pool.submit(run_job, job, folder)
                 logs = {name: future.result() for name, future in futures.items()}
             except BaseException:
                 for future in futures.values():
@@ -500,7 +553,7 @@ def main(argv=None):
                  f"sensitivity {share['sensitivity']:.4g}, share {share['sigma'] * 1e3:.3f} mV")
     for tag, count in result["steps_between_rails"].items():
         if count:
-            progress(f"search {tag}: DOUT between the rails at 13.4 ns in {count} of {SEARCH_STEPS} steps")
+            progress(f"search {tag}: DOUT between the rails at 13.4 ns in {count} steps")
     (folder / "parameters.json").write_text(json.dumps(result, indent=1) + "\n")
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")

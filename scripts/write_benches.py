@@ -18,6 +18,7 @@ ROWS = 16
 ROW_ONE = 3                   # cell that holds 1 for the first read
 ROW_ZERO = 12                 # cell that holds 0 for the first read
 SEARCH_STEPS = 14
+HELD_WIDTH = 1e-9            # first search run, longer than any read needs
 
 
 @dataclass
@@ -258,28 +259,24 @@ def search_positions(operations):
     return positions
 
 
-def clamp(name, low, high, indent):
-    """Control lines that hold vector name within low and high."""
-    pad = " " * indent
-    return [f"{pad}if {name} < {low}", f"{pad}  let {name} = {low}", f"{pad}end",
-            f"{pad}if {name} > {high}", f"{pad}  let {name} = {high}", f"{pad}end"]
-
-
 def swing_search(operations):
     """Set each polarity's wordline width until the swing at SAE is within 1 mV of the target.
 
-    The first step scales the part of the pulse after its rising edge by the swing's ratio to
-    the target. Later steps are secants on the last two runs, kept 10 % inside the bracket of
-    widths below and above the target, with bisection where the secant leaves it or its slope is
-    not positive.
+    The first run holds each wordline for HELD_WIDTH. The time from the wordline's rise through
+    half the supply until its cell has made the target swing, plus the time that the held rate of
+    swing at that point needs for the target once more, is the first width, because a pulse this
+    short spends about half its width on its edges. The held rate also gives the second step.
+    Later steps are secants on the last two runs, kept inside the bracket of widths below and
+    above the target, with bisection where a secant leaves the bracket or its slope is not
+    positive.
     """
     positions = search_positions(operations)
     starts = start_times(operations)
     names = {1: "one", 0: "zero"}
-    lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2", f"let edge = {EDGE:.6g}"]
+    lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2"]
     for name in names.values():
-        lines += [f"let width_{name}_now = 80p", f"let width_{name}_last = 0",
-                  f"let swing_{name}_now = 0", f"let swing_{name}_last = 0",
+        lines += [f"let width_{name}_now = {HELD_WIDTH:.6g}", f"let width_{name}_last = 0",
+                  f"let swing_{name}_now = 0", f"let swing_{name}_last = 0", f"let rate_{name} = 0", f"let first_{name} = 0",
                   f"let low_{name} = 0", f"let high_{name} = 0", f"let low_swing_{name} = 0",
                   f"let high_swing_{name} = 0", f"let found_low_{name} = 0", f"let found_high_{name} = 0"]
     lines += [
@@ -293,7 +290,9 @@ def swing_search(operations):
         "  let bitline_difference = v(xdut.bl0) - v(xdut.blb0)",
     ]
     for value, name in names.items():
-        rise = 1 + sum(1 for operation in operations[:positions[value]] if operation.kind == "read")
+        operation = operations[positions[value]]
+        rise = 1 + sum(1 for earlier in operations[:positions[value]] if earlier.kind == "read")
+        wordline = wordline_time(starts[positions[value]])
         lines += [
             f"  let sae_{name} = -1",
             f"  meas tran sae_{name} when v(xdut.sae)=half rise={rise}",
@@ -302,8 +301,28 @@ def swing_search(operations):
             "    break",
             "  end",
             f"  meas tran difference_{name} find bitline_difference at=$&sae_{name}",
-            f"  meas tran before_{name} find bitline_difference at={wordline_time(starts[positions[value]]):.6g}",
+            f"  meas tran before_{name} find bitline_difference at={wordline:.6g}",
             f"  let swing_{name}_now = abs(difference_{name} - before_{name})",
+            "",
+            "  * held run: first width and rate of swing",
+            "  if step = 0",
+            f"    let change_{name} = abs(bitline_difference - before_{name})",
+            f"    let change_rate_{name} = deriv(change_{name})",
+            f"    let up_{name} = -1",
+            f"    let reached_{name} = -1",
+            f"    meas tran up_{name} when v(wl{operation.row})=half rise=1 from={wordline:.6g}",
+            f"    meas tran reached_{name} when change_{name}=target cross=1 from={wordline:.6g} to=$&sae_{name}",
+            f"    if (up_{name} < 0) | (reached_{name} < up_{name})",
+            f"      echo \"error: the held wordline of row {operation.row} did not make the swing\"",
+            "      break",
+            "    end",
+            f"    meas tran held_rate_{name} find change_rate_{name} at=$&reached_{name}",
+            f"    let rate_{name} = held_rate_{name}",
+            f"    let first_{name} = 2 * (reached_{name} - up_{name})",
+            f"    if rate_{name} > 0",
+            f"      let first_{name} = reached_{name} - up_{name} + target / rate_{name}",
+            "    end",
+            "  end",
         ]
     lines += [
         "  echo \"search $&step: widths $&width_one_now s and $&width_zero_now s, swings $&swing_one_now V and $&swing_zero_now V\"",
@@ -328,30 +347,26 @@ def swing_search(operations):
             f"      let found_high_{name} = 1",
             "    end",
             "",
-            "    * first step, then secant",
-            f"    let next = width_{name}_now * 2",
-            f"    if swing_{name}_now > 1e-6",
-            f"      let next = edge + (width_{name}_now - edge) * target / swing_{name}_now",
-            "    end",
-            f"    if width_{name}_last > 0",
-            f"      let slope = (swing_{name}_now - swing_{name}_last) / (width_{name}_now - width_{name}_last)",
+            "    * held width first, then the held rate, then secants",
+            f"    let next = first_{name}",
+            "    if step > 0",
+            f"      let slope = rate_{name}",
+            "      if step > 1",
+            f"        let slope = (swing_{name}_now - swing_{name}_last) / (width_{name}_now - width_{name}_last)",
+            "      end",
+            f"      let next = width_{name}_now * 2",
+            f"      if swing_{name}_now > target",
+            f"        let next = width_{name}_now / 2",
+            "      end",
             "      if slope > 0",
             f"        let next = width_{name}_now + (target - swing_{name}_now) / slope",
             "      end",
             "    end",
             "",
-            "    * one side found: step toward the target, at most double or halve",
-            f"    if found_low_{name} & (found_high_{name} = 0)",
-            *clamp("next", f"width_{name}_now * 1.01", f"width_{name}_now * 2", indent=6),
-            "    end",
-            f"    if found_high_{name} & (found_low_{name} = 0)",
-            *clamp("next", f"width_{name}_now * 0.5", f"width_{name}_now * 0.99", indent=6),
-            "    end",
-            "",
-            "    * both sides found: bisect where the secant leaves the bracket",
+            "    * bisect where the step leaves the bracket",
             f"    if found_low_{name} & found_high_{name}",
             f"      let span = high_{name} - low_{name}",
-            f"      if (next < low_{name} + 0.1 * span) | (next > high_{name} - 0.1 * span)",
+            f"      if (next <= low_{name}) | (next >= high_{name})",
             f"        let next = low_{name} + 0.5 * span",
             "      end",
             "    end",

@@ -144,19 +144,28 @@ def test_idle_current_reads_a_known_load(tmp_path):
 
 
 def search_deck(swing_one, swing_zero):
-    """The wordline search of the delay bench on a stand-in path whose swing is a known
-    expression of each polarity's width."""
+    """The wordline search of the delay bench on a stand-in path whose cell swing is a known
+    expression of the time that its wordline has been above half the supply, clamped to half the
+    pulse width as a short pulse on real edges gives it."""
     operations = benches.pair_operations()
     starts = benches.start_times(operations)
-    rise = [benches.wordline_time(start) + 0.2e-9 for start in starts]
+    rise = [benches.wordline_time(start) for start in starts]
+    up = [time + benches.EDGE / 2 for time in rise]
     sae = [start + 3 * benches.PERIOD for start in starts]
+    rows = [operation.row for operation in operations]
     lines = [
         "Wordline search on a known swing",
         ".param width_one=0.2n width_zero=0.2n",
         "vswing swing 0 0.06",
         "vdd vdd 0 1.8",
+    ]
+    for row, time, width in zip(rows, rise, ("width_one", "width_zero")):
+        lines.append(f"vwordline{row} wl{row} 0 pwl(0 0 {{{time:.6g}}} 0 {{{time + benches.EDGE:.6g}}} 1.8"
+                     f" {{{time:.6g}+{width}}} 1.8 {{{time + benches.EDGE:.6g}+{width}}} 0)")
+    lines += [
         ".subckt path ground",
-        f"bbitline bl0 ground v = {{{swing_one}}} * u(time - {rise[0]:.6g}) - {{{swing_zero}}} * u(time - {rise[1]:.6g})",
+        f"bbitline bl0 ground v = ({swing_one.format(x=f'min(max(time - {up[0]:.6g}, 0), width_one / 2)')})"
+        f" - ({swing_zero.format(x=f'min(max(time - {up[1]:.6g}, 0), width_zero / 2)')})",
         "rbitline bl0 ground 1meg",
         "vbitline_bar blb0 ground 0",
         f"vsae sae ground pwl(0 0 {sae[0]:.6g} 0 {sae[0] + 50e-12:.6g} 1.8 {sae[0] + 1e-9:.6g} 1.8 {sae[0] + 1.05e-9:.6g} 0"
@@ -184,24 +193,23 @@ def search_result(output):
 
 
 def test_search_finds_known_widths(tmp_path):
-    # convex for one, concave for zero: 60 mV at 75 ps and at 110 ps
-    swing_one = "0.06 * ((width_one - 45p) / 30p) * ((width_one - 45p) / 30p)"
-    swing_zero = "0.06 * sqrt((width_zero - 40p) / 70p)"
+    # convex for one, concave for zero: 60 mV with pulses of 50 ps and 70 ps
+    swing_one = "0.06 * max({x} - 10p, 0) * max({x} - 10p, 0) / (15p * 15p)"
+    swing_zero = "0.06 * sqrt({x} / 35p)"
     converged, steps, width_one, width_zero = search_result(run_ngspice(search_deck(swing_one, swing_zero), tmp_path))
     assert converged == 1
-    assert width_one == pytest.approx(75e-12, abs=0.3e-12)
-    assert width_zero == pytest.approx(110e-12, abs=2.5e-12)
-    assert steps <= benches.SEARCH_STEPS
+    assert width_one == pytest.approx(50e-12, abs=0.3e-12)
+    assert width_zero == pytest.approx(70e-12, abs=2.5e-12)
+    assert steps <= 6
 
 
 def test_search_reports_a_swing_out_of_reach(tmp_path):
-    swing_one = "0.05 * (1 - exp(-(width_one - 40p) / 20p))"
-    swing_zero = "0.06 * sqrt((width_zero - 40p) / 70p)"
+    swing_one = "0.05 * (1 - exp(-{x} / 20p))"
+    swing_zero = "0.06 * sqrt({x} / 70p)"
     output = run_ngspice(search_deck(swing_one, swing_zero), tmp_path)
-    converged, steps, _, _ = search_result(output)
-    assert converged == 0
-    assert steps == benches.SEARCH_STEPS
+    assert "error: the held wordline of row 3 did not make the swing" in output
     assert "error: the wordline search did not reach the swing" in output
+    assert re.search(r"^converged = 0$", output, re.M)
 
 
 def test_committed_benches_match_the_writer(tmp_path):

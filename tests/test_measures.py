@@ -102,11 +102,15 @@ def comparator_case(threshold):
     ]) + "\n"
 
 
-@pytest.mark.parametrize("threshold", [3e-3, -7e-3])
+@pytest.mark.parametrize("threshold", [3e-3, -7e-3, 12e-3, -20e-3])
 def test_offset_search_finds_known_threshold(tmp_path, threshold):
-    values = figures(run_ngspice(comparator_case(threshold), tmp_path))
-    print(f"offset {values['offset_mv']:.3f} mV against {threshold * 1e3:.3f} mV")
+    output = run_ngspice(comparator_case(threshold), tmp_path)
+    values = figures(output)
+    steps = len(re.findall(r"^step \d+:", output, re.M))
+    print(f"offset {values['offset_mv']:.3f} mV against {threshold * 1e3:.3f} mV in {steps} steps")
     assert values["offset_mv"] == pytest.approx(threshold * 1e3, abs=0.3)
+    # seven steps inside the first probe's 8.5 mV, nine beyond it
+    assert steps == (7 if abs(threshold) < 8e-3 else 9)
 
 
 def test_offset_search_outside_range_prints_no_offset(tmp_path):

@@ -32,6 +32,58 @@ def bisection(tag, flip, ratio=0.07, gain=3.0, supply=1.8):
     return lines
 
 
+def standin_circuit(flip, ratio=0.07):
+    """A path whose bitline signal is ratio times the source step from 5 ns after the start, and
+    whose DOUT is set where that signal exceeds flip."""
+    return "\n".join([
+        ".param step=0",
+        "vdd vdd 0 1.8",
+        "vstart start_time 0 1n",
+        f"bbitline bl 0 v = {{step * {ratio}}} * u(time - 6n)",
+        "vbitline_bar blb 0 0",
+        ".subckt stage input",
+        "boutput outp 0 v = 3 * v(input)",
+        "voutput_bar outn 0 0",
+        ".ends",
+        "xsense bl stage",
+        f"bdout dout 0 v = (v(bl) - v(blb) > {flip}) ? 1.8 : 0",
+        "rdout dout 0 1k",
+    ])
+
+
+def run_search_deck(tmp_path, monkeypatch, name, searches, flip, probes=None):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(empty))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(empty))
+    monkeypatch.setattr(bench, "fixture", lambda path: standin_circuit(flip))
+    return bench.run_job(bench.Job(name, bench.search_deck(searches, [], probes), 0), tmp_path)
+
+
+def test_probes_stop_a_search_in_the_nominal_bracket(tmp_path, monkeypatch):
+    nominal = run_search_deck(tmp_path, monkeypatch, "nominal", [("nominal", None, 0.0)], 0.0003)
+    probes = bench.nominal_probes(nominal, 1.8)
+    print(f"nominal bracket {probes}")
+    assert probes[0] < 0.0003 / 0.07 < probes[1]
+    # the source is printed to six digits
+    assert probes[1] - probes[0] == pytest.approx(2 * bench.SEARCH_BOUND / 2 ** bench.SEARCH_STEPS, rel=1e-4, abs=0)
+    same = run_search_deck(tmp_path, monkeypatch, "same", [("same", None, 0.0)], 0.0003, probes)
+    moved = run_search_deck(tmp_path, monkeypatch, "moved", [("moved", None, 0.0)], 0.0033, probes)
+    flips, _ = bench.read_searches(nominal + same + moved, 1.8)
+    print(f"flips {flips}")
+    assert same.count("step same") == 2
+    assert flips["same"] == flips["nominal"]
+    # a flip outside the bracket runs the whole search after the probes
+    assert moved.count("step moved") == 2 + bench.SEARCH_STEPS
+    assert flips["moved"][0] == pytest.approx(0.0033, rel=0.004, abs=0)
+
+
+def test_probe_only_search_that_never_flips_fails():
+    lines = ["step xlatch.xinp 0 0.004 0.00028 0.00084 1.8", "step xlatch.xinp 1 0.0043 0.000301 0.000903 1.8"]
+    with pytest.raises(bench.BenchError, match="never changed"):
+        bench.read_searches("\n".join(lines), 1.8)
+
+
 # device map
 
 def test_fingers_and_dummies_of_a_small_cell():

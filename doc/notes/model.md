@@ -72,7 +72,8 @@ deck gives as the source `vstart`.
 | Run | Circuit | Netlist | Gives |
 |---|---|---|---|
 | `gains` | `benches/offset.sp` without its control section | extracted sense amplifier and mux | alpha, A and the kit coefficients |
-| `search0` to `search5` | the same | the same | 39 searches: the nominal flip, and one for each of the 38 devices of the preamplifier and the StrongARM |
+| `search_nominal` | the same | the same | the nominal flip |
+| `search0` to `search18` | the same | the same | one search for each of the 38 devices of the preamplifier and the StrongARM, two to a deck |
 | `noise` | `benches/noise.sp` without its control section | the same | v_gate, v_out, alpha_n and G |
 
 The searches run on the extraction, because the mismatch run that the model is compared with
@@ -88,6 +89,12 @@ device, made again after each `reset` of the search.
 
 Each search is the binary search of `benches/offset.sp`, with the source step bracketed by
 +-0.15 V (+-10 mV of bitline signal) and 10 steps, which close it to 20 uV of bitline signal.
+The device searches start once the nominal search is done. Each device is first run at both
+ends of the nominal's last bracket. Where both decisions are the nominal's, the device's flip
+lies in that bracket, which its own search would have closed on with the same two runs, and the
+search stops there. Otherwise the whole search follows. At tt this took 306 runs in place of 390,
+with every figure equal in the six digits printed (`signoff sim signoff/bamvel.toml model
+--corner tt` before and after).
 Sensitivities under about 0.001 at the gates or 0.003 at the StrongARM's inputs are below that
 resolution. DOUT is counted against half the supply 10.9 ns after the read starts, as in `benches/offset.sp`
 (`doc/notes/model-cold-decisions.md`). A 20 mV and a -10 mV step on the StrongARM's pair and

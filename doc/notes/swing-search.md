@@ -24,10 +24,12 @@ longer access device would lower the read current and lengthen the pulse.
 
 ### Seen
 
-On a clean clone of e8285d4, `.ci/run` took 2421 s, over the 30 minutes that CI aims at. The
-regula falsi needed four to six runs a bench, and a run at tt at 60 mV went from 80 ps to 56 ps
-(1.3 mV) before its bracket closed from one side. The `delay`, `kickback` and `energy` benches
-then simulated the widths found once more, over the same two reads.
+On a clean clone of e8285d4, `.ci/run` took 2421 s, over the 30 minutes that CI aims at
+(doc/notes/ci-time.md). The regula falsi needed three to six runs a bench, and a run at tt at
+60 mV went from 80 ps to 56 ps (1.3 mV) before its bracket closed from one side. The `delay`,
+`kickback` and `energy` benches then simulated the widths found once more, over the same two
+reads. A secant from 80 ps, in the CI run on c315c4f, still needed three to seven runs, because
+80 ps made only 4 to 5 mV at ss_cold and fs_hot, where the widths found were 107 and 134 ps.
 
 ### Cause
 
@@ -40,10 +42,13 @@ the 50 ps step for that reason, although 200 ps ran the `read` bench at tt on 16
 
 ### Fix
 
-The first step scales the part of the pulse after the rising edge by the ratio of target to
-swing. Later steps take the secant of the last two runs, move at most a factor of 2 while only
-one side of the target is known, and bisect when the secant leaves the middle 80 % of the
-bracket. Where the last operation of a bench is a searched read, as in `delay`, `kickback` and
+The first run holds each wordline for 1 ns. The time from the wordline's rise through half the
+supply until the cell has made the target swing, plus the time that the held rate of swing needs
+for the target once more, is the first width, because a pulse this short spends about half its
+width on its edges. On `delay` the searched width was 1.6 to 2.0 times that held time at the
+five corners. The second step moves by the held rate, and later steps take the secant of the
+last two runs, with bisection where a step leaves the bracket of widths below and above the
+target. Where the last operation of a bench is a searched read, as in `delay`, `kickback` and
 `energy`, the search runs to the bench's end and its last run gives the figures.
 `tests/test_benches.py` runs the search on a stand-in path with a convex and a concave swing
 against width, and on one whose swing can't reach the target.
