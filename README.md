@@ -25,9 +25,10 @@ read or write takes four cycles.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 39f0c65, which took TOTAL s in all.
-Every configuration ended in SIGNOFF PASS, with the stretch row offset_stretch printed as a missed
-note and listed in `signoff/pending`. Every analog block is simulated from its extracted layout,
+The figures below come from `.ci/run` on a clean clone of aa1f014, which took 2530 s in all, over
+the 30 minutes that CI aims at (`doc/notes/ci-time.md`). Every configuration ended in SIGNOFF
+PASS, with the stretch row offset_stretch printed as a missed note. Both misses are listed in
+`signoff/pending`. Every analog block is simulated from its extracted layout,
 with wiring capacitance: the column with its bitcells and precharge, the column mux, the write
 driver and the sense amplifier. Only the sequencer's gates and the benches' own kit cells are
 simulated from their SPICE netlists. The tool's table marks each whole-path row "met on the
@@ -41,18 +42,18 @@ value after a reset, a read and a write, back to back, after one idle cycle and 
 |---|---|---|---|---|
 | function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | extraction |
 | function: four words written and read back, with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.21 mV | fs_hot (3.32 mV at tt) | extraction |
-| offset_stretch | at most 3 mV | 4.21 mV, missed | fs_hot | extraction |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.22 mV | fs_hot (3.33 mV at tt) | extraction |
+| offset_stretch | at most 3 mV | 4.22 mV, missed | fs_hot | extraction |
 | noise: input-referred, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
 | read_40mv (stretch) | 0 errors | 0 errors | all five corners | extraction |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.81 ns | ss_cold | extraction |
-| kickback: peak at the cell side | at most 10 mV | 1.90 mV | ff_hot | extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 1.92 mV | ff_hot | extraction |
 | energy per read | at most 1 pJ | 0.915 pJ | tt | extraction |
 | stability: auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
 | startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.012 mV | fs_hot | extraction |
 | model_offset: residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
-| model_agreement_pct: model against the 50-sample run | at most 25 % | 9.4 % | tt | model and extraction |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 9.6 % | tt | model and extraction |
 | logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | Icarus |
 | flow_violations: routing and DRC of the sequencer | 0 | 0 | | stock OpenROAD flow |
 | flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |

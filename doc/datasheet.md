@@ -78,7 +78,7 @@ Every figure names its source and run. "Extraction" means that every analog bloc
 from its extracted layout with wiring capacitance: the column with its sixteen bitcells and its
 precharge, the column mux, the write driver and the sense amplifier. Only the sequencer's gates
 and the testbenches' own kit cells are simulated from their SPICE netlists. The whole-path
-figures come from `signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of 39f0c65 ran
+figures come from `signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of aa1f014 ran
 it, which ended in SIGNOFF PASS, and the figures of the drawn cells from the runs of their own
 configurations in the same CI run. The corner named is the worst. The offset rows start every
 search step from the worst of the start states that doc/notes/idle-and-reset.md compares, a read
@@ -87,16 +87,17 @@ back to back, after one idle cycle and after a long idle.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset sigma, 50 samples | at most 5 mV | 4.21 mV | fs_hot | extraction |
-| residual offset sigma at typical | at most 5 mV | 3.32 mV | tt | extraction |
-| residual offset sigma, stretch | at most 3 mV | 4.21 mV, missed | fs_hot | extraction |
+| residual offset sigma, 50 samples | at most 5 mV | 4.22 mV | fs_hot | extraction |
+| residual offset sigma at typical | at most 5 mV | 3.33 mV | tt | extraction |
+| residual offset sigma, stretch | at most 3 mV | 4.22 mV, missed | fs_hot | extraction |
 | input-referred noise, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
 | reads at 60 mV, both polarities, every start state | 0 errors | 0 errors | all five corners | extraction |
 | reads at 40 mV, stretch | 0 errors | 0 errors | all five corners | extraction |
-| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.81 ns | ss_cold | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
 | SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
-| kickback at the cell side of the mux | at most 10 mV | 1.90 mV | ff_hot | extraction |
+| kickback at the cell side of the mux | at most 10 mV | 1.92 mV | ff_hot | extraction |
 | energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.915 pJ | tt | extraction |
+| energy per read with the whole 1.25 ns wordline window (1.37 V swing) | reported | 0.903 pJ | tt | extraction, `signoff sim signoff/bamvel.toml energy_window --corner tt` on aa1f014 |
 | auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
 | start-up: V_az from both rails | within 2 mV | -0.012 mV | fs_hot | extraction |
 | storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
@@ -106,7 +107,7 @@ back to back, after one idle cycle and after a long idle.
 | every cell of the column written with each value and read back, at least 60 mV in the wordline window | 0 errors | 0 errors (smallest split 514 mV, fs_hot) | all five corners | extraction, `signoff run signoff/column.toml` |
 | writes through the mux into both ends of the column, and a read split left alone while WE is low | 0 errors | 0 errors (largest shift 0.10 mV, ff_hot) | all five corners | extraction, `signoff run signoff/wdriver.toml` |
 | residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
-| model against the 50-sample run | within 25 % | 9.4 % | tt | model and extraction |
+| model against the 50-sample run | within 25 % | 9.6 % | tt | model and extraction |
 | sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
 | sequencer setup slack, 5 % derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
@@ -135,7 +136,7 @@ The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_ho
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
-The read figures use a searched wordline pulse of 67 to 137 ps at 60 mV and 57 to 120 ps at 40 mV
+The read figures use a searched wordline pulse of 68 to 134 ps at 60 mV and 57 to 107 ps at 40 mV
 that gives the named swing within 1 mV (`doc/notes/swing-search.md`). The write-and-read rows use
 the sequencer's own wordline window.
 

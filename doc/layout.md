@@ -42,13 +42,15 @@ The bench runs four cases of 3 ns in one transient. Each case precharges all fou
 
 `signoff run signoff/colmux.toml -j 1` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, `mux_read` met at every corner on the extracted netlist, and the planted layout fault caught. The fault, `tests/faults/crossed_select_lines.patch`, wires the NMOS gates of the mirrored half to each other's select lines, and LVS reports the two devices wired differently.
 
+The table below is from `signoff run signoff/colmux.toml` as `.ci/run` ran it on a clean clone of aa1f014, with the 54.1 fF sense load of the drawn sense amplifier and write driver.
+
 | Corner | errors | smallest sense split (mV) |
 |---|---|---|
-| tt | 0 | 58.51 |
-| ss_cold | 0 | 58.17 |
-| ff_hot | 0 | 58.61 |
-| sf_cold | 0 | 58.18 |
-| fs_hot | 0 | 58.35 |
+| tt | 0 | 54.74 |
+| ss_cold | 0 | 53.79 |
+| ff_hot | 0 | 55.14 |
+| sf_cold | 0 | 53.78 |
+| fs_hot | 0 | 54.47 |
 
 In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml read -j 2`, run before the sense amplifier was drawn, gave 0 errors for `read` and `read_40mv` at all five corners. The whole-path runs on both extracted cells are listed in doc/sense-amp-signoff.md.
 
@@ -255,7 +257,7 @@ A wordline carries 1.92 fF (1.94 fF for WL0 and 1.91 fF for WL15), of which 0.60
 
 `signoff/column.toml` holds one row, `column_read`, on the extracted column. Its bench, `benches/column.sp`, is written by `scripts/write_column_bench.py`. It drives PRE_N through a sky130_fd_sc_hd__buf_4 and each wordline through a buf_2 from 50 ps edges with the sequencer's timing, writes through 7.6 kOhm to VSS (the write driver's stack and the mux at mid-rail at fs_hot, its weakest corner), and loads each bitline with 66.0 fF, the extracted mux, sense amplifier and write driver seen from the column in a read (`scripts/bitline_load.py`). It writes each value into every cell and reads it back, each read right after a write of the other value into the next cell, so that the line that must stay high was just pulled to VSS and has had only the 1.0 T of precharge before the wordline. A read is an error when the split as the wordline falls is of the wrong sign or under 60 mV.
 
-`signoff run signoff/column.toml` ends in SIGNOFF PASS in the CI run on a clean clone of 39f0c65: DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors), the extraction, the LEF view, `column_read` at every corner, and the planted fault `tests/faults/mirrored_wordline_pin.patch`, a sign slip that puts the wordline pin of each turned-over cell on its neighbour's wordline, which LVS catches.
+`signoff run signoff/column.toml` ends in SIGNOFF PASS in the CI run on a clean clone of aa1f014: DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors), the extraction, the LEF view, `column_read` at every corner, and the planted fault `tests/faults/mirrored_wordline_pin.patch`, a sign slip that puts the wordline pin of each turned-over cell on its neighbour's wordline, which LVS catches.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -294,7 +296,7 @@ The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of
 
 The bench runs seven operations of 4 T back to back. The first five are writes of 1, 0 and 1 into cell 0 (WL0, nearest the mux) and of 0 and 1 into cell 15. Each write after the first finds the cell holding the opposite value and the bitlines just after a write of that value. A write is an error when the cell's storage nodes are on the wrong side of VDD/2 as WL falls, or when either node is more than 10 % of VDD from its rail at 4.0 T. The last two operations are reads with WE low and DIN toggling every 0.5 ns. The split is held positive, then negative, and released at 2.5 T. A second mux and column without the driver hold the same split and cell states. A read is an error when the driver's path moves the split by more than 1 mV beyond what this reference path does between 2.5 T and 4.0 T. Every failed measure counts as an error. The bench prints `errors` and, when both reads were measured, `largest_drift_mv` for the driver and `path_drift_mv` for the whole path.
 
-`signoff run signoff/wdriver.toml` ends in SIGNOFF PASS in the CI run on a clean clone of 39f0c65: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, the LEF view, and `write_drive` met at every corner on the extracted driver, mux and column.
+`signoff run signoff/wdriver.toml` ends in SIGNOFF PASS in the CI run on a clean clone of aa1f014: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, the LEF view, and `write_drive` met at every corner on the extracted driver, mux and column.
 
 | Corner | errors | driver's shift of the split (mV) | whole path's shift (mV) |
 |---|---|---|---|

@@ -57,7 +57,7 @@ A wrong or missing decision prints an error line and no `delay_ns`. The deck pro
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
 The figures below are from `signoff run signoff/sense_amp.toml` as `.ci/run` ran it on a clean
-clone of 39f0c65, on the extracted cell with the preamplifier widened by half for the drawn column
+clone of aa1f014, on the extracted cell with the preamplifier widened by half for the drawn column
 (doc/notes/offset-margin.md) and the output equalizer of `doc/notes/idle-and-reset.md`. The run
 ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, pex done and the LEF view
 checked. The extraction loads each StrongARM output with about 14 fF of wiring.

@@ -33,3 +33,25 @@ nominal does at tt.
 - The model runs each device at the two ends of the nominal search's last bracket first, and
   searches only those whose decision differs (doc/notes/model.md).
 - The model's searches run eight at a time.
+
+## Result
+
+`.ci/run` on a clean clone of aa1f014 took 2530 s, and every configuration ended in SIGNOFF PASS
+with the same rows met. The whole path's rows took 2137 s and its faults 343 s. Added up as
+above, `offset` took 5317 s, `read` 5202 s, `function` 1635 s, `kickback` 802 s, `delay` 745 s
+and `pattern` 772 s, and the model's 306 runs took 349 s on eight cores. The model's figures at tt
+were equal in six digits with and without the probes, and the first 16 offset samples at fs_hot,
+all within 8 mV, were equal in every digit with and without the 8 mV probe. Samples beyond 8 mV
+close on a finer bracket than before, which moved the sigma at fs_hot from 4.214 to 4.217 mV. The
+wordline search still needs three to seven runs, because the swing against pulse width has a
+dead zone below about 58 ps at tt and a steep rise after it, and its widths and the figures that
+depend on them moved within the 1 mV tolerance (delay 0.810 to 0.817 ns at ss_cold).
+
+## What is left
+
+The 30-minute aim is out of reach on this machine. The runs that the locked rows, corners and
+50 samples require kept eight cores busy for about 40 minutes even after the fixes, and
+two cuts that were measured and not taken would not close the gap. A 100 ps time-step cap on the
+offset search ran 27 % faster on 16 samples at fs_hot but moved samples by up to 0.25 mV, and a
+200 ps cap on the `read` bench ran it on 16 % less CPU time but moved the swing at 80 ps by 1 %.
+The CI time stays in `signoff/pending` with 2530 s.

@@ -162,15 +162,15 @@ branch at tt (12.8 uA before) and keeps the auto-zero loop's phase margin at 101
 (`stability`), with V_az 0.779 V at tt and 0.690 V at ss_cold.
 
 The sizes of attempt 1 replace the preamplifier's sizes of the fix above. In the CI run on a clean
-clone of 39f0c65, every analog block extracted, the offset sigma over 50 samples is:
+clone of aa1f014, every analog block extracted, the offset sigma over 50 samples is:
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Offset sigma (mV) | 3.32 | 3.63 | 3.76 | 3.55 | 4.21 |
+| Offset sigma (mV) | 3.33 | 3.62 | 3.77 | 3.55 | 4.22 |
 
 The energy per read at tt is 0.915 pJ in the same run, and the model puts the StrongARM's share at
 2.83 mV of 3.01 mV at tt (7.99 mV at its inputs over a gain of 3.61 at SAE and alpha of 0.78).
-For the stretch row this is a fourth attempt, 4.21 mV at fs_hot against 3 mV. Attempt 2 gave
+For the stretch row this is a fourth attempt, 4.22 mV at fs_hot against 3 mV. Attempt 2 gave
 3.69 mV but drew 1.13 pJ a read, so the stretch row is out of reach within the energy limit by
-widening the preamplifier alone, and it stays in `signoff/pending` with 4.21 mV.
+widening the preamplifier alone, and it stays in `signoff/pending` with 4.22 mV.
 

@@ -55,11 +55,11 @@ against width, and on one whose swing can't reach the target.
 
 ## Wordline of the searched reads
 
-The searched wordline pulses are short. In the clean run that `signoff run signoff/bamvel.toml --only faults`
-makes before it applies the fault, the `read` bench at 60 mV settled on widths of 56 ps at ff_hot, 64 ps at sf_cold, 70 ps at tt, 93 ps at ss_cold and
-129 ps at fs_hot, measured at the source from the start of its 50 ps rising edge. A 16-cell
-bitline of about 13 fF and a cell current of tens of microamps make 60 mV within that time, so the
-wordline spends most of the pulse on its edges and may not reach VDD. The `read`, `delay`,
+The searched wordline pulses are short. In the CI run on a clean clone of aa1f014, the `read`
+bench at 60 mV settled on widths of 68 ps at ff_hot, 74 ps at tt, 78 ps at sf_cold, 107 ps at
+ss_cold and 134 ps at fs_hot, measured at the source from the start of its 50 ps rising edge. A
+bitline of 10.3 fF on the drawn column and a cell current of tens of microamps make 60 mV within
+that time, so the wordline spends most of the pulse on its edges and may not reach VDD. The `read`, `delay`,
 `kickback` and `energy` figures are for such a pulse. The `function` and `pattern` benches read
 with the sequencer's own WL_EN window, 2.0 T to 2.5 T, at every corner for `function`, which is
 the full-window read.
