@@ -18,7 +18,7 @@ ROWS = 16
 ROW_ONE = 3                   # cell that holds 1 for the first read
 ROW_ZERO = 12                 # cell that holds 0 for the first read
 SEARCH_STEPS = 14
-HELD_WIDTH = 1e-9            # first search run, longer than any read needs
+HELD_WIDTH = 1e-9             # first search run, longer than any read needs
 
 
 @dataclass
@@ -276,9 +276,10 @@ def swing_search(operations):
     lines = ["let target = @vswing[dc]", "let half = @vdd[dc] / 2"]
     for name in names.values():
         lines += [f"let width_{name}_now = {HELD_WIDTH:.6g}", f"let width_{name}_last = 0",
-                  f"let swing_{name}_now = 0", f"let swing_{name}_last = 0", f"let rate_{name} = 0", f"let first_{name} = 0",
-                  f"let low_{name} = 0", f"let high_{name} = 0", f"let low_swing_{name} = 0",
-                  f"let high_swing_{name} = 0", f"let found_low_{name} = 0", f"let found_high_{name} = 0"]
+                  f"let swing_{name}_now = 0", f"let swing_{name}_last = 0", f"let rate_{name} = 0",
+                  f"let first_{name} = 0",
+                  f"let low_{name} = 0", f"let high_{name} = 0", f"let found_low_{name} = 0",
+                  f"let found_high_{name} = 0"]
     lines += [
         "let converged = 0",
         "let step = 0",
@@ -339,11 +340,9 @@ def swing_search(operations):
             "    * bracket",
             f"    if swing_{name}_now < target",
             f"      let low_{name} = width_{name}_now",
-            f"      let low_swing_{name} = swing_{name}_now",
             f"      let found_low_{name} = 1",
             "    else",
             f"      let high_{name} = width_{name}_now",
-            f"      let high_swing_{name} = swing_{name}_now",
             f"      let found_high_{name} = 1",
             "    end",
             "",
