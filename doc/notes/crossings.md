@@ -127,6 +127,34 @@ idle gaps and resets (doc/notes/idle-and-reset.md), `signoff run signoff/crossin
 | delay (ns) | at most 2.0 | 0.824 | 0.437 | 0.303 |
 | kickback (mV) | at most 10 | 0.92 | 1.62 | 1.54 |
 
+## Run on the drawn column and write driver
+
+With the column and the write driver drawn and every analog block extracted, `make crossings
+CROSSINGS_JOBS=6` on aa1f014 ran `signoff run signoff/targets/crossings.toml -j 6 --out
+build/signoff/crossings`, whose rows took 957 s while `make error-rate` shared the machine. It
+ended in SIGNOFF PASS:
+
+| Row | Limit | ss_cold_low | ff_hot_1v62 | ff_hot_high |
+|---|---|---|---|---|
+| function errors | 0 | 0 | 0 | 0 |
+| mux_read errors | 0 | 0 | 0 | 0 |
+| column_read errors (least split, mV) | 0 | 0 (716.1) | 0 (715.1) | 0 (1107.9) |
+| write_drive errors (largest drift, mV) | 0 | 0 (0.046) | 0 (0.082) | 0 (0.107) |
+| stability phase_margin_deg | at least 60 | 102.6 | 103.2 | 105.3 |
+| sense_delay (ns) | at most 2.0 | 0.948 | 0.488 | 0.317 |
+| noise (mV) | at most 1.2 | 0.587 | 0.834 | 0.842 |
+| read errors | 0 | 0 | 0 | 0 |
+| delay (ns) | at most 2.0 | 0.817 | 0.434 | 0.302 |
+| kickback (mV) | at most 10 | 1.23 | 2.00 | 1.92 |
+
+The figures of the whole-path and sense-amplifier benches at ss_cold_low and ff_hot_high equal
+those of `signoff/bamvel.toml` at ss_cold and ff_hot, because the extraction's capacitors are
+fixed values. The column's least split at ss_cold_low (716.1 mV) and the write driver's largest
+drift at ff_hot_high (0.107 mV) differ from their own configurations' 725.5 mV at ss_cold and
+0.098 mV at ff_hot for another reason: `signoff/column.toml` and `signoff/wdriver.toml` are of
+kind analog and simulate the benches' kit cells, such as the wordline buffers, from their
+extracted layouts, while this configuration takes their SPICE netlists.
+
 ## Noise at fast and hot, low supply
 
 ### Seen
