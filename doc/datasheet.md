@@ -157,14 +157,16 @@ noise alone.
 
 | Corner | Offset sigma, model (mV) | Noise (mV) | Swing for one error in 10^9 reads (mV) |
 |---|---|---|---|
-| tt | 3.70 | 0.71 | 23.0 |
-| ss_cold | 4.18 | 0.60 | 25.7 |
-| ff_hot | 4.19 | 0.88 | 26.4 |
-| sf_cold | 3.98 | 0.61 | 24.4 |
-| fs_hot | 4.84 | 0.84 | 29.5 |
+| tt | 3.01 | 0.69 | 18.8 |
+| ss_cold | 3.21 | 0.59 | 20.0 |
+| ff_hot | 3.45 | 0.84 | 21.9 |
+| sf_cold | 3.18 | 0.60 | 19.5 |
+| fs_hot | 3.83 | 0.81 | 23.5 |
 
-The table and the plot come from `make error-rate` on 8c34bc9, whose model runs start from the
-offset bench's worst start state. The 60 mV swing of the read row leaves a wide margin by this
+The table and the plot come from `make error-rate` on aa1f014, whose model runs start from the
+offset bench's worst start state. The model reads 3.83 mV at fs_hot against the 4.22 mV of the
+50-sample run, which also holds the mismatch of the mux, the precharge and the set-reset latch
+that the model leaves out (doc/notes/model.md). The 60 mV swing of the read row leaves a wide margin by this
 measure, and the 40 mV stretch row read every read right at every corner in the CI run.
 
 ## Storage capacitors

@@ -217,6 +217,26 @@ preamplifier's own output offset before each wordline, and the StrongARM's share
 3.47 mV, as the gain at SAE that divides it fell from 3.52 to 2.94. The cause of that fall was not
 isolated. The StrongARM now sets the offset at every corner.
 
+## Results on the drawn column
+
+With every analog block drawn, the preamplifier 1.5 times as wide (doc/notes/offset-margin.md)
+and the device probes above, `make error-rate` on aa1f014 gave the figures below, against the
+mismatch run of `.ci/run` on a clean clone of the same commit. Its model runs took 335 to 567 s a
+corner with eight ngspice processes, the first ones while `make crossings` shared the machine.
+
+| Corner | Model (mV) | Mismatch run (mV) | Model over run | alpha | A | Switches (mV) | Preamplifier (mV) | StrongARM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.01 | 3.33 | -9.6 % | 0.782 | 3.61 | 0.41 | 0.92 | 2.83 |
+| ss_cold | 3.21 | 3.62 | -11.2 % | 0.794 | 2.51 | 0.16 | 1.00 | 3.05 |
+| ff_hot | 3.45 | 3.77 | -8.3 % | 0.782 | 3.85 | 0.45 | 1.02 | 3.27 |
+| sf_cold | 3.18 | 3.55 | -10.6 % | 0.797 | 2.66 | 0.19 | 0.93 | 3.03 |
+| fs_hot | 3.83 | 4.22 | -9.1 % | 0.785 | 2.96 | 0.53 | 1.28 | 3.57 |
+
+The model now reads 8 to 11 % under the mismatch run at every corner, where it read 1 to 2 %
+over it before the column was drawn. The cause was not isolated. The run also holds the mismatch
+of the mux, the precharge, the set-reset latch and the bench's kit cells, which the model leaves
+out. The agreement row, at most 25 %, is met at 9.6 % at tt.
+
 ## Planted fault
 
 `tests/faults/small_latch_pair.patch` draws the StrongARM's input pair at the kit's minimum size,
