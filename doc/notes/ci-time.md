@@ -4,8 +4,8 @@
 
 `.ci/run` on a clean clone took 2421 s on e8285d4 and 2895 s on c315c4f, against the 30
 minutes that CI aims at. On c315c4f the whole path's configuration took 2840 s, 2436 s for its
-rows and 403 s for its faults, and the other configurations ran beside it on two cores. The eight
-cores were busy for the whole run. The time from writing each run's deck to its last log line,
+rows and 403 s for its faults, and the other configurations ran beside it on two cores. The load
+average read between 8 and 10 whenever it was looked at, so the eight cores were busy throughout. The time from writing each run's deck to its last log line,
 added up over the runs of one bench, was 6175 s for `offset` (250 samples), 5837 s for `read`
 (10 runs), 1634 s for `function`, 1167 s for `kickback`, 872 s for `delay` and 735 s for
 `pattern`, and the model's searches kept eight cores busy for 474 s, once for its row and once
@@ -43,9 +43,10 @@ and `pattern` 772 s, and the model's 306 runs took 349 s on eight cores. The mod
 were equal in six digits with and without the probes, and the first 16 offset samples at fs_hot,
 all within 8 mV, were equal in every digit with and without the 8 mV probe. Samples beyond 8 mV
 close on a finer bracket than before, which moved the sigma at fs_hot from 4.214 to 4.217 mV. The
-wordline search still needs three to seven runs, because the swing against pulse width has a
-dead zone below about 58 ps at tt and a steep rise after it, and its widths and the figures that
-depend on them moved within the 1 mV tolerance (delay 0.810 to 0.817 ns at ss_cold).
+wordline search still needs three to seven runs, 95 in all against 98 before, because the swing
+against pulse width has a dead zone below about 58 ps at tt and a steep rise after it, and its
+widths and the figures that depend on them moved within the 1 mV tolerance (delay 0.810 to
+0.817 ns at ss_cold).
 
 ## What is left
 

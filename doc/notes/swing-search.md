@@ -18,7 +18,8 @@ settles after the previous read.
 The search keeps a bracket of widths below and above the target and steps by regula falsi held
 10 % inside it. The swing is taken as the change of the cell-side differential from the wordline's
 start to SAE, which is what the cell develops. The short wordline is left as it is for now; a
-longer access device would lower the read current and lengthen the pulse.
+longer access device would lower the read current and lengthen the pulse. The search time section below
+replaces this search.
 
 ## Search time
 
@@ -52,6 +53,12 @@ target. Where the last operation of a bench is a searched read, as in `delay`, `
 `energy`, the search runs to the bench's end and its last run gives the figures.
 `tests/test_benches.py` runs the search on a stand-in path with a convex and a concave swing
 against width, and on one whose swing can't reach the target.
+
+In the CI run on aa1f014 the searches took 95 runs over the 21 searched bench runs, against 98
+with the secant from 80 ps on c315c4f. The held start saves runs at ss_cold, at fs_hot and at ff_hot
+at 60 mV, and costs up to three at tt and sf_cold, where the swing rises from a dead zone below
+about 58 ps at tt.
+The time saved is in the pair benches, which no longer simulate their widths a second time.
 
 ## Wordline of the searched reads
 
