@@ -26,7 +26,8 @@ read or write takes four cycles.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of aa1f014, which took 2530 s in all, over
-the 30 minutes that CI aims at (`doc/notes/ci-time.md`). Every configuration ended in SIGNOFF
+the 30 minutes that CI aims at (`doc/notes/ci-time.md`). A run on 9e54e21 gave the same figures
+in 2332 s. Every configuration ended in SIGNOFF
 PASS, with the stretch row offset_stretch printed as a missed note. Both misses are listed in
 `signoff/pending`. Every analog block is simulated from its extracted layout,
 with wiring capacitance: the column with its bitcells and precharge, the column mux, the write

@@ -46,7 +46,9 @@ close on a finer bracket than before, which moved the sigma at fs_hot from 4.214
 wordline search still needs three to seven runs, 95 in all against 98 before, because the swing
 against pulse width has a dead zone below about 58 ps at tt and a steep rise after it, and its
 widths and the figures that depend on them moved within the 1 mV tolerance (delay 0.810 to
-0.817 ns at ss_cold).
+0.817 ns at ss_cold). A later clean-clone run of 9e54e21, whose commits after aa1f014 change
+only documents, plots and unused lines of the generated benches, took 2332 s with every figure
+equal.
 
 ## What is left
 
@@ -55,4 +57,4 @@ The 30-minute aim is out of reach on this machine. The runs that the locked rows
 two cuts that were measured and not taken would not close the gap. A 100 ps time-step cap on the
 offset search ran 27 % faster on 16 samples at fs_hot but moved samples by up to 0.25 mV, and a
 200 ps cap on the `read` bench ran it on 16 % less CPU time but moved the swing at 80 ps by 1 %.
-The CI time stays in `signoff/pending` with 2530 s.
+The CI time stays in `signoff/pending` with 2332 s.
