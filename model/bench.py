@@ -340,6 +340,12 @@ def read_searches(log, supply, name="search"):
         if len(runs) not in (SEARCH_STEPS, 2, SEARCH_STEPS + 2):
             raise BenchError(f"{name} {tag}: {len(runs)} of {SEARCH_STEPS} steps ran")
         low, high = bracket(runs, supply, f"{name} {tag}")
+        # Hold every search to the whole search's resolution, since the run count alone no
+        # longer shows it: a search may stop at the two probes
+        width, resolution = high[0] - low[0], 2 * SEARCH_BOUND / 2 ** SEARCH_STEPS
+        if width > resolution * (1 + 1e-3):
+            raise BenchError(f"{name} {tag}: the flip is bracketed by {width:g} V of source, wider "
+                             f"than the search's {resolution:g} V")
         flips[tag] = ((low[1] + high[1]) / 2, (low[2] + high[2]) / 2)
         between[tag] = sum(RAIL_SHARE * supply < run[3] < (1 - RAIL_SHARE) * supply for run in runs)
     return flips, between

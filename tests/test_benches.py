@@ -157,11 +157,12 @@ def search_deck(swing_one, swing_zero):
         "Wordline search on a known swing",
         ".param width_one=0.2n width_zero=0.2n",
         "vswing swing 0 0.06",
+        ".param vdd=1.8",
         "vdd vdd 0 1.8",
     ]
-    for row, time, width in zip(rows, rise, ("width_one", "width_zero")):
-        lines.append(f"vwordline{row} wl{row} 0 pwl(0 0 {{{time:.6g}}} 0 {{{time + benches.EDGE:.6g}}} 1.8"
-                     f" {{{time:.6g}+{width}}} 1.8 {{{time + benches.EDGE:.6g}+{width}}} 0)")
+    # the benches' own wordline sources, each tied to its wordline by 0 V in place of a buffer
+    for row in rows:
+        lines += [benches.wordline_source(operations, row), f"vlink{row} wl{row} wordline_source{row} 0"]
     lines += [
         ".subckt path ground",
         f"bbitline bl0 ground v = ({swing_one.format(x=f'min(max(time - {up[0]:.6g}, 0), width_one / 2)')})"

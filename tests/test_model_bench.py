@@ -78,6 +78,12 @@ def test_probes_stop_a_search_in_the_nominal_bracket(tmp_path, monkeypatch):
     assert flips["moved"][0] == pytest.approx(0.0033, rel=0.004, abs=0)
 
 
+def test_probe_only_search_wider_than_the_resolution_fails():
+    lines = ["step xlatch.xinp 0 0.004 0.00028 0.00084 1e-06", "step xlatch.xinp 1 0.005 0.00035 0.00105 1.8"]
+    with pytest.raises(bench.BenchError, match="wider than the search"):
+        bench.read_searches("\n".join(lines), 1.8)
+
+
 def test_probe_only_search_that_never_flips_fails():
     lines = ["step xlatch.xinp 0 0.004 0.00028 0.00084 1.8", "step xlatch.xinp 1 0.0043 0.000301 0.000903 1.8"]
     with pytest.raises(bench.BenchError, match="never changed"):

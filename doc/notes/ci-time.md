@@ -55,6 +55,8 @@ equal.
 The 30-minute aim is out of reach on this machine. The runs that the locked rows, corners and
 50 samples require kept eight cores busy for about 40 minutes even after the fixes, and
 two cuts that were measured and not taken would not close the gap. A 100 ps time-step cap on the
-offset search ran 27 % faster on 16 samples at fs_hot but moved samples by up to 0.25 mV, and a
-200 ps cap on the `read` bench ran it on 16 % less CPU time but moved the swing at 80 ps by 1 %.
+offset search ran 27 % faster but moved samples by up to 0.25 mV (`signoff sim
+signoff/bamvel.toml offset --corner fs_hot --samples 16` on aa1f014's offset search, in a copy of
+the project with each cap), and a 200 ps cap on the `read` bench took 16 % less CPU time but moved
+the swing at 80 ps by 1 % (doc/notes/swing-search.md).
 The CI time stays in `signoff/pending` with 2332 s.

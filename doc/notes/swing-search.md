@@ -36,18 +36,20 @@ reads. A secant from 80 ps, in the CI run on c315c4f, still needed three to seve
 
 The swing rises steeply and with a bend close to the wordline's 50 ps rising edge, so a fixed
 0.7 step from 80 ps lands near threshold, and regula falsi on such a bracket moves only its far
-end. Between neighbouring runs at tt the slope also varied from 0.8 to 2.6 mV/ps, and a run at
-80 ps gave 67.44 mV with the benches' 50 ps largest time step and 66.80 mV with 200 ps, so the
-swing carries a time-step error of the order of the search's 1 mV tolerance. The benches keep
-the 50 ps step for that reason, although 200 ps ran the `read` bench at tt on 16 % less CPU time.
+end. Between neighbouring runs at tt the slope also varied from 0.8 to 2.6 mV/ps
+(`signoff sim signoff/bamvel.toml read --corner tt` on e8285d4). The `read` deck that this run
+wrote at 60 mV, run again by hand in ngspice with its largest time step raised from 50 ps to
+200 ps, gave 66.80 mV in place of 67.44 mV at 80 ps, so the swing carries a time-step error of
+the order of the search's 1 mV tolerance. The benches keep the 50 ps step for that reason,
+although 200 ps took 16 % less CPU time.
 
 ### Fix
 
 The first run holds each wordline for 1 ns. The time from the wordline's rise through half the
 supply until the cell has made the target swing, plus the time that the held rate of swing needs
 for the target once more, is the first width, because a pulse this short spends about half its
-width on its edges. On `delay` the searched width was 1.6 to 2.0 times that held time at the
-five corners. The second step moves by the held rate, and later steps take the secant of the
+width on its edges. In a trial of the `delay` bench at the five corners whose search started at
+the held time alone, the width found was 1.6 to 2.0 times that held time. The second step moves by the held rate, and later steps take the secant of the
 last two runs, with bisection where a step leaves the bracket of widths below and above the
 target. Where the last operation of a bench is a searched read, as in `delay`, `kickback` and
 `energy`, the search runs to the bench's end and its last run gives the figures.
