@@ -1,20 +1,27 @@
 Residual offset of the sense path by binary search
+.include spice/column.spice
 .include spice/sense_amp.spice
-.param t=2.5n first=0.25n step=0
+.param t=2.5n first=0.25n current=0
 * start state of the read under test
-* prior_read or prior_write puts a read or a write in the slot before it, and idle gives the
-* idle cycles after that slot. With neither, the read starts from reset, whose control levels are
-* those of idle. The defaults are the worst of the states in doc/notes/idle-and-reset.md, a read
-* and then one idle cycle.
-.param prior_read=1 prior_write=0 prior_data=0 prior_step=0.9 idle=1
+* prior_read puts a read of a real cell in the slot before it, with its wordline held for the whole
+* WL_EN window, so that the cell splits the bitlines by the full swing. prior_data is the value of
+* that read (row 0 holds 1, row 1 holds 0), and alternate=1 takes it from the sample's seed, 1 for
+* odd seeds and 0 for even ones, so that half of the samples follow each value. prior_write writes
+* prior_data into row 2 instead, and idle gives the idle cycles after the slot. With neither, the
+* read starts from reset, whose control levels are those of idle.
+.param prior_read=1 prior_write=0 prior_data=1 alternate=1 idle=1
 .param read_before={prior_read} write_before={prior_write*(1-prior_read)}
 .param prior_op={max(read_before, write_before)}
 .param start={first + 4*t + idle*t}
 * a read right before keeps AZ open into the read under test
 .param burst={read_before*(1-min(idle,1))}
+* wordline and cell current lag their clock edge by about this much
+.param lag=0.15n
 vstart start_time 0 {start}
 vprior_read prior_read_flag 0 {prior_read}
 vprior_write prior_write_flag 0 {prior_write}
+vprior_data prior_data_flag 0 {prior_data}
+valternate alternate_flag 0 {alternate}
 vidle idle_cycles 0 {idle}
 
 * supplies
@@ -22,7 +29,8 @@ vdd vdd 0 {vdd}
 
 * controls as the sequencer gives them, each through a kit buf_4 as its outputs are
 * The preamplifier is always on, and in idle and reset AZ is closed. EQ is low only in a read's
-* amplify phase, and shorts the outputs while AZ is open.
+* amplify phase, and shorts the outputs while AZ is open. ISOLATE falls at 0.5 T of a read and
+* stays low until the next write.
 vpa_en_source pa_en_source 0 {vdd}
 visolate_source isolate_source 0 pwl(0 {vdd} {first+0.5*t} {vdd} {first+0.5*t+50p} {vdd*(1-read_before)}
 + {start+0.5*t} {vdd*(1-read_before)} {start+0.5*t+50p} 0)
@@ -52,32 +60,51 @@ vhigh high 0 {vdd}
 xsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
 xsel0_n high 0 0 vdd vdd sel0_n sky130_fd_sc_hd__inv_1
 
-* bitline signal: a charge step at the wordline time, opposite on each side
-* The read before the one under test gets a step of prior_step, about 60 mV of bitline signal.
-* Its step returns to zero while PRE_N clamps the lines.
-vinjp injp 0 pwl(0 0 {first+2*t} 0 {first+2*t+100p} {read_before*prior_step/2}
-+ {first+4.2*t} {read_before*prior_step/2} {first+4.2*t+100p} 0 {start+2*t} 0 {start+2*t+100p} {step/2})
-vinjn injn 0 pwl(0 0 {first+2*t} 0 {first+2*t+100p} {-read_before*prior_step/2}
-+ {first+4.2*t} {-read_before*prior_step/2} {first+4.2*t+100p} 0 {start+2*t} 0 {start+2*t+100p} {-step/2})
+* row driver: the prior read's row for the whole WL_EN window, and row 2 for a prior write
+vwordline0 wordline_source0 0 pwl(0 0 {first+2*t+lag} 0 {first+2*t+lag+50p} {vdd*read_before*prior_data}
++ {first+2.5*t+lag} {vdd*read_before*prior_data} {first+2.5*t+lag+50p} 0)
+vwordline1 wordline_source1 0 pwl(0 0 {first+2*t+lag} 0 {first+2*t+lag+50p} {vdd*read_before*(1-prior_data)}
++ {first+2.5*t+lag} {vdd*read_before*(1-prior_data)} {first+2.5*t+lag+50p} 0)
+vwordline2 wordline_source2 0 pwl(0 0 {first+2*t+lag} 0 {first+2*t+lag+50p} {vdd*write_before}
++ {first+2.5*t+lag} {vdd*write_before} {first+2.5*t+lag+50p} 0)
+xwordline0 wordline_source0 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_2
+xwordline1 wordline_source1 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_2
+xwordline2 wordline_source2 0 0 vdd vdd wl2 sky130_fd_sc_hd__buf_2
 
-* bitlines with the junctions and wire of 16 cells, and the unselected pair
-* The injection source is an AC ground, so the injection capacitor is part of the line's load.
-* Keep cinjp plus cbitline at what scripts/bitline_load.py measures on the column without its
-* precharge on the extracted column (10.27 fF at tt, 9.98 to 10.78 fF over the corners).
-cinjp injp bl 5f
-cinjn injn blb 5f
-cbitline bl 0 5.3f
-cbitlineb blb 0 5.3f
-xprecharge bl blb pre_n vdd precharge
+* read under test: the cell is a current in the WL_EN window
+* A positive current pulls BLB down and a negative one BL, so the split BL - BLB follows its sign.
+icell_bl bl 0 pwl(0 0 {start+2*t+lag} 0 {start+2*t+lag+50p} {max(-current, 0)}
++ {start+2.5*t+lag} {max(-current, 0)} {start+2.5*t+lag+50p} 0)
+icell_blb blb 0 pwl(0 0 {start+2*t+lag} 0 {start+2*t+lag+50p} {max(current, 0)}
++ {start+2.5*t+lag} {max(current, 0)} {start+2.5*t+lag+50p} 0)
+
+* selected column with its sixteen cells and precharge, and the unselected pair
+xcolumn bl blb wl0 wl1 wl2 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 column
 xprecharge_dummy bl1 blb1 pre_n vdd precharge
-cdummy bl1 0 10.3f    $ whole load of one line, cells and wire
+cdummy bl1 0 10.3f    $ whole load of one line, cells and wire, from scripts/bitline_load.py
 cdummyb blb1 0 10.3f  $ same as cdummy
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xwdriver sbl sblb we wdata vdd 0 wdriver
 xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 xload high dout 0 0 vdd vdd q_load sky130_fd_sc_hd__dfxtp_1
 
-* start the output latch low; each step must be able to set it
+* cells and the output latch start in known states; each step must be able to set the latch
+.ic v(xcolumn.xcell0_q)={vdd} v(xcolumn.xcell0_qb)=0
+.ic v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
+.ic v(xcolumn.xcell2_q)={vdd*(1-prior_data)} v(xcolumn.xcell2_qb)={vdd*prior_data}
+.ic v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
+.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
+.ic v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
+.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
+.ic v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
+.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
+.ic v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
+.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
+.ic v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
+.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
+.ic v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}
+.ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}
+.ic v(xcolumn.xcell15_q)=0 v(xcolumn.xcell15_qb)={vdd}
 .ic v(dout)=0 v(dout_n)={vdd}
 
 .control
@@ -85,28 +112,41 @@ save v(bl) v(blb) v(dout) v(xsense.inp) v(xsense.inn)
 let half = @vdd[dc] / 2
 let start = @vstart[dc]
 let period = 2.5n
-let time_az = start + 1.5 * period
+let time_cell = start + 2 * period
 let time_sae = start + 3 * period
 let time_decision = start + 4.36 * period
 let time_end = start + 4.4 * period
-let low_bound = -0.5
-let high_bound = 0.5
-* Probe 0.125 V of source (about 8 mV) on the side that the first step found, before bisecting.
-* Most samples lie inside it, and their bracket then closes to the same 3.9 mV of source in
-* seven steps instead of eight.
-let inner_bound = 0.125
-let resolution = 0.5 / 128
-let steps = 10
+
+* take the prior value from the seed's parity
+let seed = $rndseed
+let odd = seed - 2 * floor(seed / 2)
+if @valternate[dc] > 0.5
+  alterparam prior_data = $&odd
+end
+let state_read = @vprior_read[dc]
+let state_write = @vprior_write[dc]
+let state_idle = @vidle[dc]
+let state_data = odd
+if @valternate[dc] < 0.5
+  let state_data = @vprior_data[dc]
+end
+echo "start state: read $&state_read, write $&state_write, value $&state_data, idle $&state_idle cycles, seed $&seed"
+echo "read under test starts at $&start s"
+
+* bisect the cell current
+* Probe 0.5 uA (about 8 mV) on the side that the first step found, before bisecting. Most
+* samples lie inside it, and their bracket then closes to the same 15.6 nA (about 0.25 mV) in
+* seven steps instead of ten.
+let low_bound = -4u
+let high_bound = 4u
+let inner_bound = 0.5u
+let resolution = 8u / 512
+let steps = 12
 let signal_low = 0
 let signal_high = 0
 let found_low = 0
 let found_high = 0
 let count = 0
-let state_read = @vprior_read[dc]
-let state_write = @vprior_write[dc]
-let state_idle = @vidle[dc]
-echo "start state: read $&state_read, write $&state_write, idle $&state_idle cycles"
-echo "read under test starts at $&start s"
 
 * Cap the time step at 40 ps, which moved no offset by more than 0.12 mV from a 10 ps cap on
 * 40 samples and halves the run time.
@@ -118,11 +158,11 @@ while (count < steps) & (high_bound - low_bound > resolution * 1.001)
       let middle = -inner_bound
     end
   end
-  alterparam step = $&middle
+  alterparam current = $&middle
   reset
   tran 10p $&time_end 0 40p
   let bitline_difference = v(bl) - v(blb)
-  meas tran bitline_az find bitline_difference at=$&time_az
+  meas tran bitline_cell find bitline_difference at=$&time_cell
   meas tran bitline_sae find bitline_difference at=$&time_sae
   let decision = -1
   meas tran decision find v(dout) at=$&time_decision
@@ -130,7 +170,7 @@ while (count < steps) & (high_bound - low_bound > resolution * 1.001)
     echo "error: no decision"
     break
   end
-  let signal = bitline_sae - bitline_az
+  let signal = bitline_sae - bitline_cell
   if decision > half
     let high_bound = middle
     let signal_high = signal
@@ -140,7 +180,7 @@ while (count < steps) & (high_bound - low_bound > resolution * 1.001)
     let signal_low = signal
     let found_low = 1
   end
-  echo "step $&count: source $&middle V, bitline signal $&signal V, dout $&decision"
+  echo "step $&count: cell current $&middle A, bitline signal $&signal V, dout $&decision"
   let count = count + 1
 end
 if found_low & found_high

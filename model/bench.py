@@ -31,11 +31,12 @@ MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 STEP = 0.01
 
 # Sample points and search of benches/offset.sp, from the start of its read under test, which the
-# deck gives as the source vstart. The search's source bracket of +-0.15 V is +-10 mV of bitline
-# signal, and 10 steps close it to 20 uV.
-TIMES = {"before": "3.65n", "az": "3.75n", "sample": "7.49n", "sae": "7.5n", "gain_end": "7.55n",
+# deck gives as the source vstart. The cell current starts just after the point cell. The search's
+# bracket of +-1 uA of cell current is about +-16 mV of bitline signal, and 10 steps close it to
+# 2 nA, about 30 uV.
+TIMES = {"before": "4.9n", "cell": "5n", "sample": "7.49n", "sae": "7.5n", "gain_end": "7.55n",
          "decision": "10.9n", "end": "11n"}
-SEARCH_BOUND = 0.15
+SEARCH_BOUND = 1e-6
 SEARCH_STEPS = 10
 DEVICES_A_DECK = 2
 RAIL_SHARE = 0.1
@@ -132,23 +133,23 @@ def sample(tag):
 
 def gain_deck():
     """The kit's mismatch coefficients, and the bitline, gate and output differences at SAE
-    without and with a 40 mV source step, for alpha and the gate-to-output gain."""
+    without and with a 2.5 uA cell current (about 40 mV), for alpha and the gate-to-output gain."""
     control = [f"save v(bl) v(blb) v({INSTANCE}.inp) v({INSTANCE}.inn) v({INSTANCE}.outp) v({INSTANCE}.outn)",
                *time_lines()]
     for name in MODELS:
         control += [f"let value = @vcoefficient_{name}[dc]", f"echo \"coefficient {name} $&value\""]
-    # sample without and with the source step
+    # sample without and with the cell current
     control += sample("nominal")
-    control += ["alterparam step = 0.04", "reset", *sample("step")]
+    control += ["alterparam current = 2.5e-6", "reset", *sample("step")]
     circuit = fixture(OFFSET_DECK) + "\n* kit mismatch coefficients (V um)\n" + coefficient_sources()
     return deck("Model runs: gains at SAE", circuit, control)
 
 
-def run_lines(tag, index, step, devices, source):
-    """One run of benches/offset.sp at a source with the device's threshold raised, which prints
-    the source, the bitline signal, the StrongARM's input difference at SAE and DOUT, and leaves
-    DOUT in decision."""
-    lines = [f"alterparam step = {source}", "reset"]
+def run_lines(tag, index, step, devices, current):
+    """One run of benches/offset.sp at a cell current with the device's threshold raised, which
+    prints the current, the bitline signal, the StrongARM's input difference at SAE and DOUT, and
+    leaves DOUT in decision."""
+    lines = [f"alterparam current = {current}", "reset"]
     if index is not None:
         lines += alter_lines(index, devices[index], step)
     lines += [
@@ -156,24 +157,24 @@ def run_lines(tag, index, step, devices, source):
         "tran 10p $&time_end",
         "let bitline_difference = v(bl) - v(blb)",
         f"let input_difference = v({INSTANCE}.outp) - v({INSTANCE}.outn)",
-        "meas tran bitline_az find bitline_difference at=$&time_az",
+        "meas tran bitline_cell find bitline_difference at=$&time_cell",
         "meas tran bitline_sae find bitline_difference at=$&time_sae",
         "meas tran input_sae find input_difference at=$&time_sample",
         "meas tran dout_end find v(dout) at=$&time_decision",
-        "let signal = bitline_sae - bitline_az",
+        "let signal = bitline_sae - bitline_cell",
         "let decision = dout_end",
-        f"echo \"step {tag} $&count {source} $&signal $&input_sae $&dout_end\"",
+        f"echo \"step {tag} $&count {current} $&signal $&input_sae $&dout_end\"",
         "let count = count + 1",
     ]
     return lines
 
 
 def search_deck(searches, devices, probes=None):
-    """The binary search of benches/offset.sp on the source step, once for each (tag, device
+    """The binary search of benches/offset.sp on the cell current, once for each (tag, device
     index or None, threshold step). The threshold step is made after every reset and taken
     back after its search, so nothing depends on what reset keeps.
 
-    With probes, the nominal search's last bracket (low and high source), each device is first
+    With probes, the nominal search's last bracket (low and high current), each device is first
     run at both ends of it. Where the decisions are the nominal's, its flip lies in the same
     bracket, which the whole search would have closed on with the same two runs, and the
     search is left out.
@@ -191,7 +192,7 @@ def search_deck(searches, devices, probes=None):
             control += ["if decision <= half", "  let agreed = agreed + 1", "end"]
             control += run_lines(tag, index, step, devices, f"{high:.12g}")
             control += ["if decision > half", "  let agreed = agreed + 1", "end"]
-        # bisect the source with the device's threshold raised
+        # bisect the current with the device's threshold raised
         control += [
             "if agreed < 2",
             f"  let low_bound = {-SEARCH_BOUND:g}",
@@ -285,17 +286,17 @@ def read_gains(log, name="gains"):
     gate = step[2] - nominal[2]
     output = step[3] - nominal[3]
     if bitline == 0 or gate == 0:
-        raise BenchError(f"{name}: the source step moved neither the bitlines nor the gates")
+        raise BenchError(f"{name}: the cell current moved neither the bitlines nor the gates")
     return coefficients, gate / bitline, output / gate
 
 
 def bracket(runs, supply, name):
-    """The runs of the highest source that left DOUT low and the lowest that set it."""
+    """The runs of the highest current that left DOUT low and the lowest that set it."""
     lows = [run for run in runs if run[3] <= supply / 2]
     highs = [run for run in runs if run[3] > supply / 2]
     if not lows or not highs:
         raise BenchError(f"{name}: DOUT never changed, so the flip is outside "
-                         f"+-{SEARCH_BOUND:g} V of source")
+                         f"+-{SEARCH_BOUND:g} A of cell current")
     low = max(lows, key=lambda run: run[0])
     high = min(highs, key=lambda run: run[0])
     if low[0] >= high[0]:
@@ -304,19 +305,19 @@ def bracket(runs, supply, name):
 
 
 def read_steps(log, name):
-    """Every step line by tag, as (source, bitline signal, StrongARM input, DOUT)."""
+    """Every step line by tag, as (cell current, bitline signal, StrongARM input, DOUT)."""
     steps = {}
     for fields in records(log, name)["step"]:
         if len(fields) != 6:
             raise BenchError(f"{name}: garbled step line {' '.join(fields)!r}")
         tag = fields[0]
-        source, signal, latch_input, dout = (number(text, f"{name} {tag}") for text in fields[2:])
-        steps.setdefault(tag, []).append((source, signal, latch_input, dout))
+        current, signal, latch_input, dout = (number(text, f"{name} {tag}") for text in fields[2:])
+        steps.setdefault(tag, []).append((current, signal, latch_input, dout))
     return steps
 
 
 def nominal_probes(log, supply):
-    """The sources of the nominal search's last bracket, at which each device is run first."""
+    """The currents of the nominal search's last bracket, at which each device is run first."""
     steps = read_steps(log, "nominal")
     if set(steps) != {"nominal"} or len(steps["nominal"]) != SEARCH_STEPS:
         raise BenchError("the nominal deck did not run one whole nominal search")
@@ -328,7 +329,7 @@ def read_searches(log, supply, name="search"):
     """Each search's flip, as (bitline signal, StrongARM input difference at SAE), and the
     number of its steps whose DOUT was still between the rails, by tag.
 
-    The flip is the mean of the highest source that left DOUT low and the lowest that set it.
+    The flip is the mean of the highest current that left DOUT low and the lowest that set it.
     DOUT is counted against half the supply, as benches/offset.sp counts it. Near the flip the
     cold corners leave DOUT between the rails at 13.4 ns, and its level then still falls
     steadily with the input, so half the supply is a fixed point of that curve.
@@ -344,8 +345,8 @@ def read_searches(log, supply, name="search"):
         # longer shows it: a search may stop at the two probes
         width, resolution = high[0] - low[0], 2 * SEARCH_BOUND / 2 ** SEARCH_STEPS
         if width > resolution * (1 + 1e-3):
-            raise BenchError(f"{name} {tag}: the flip is bracketed by {width:g} V of source, wider "
-                             f"than the search's {resolution:g} V")
+            raise BenchError(f"{name} {tag}: the flip is bracketed by {width:g} A of cell current, wider "
+                             f"than the search's {resolution:g} A")
         flips[tag] = ((low[1] + high[1]) / 2, (low[2] + high[2]) / 2)
         between[tag] = sum(RAIL_SHARE * supply < run[3] < (1 - RAIL_SHARE) * supply for run in runs)
     return flips, between
@@ -539,7 +540,7 @@ def main(argv=None):
             futures = {job.name: pool.submit(run_job, job, folder) for job in first_jobs()}
             try:
                 probes = nominal_probes(futures["search_nominal"].result(), supply)
-                progress(f"nominal bracket {probes[0]:.6g} V to {probes[1]:.6g} V of source")
+                progress(f"nominal bracket {probes[0]:.6g} A to {probes[1]:.6g} A of cell current")
                 for job in device_jobs(modelled, probes):
                     futures[job.name] = pool.submit(run_job, job, folder)
                 logs = {name: future.result() for name, future in futures.items()}

@@ -1,8 +1,8 @@
 """Bitline loads for the block benches
 
-The offset, noise, stability and mux benches stand in for the sixteen cells, the mux bench for
-the sense amplifier, and the column bench for the mux and the sense amplifier, with one
-capacitor per line. This script measures those loads on the extracted column, mux and sense
+The noise, stability and mux benches stand in for the sixteen cells, the offset bench for the
+unselected pair's, the mux bench for the sense amplifier, and the column bench for the mux and the
+sense amplifier, with one capacitor per line. This script measures those loads on the extracted column, mux and sense
 amplifier by a small-signal probe at 1 MHz, C = Im(I) / (2 pi f V), so that the benches'
 capacitors follow the drawn cells.
 """

@@ -12,11 +12,13 @@ RESET_LOW = 2                 # cycles that a reset within a bench holds RST_N l
 LONG_IDLE = 10                # cycles, longer than the auto-zero loop's settling from a rail
 EDGE = 50e-12                 # rise and fall of every bench source
 WORDLINE_DELAY = 0.15e-9      # WL_EN lags its clock edge by about this much
-WRITE_PULSE = 1.1e-9          # whole WL_EN window, less the delay
+WRITE_PULSE = 1.1e-9          # whole WL_EN window, less the delay, for writes and full-swing reads
 DECISION_TIME = 3 * PERIOD + 2.0e-9   # SAE rises at 3 T, DOUT is valid 2 ns later
 ROWS = 16
 ROW_ONE = 3                   # cell that holds 1 for the first read
 ROW_ZERO = 12                 # cell that holds 0 for the first read
+ROW_FULL_ONE = 0              # cell that holds 1 for a full-swing read
+ROW_FULL_ZERO = 1             # cell that holds 0 for a full-swing read
 SEARCH_STEPS = 14
 HELD_WIDTH = 1e-9             # first search run, longer than any read needs
 
@@ -27,6 +29,7 @@ class Operation:
     row: int = 0
     value: int = 0            # data written, or data expected
     cycles: int = 4           # clock cycles before the next operation may start
+    full: bool = False        # a read whose wordline stays on for the whole WL_EN window
 
 
 def edge_time(index):
@@ -105,7 +108,7 @@ def wordline_source(operations, row):
         if operation.kind not in ("read", "write") or operation.row != row:
             continue
         rise = wordline_time(start)
-        if operation.kind == "write":
+        if operation.kind == "write" or operation.full:
             width = f"{WRITE_PULSE:.6g}"
         else:
             width = "width_one" if operation.value else "width_zero"
@@ -251,11 +254,11 @@ def search_end(operations):
 
 
 def search_positions(operations):
-    """The first read of each value, whose swing the search sets."""
+    """The first read of each value at the searched swing, whose swing the search sets."""
     positions = {}
     for value in (1, 0):
         positions[value] = next(position for position, operation in enumerate(operations)
-                                if operation.kind == "read" and operation.value == value)
+                                if operation.kind == "read" and not operation.full and operation.value == value)
     return positions
 
 
@@ -396,6 +399,10 @@ def read_cycle(row, value):
     return Operation("read", row, value)
 
 
+def full_read_cycle(row, value):
+    return Operation("read", row, value, full=True)
+
+
 def write_cycle(row, value):
     return Operation("write", row, value)
 
@@ -477,6 +484,13 @@ def pair_operations():
     return [read_cycle(ROW_ONE, 1), read_cycle(ROW_ZERO, 0)]
 
 
+def kickback_operations():
+    """A read of each value at the searched swing after a full-swing read of the same value, one
+    idle cycle after it for 1 and back to back for 0."""
+    return [full_read_cycle(ROW_FULL_ONE, 1), idle(1), read_cycle(ROW_ONE, 1),
+            full_read_cycle(ROW_FULL_ZERO, 0), read_cycle(ROW_ZERO, 0)]
+
+
 def control(bench):
     operations = bench.operations
     lines = ["", ".control", "save v(dout) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.pre_n) v(xdut.we)"
@@ -505,13 +519,16 @@ def control(bench):
 
 
 def measure_swings(operations):
-    """Print the swing that each read's cell develops from its wordline to SAE, in mV."""
+    """Print the swing that each read's cell develops from its wordline to SAE, in mV, for the
+    reads at the searched swing."""
     lines = ["let bitline_difference = v(xdut.bl0) - v(xdut.blb0)"]
     rise = 0
     for operation, start in zip(operations, start_times(operations)):
         if operation.kind != "read":
             continue
         rise += 1
+        if operation.full:
+            continue
         lines += [
             f"meas tran sae_time_{rise} when v(xdut.sae)=half rise={rise}",
             f"meas tran swing_{rise} find bitline_difference at=$&sae_time_{rise}",
@@ -602,26 +619,61 @@ def measure_delay(operations):
 
 
 def measure_kickback(operations):
-    """Largest move of either cell-side bitline from SAE rising to PRE_N falling."""
+    """Largest move of the cell-side bitlines in each read at the searched swing while they float
+    and no wordline is on: the move of BL0 - BLB0 from PRE_N rising to the wordline, which leaves
+    out the common step of the PRE_N edge, and the move of either line from SAE rising to PRE_N
+    falling."""
     lines = measure_swings(operations)
     lines += [
-        "* End the window where PRE_N starts to fall, before the precharge devices conduct",
+        "* Start the first window where PRE_N has risen, and end the second where it starts to fall,",
+        "* so that the precharge devices conduct in neither",
         "let precharge_level = 0.9 * @vdd[dc]",
-        "let peak = 0",
+        "let floating = 0",
+        "let sensing = 0",
+        "let edges_found = 1",
     ]
-    for rise in (1, 2):
+    rise = 0
+    for operation, start in zip(operations, start_times(operations)):
+        if operation.kind != "read":
+            continue
+        rise += 1
+        if operation.full:
+            continue
+        wordline = wordline_time(start)
         lines += [
+            f"let released_{rise} = -1",
+            f"meas tran released_{rise} when v(xdut.pre_n)=$&precharge_level rise=1 from={start:.6g} to={wordline:.6g}",
+            f"let precharge_{rise} = -1",
             f"meas tran precharge_{rise} when v(xdut.pre_n)=$&precharge_level fall=1 from=$&sae_time_{rise}",
-            f"meas tran bl_start_{rise} find v(xdut.bl0) at=$&sae_time_{rise}",
-            f"meas tran blb_start_{rise} find v(xdut.blb0) at=$&sae_time_{rise}",
+            f"if (released_{rise} < 0) | (precharge_{rise} < 0)",
+            f"  echo \"error: PRE_N has no release before the wordline or no fall after SAE in read {rise}\"",
+            "  let edges_found = 0",
+            "else",
+            f"  meas tran difference_start_{rise} find bitline_difference at=$&released_{rise}",
+            f"  let excursion_difference = abs(bitline_difference - difference_start_{rise})",
+            f"  meas tran peak_difference_{rise} max excursion_difference from=$&released_{rise} to={wordline:.6g}",
+        ]
+        lines += ["  " + line for line in keep_extreme("floating", f"peak_difference_{rise}", ">")]
+        lines += [
+            f"  meas tran bl_start_{rise} find v(xdut.bl0) at=$&sae_time_{rise}",
+            f"  meas tran blb_start_{rise} find v(xdut.blb0) at=$&sae_time_{rise}",
         ]
         for line in ("bl", "blb"):
             lines += [
-                f"let excursion_{line} = abs(v(xdut.{line}0) - {line}_start_{rise})",
-                f"meas tran peak_{line}_{rise} max excursion_{line} from=$&sae_time_{rise} to=$&precharge_{rise}",
+                f"  let excursion_{line} = abs(v(xdut.{line}0) - {line}_start_{rise})",
+                f"  meas tran peak_{line}_{rise} max excursion_{line} from=$&sae_time_{rise} to=$&precharge_{rise}",
             ]
-            lines += keep_extreme("peak", f"peak_{line}_{rise}", ">")
-    lines += ["let peak_mv = peak * 1e3", "echo \"peak_mv = $&peak_mv\""]
+            lines += ["  " + line for line in keep_extreme("sensing", f"peak_{line}_{rise}", ">")]
+        lines.append("end")
+    lines += [
+        "if edges_found",
+        "  let before_wordline_mv = floating * 1e3",
+        "  let after_sae_mv = sensing * 1e3",
+        "  let peak_mv = before_wordline_mv",
+    ]
+    lines += ["  " + line for line in keep_extreme("peak_mv", "after_sae_mv", ">")]
+    lines += ["  echo \"before_wordline_mv = $&before_wordline_mv\"", "  echo \"after_sae_mv = $&after_sae_mv\"",
+              "  echo \"peak_mv = $&peak_mv\"", "end"]
     return lines
 
 
@@ -644,7 +696,7 @@ def benches():
         Bench("pattern", "Write and read back every word, both values", function_operations(list(range(ROWS))), False),
         Bench("read", "Reads at the searched bitline swing after writes and back to back", read_operations(), True),
         Bench("delay", "Sense-enable to output delay at the searched swing", pair_operations(), True),
-        Bench("kickback", "Bitline kickback at the cell side of the mux", pair_operations(), True),
+        Bench("kickback", "Bitline kickback at the cell side of the mux after full-swing reads", kickback_operations(), True),
         Bench("energy", "Energy per read at the searched swing", pair_operations(), True),
         Bench("energy_window", "Energy per read with the sequencer's whole wordline window", pair_operations(), False),
     ]

@@ -143,6 +143,80 @@ def test_idle_current_reads_a_known_load(tmp_path):
     assert float(match.group(1)) == pytest.approx(20, rel=0.01)
 
 
+def steps_source(name, node, base, steps):
+    """A PWL source at base that moves by each (time, change) in steps over 20 ps."""
+    points, level = [f"0 {base}"], base
+    for time, change in sorted(steps):
+        points += [f"{time:.6g} {level:.6g}", f"{time + 20e-12:.6g} {level + change:.6g}"]
+        level += change
+    return f"{name} {node} ground pwl({' '.join(points)})"
+
+
+def kickback_deck(floating, sensing, release=True):
+    """The kickback bench's reads on a stand-in path with known moves of the cell-side lines.
+
+    Each read at the searched swing gets, in order, a floating move of BLB0 alone (a change of
+    BL0 - BLB0) between PRE_N rising and the wordline, and a sensing move of BL0 alone after SAE.
+    Both lines also step up by 68 mV together at each PRE_N release, which must not count.
+    """
+    operations = benches.kickback_operations()
+    starts = benches.start_times(operations)
+    period = benches.PERIOD
+    pre_n, sae, bl, blb = [], [], [], []
+    searched = 0
+    for operation, start in zip(operations, starts):
+        if operation.kind != "read":
+            continue
+        if release:
+            pre_n += [(start + period, 1.8), (start + 4 * period, -1.8)]
+        sae += [(start + 3 * period, 1.8), (start + 4.5 * period, -1.8)]
+        bl += [(start + period, 0.068), (start + 4 * period, -0.068)]
+        blb += [(start + period, 0.068), (start + 4 * period, -0.068)]
+        if operation.full:
+            continue
+        blb += [(start + 1.3 * period, -floating[searched]), (start + 4 * period, floating[searched])]
+        bl += [(start + 3.3 * period, sensing[searched]), (start + 4 * period, -sensing[searched])]
+        searched += 1
+    lines = [
+        "Kickback windows on known bitline moves",
+        "vdd vdd 0 1.8",
+        ".subckt path ground",
+        steps_source("vpre_n", "pre_n", 0, pre_n),
+        steps_source("vsae", "sae", 0, sae),
+        steps_source("vbl", "bl0", 1.8, bl),
+        steps_source("vblb", "blb0", 1.8, blb),
+        ".ends",
+        "xdut 0 path",
+        ".control",
+        f"tran 10p {benches.end_time(operations):.6g}",
+        "let half = 0.9",
+        *benches.measure_kickback(operations),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("floating, sensing, expected", [
+    ((7e-3, 3e-3), (4e-3, 9e-3), (7, 9, 9)),
+    ((3e-3, 7e-3), (9e-3, 4e-3), (7, 9, 9)),
+    ((12e-3, 3e-3), (2e-3, 4e-3), (12, 4, 12)),
+    ((3e-3, 12e-3), (4e-3, 2e-3), (12, 4, 12)),
+])
+def test_kickback_windows_read_known_moves(tmp_path, floating, sensing, expected):
+    output = run_ngspice(kickback_deck(floating, sensing), tmp_path)
+    values = {name: float(value) for name, value in
+              re.findall(r"^(before_wordline_mv|after_sae_mv|peak_mv) = (\S+)$", output, re.M)}
+    print(f"kickback figures {values} against {expected}")
+    assert values == pytest.approx(dict(zip(("before_wordline_mv", "after_sae_mv", "peak_mv"), expected)), abs=0.05)
+
+
+def test_kickback_without_precharge_release_prints_no_figure(tmp_path):
+    output = run_ngspice(kickback_deck((7e-3, 3e-3), (4e-3, 9e-3), release=False), tmp_path)
+    assert "error: PRE_N has no release" in output
+    assert not re.search(r"^peak_mv = ", output, re.M)
+
+
 def search_deck(swing_one, swing_zero):
     """The wordline search of the delay bench on a stand-in path whose cell swing is a known
     expression of the time that its wordline has been above half the supply, clamped to half the

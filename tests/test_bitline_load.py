@@ -69,8 +69,6 @@ def test_bench_capacitors_follow_the_column(tmp_path):
     progress("extracted column, mux and sense input at tt")
     loads = bitline_load.loads("tt", tmp_path)
     lines = {
-        ("offset", "bl"): ("cinjp", "cbitline"),
-        ("offset", "blb"): ("cinjn", "cbitlineb"),
         ("offset", "bl1"): ("cdummy",),
         ("offset", "blb1"): ("cdummyb",),
         ("noise", "bl"): ("cbitline",),

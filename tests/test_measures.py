@@ -78,23 +78,23 @@ def deck_lines(text, prefixes):
     return [line for line in lines if line is not None]
 
 
-def comparator_case(threshold):
+def comparator_case(threshold, options=()):
     """Offset search around a comparator whose threshold is known, with the bench's own stimulus
     and start state."""
     text = (ROOT / "benches" / "offset.sp").read_text()
-    stimulus = deck_lines(text, (".param", "vstart", "vprior", "vidle",
-                                 "vinjp", "vinjn", "cinjp", "cinjn", "cbitline"))
+    stimulus = deck_lines(text, (".param", "vstart", "vprior", "valternate", "vidle", "icell"))
     return "\n".join([
         "Offset search around a known comparator",
+        *options,
         ".param vdd=1.8",
         "vdd vdd 0 {vdd}",
         *stimulus,
         "rbl bl 0 1g",
         "rblb blb 0 1g",
-        # the mux and sense amplifier seen from each line, so that a source volt gives the bench's
-        # 68 mV of bitline signal and the search's last bracket is as narrow as in the bench
-        "cload bl 0 61f",
-        "cloadb blb 0 61f",
+        # the column, mux and sense amplifier seen from each line, so that a microampere gives the
+        # bench's 16 mV of bitline signal and the search's last bracket is as narrow as in the bench
+        "cload bl 0 78f",
+        "cloadb blb 0 78f",
         f"bdecision dout 0 v = (v(bl) - v(blb) > {threshold}) ? {{vdd}} : 0",
         "rdout dout 0 1k",
         offset_control(),
@@ -109,11 +109,32 @@ def test_offset_search_finds_known_threshold(tmp_path, threshold):
     steps = len(re.findall(r"^step \d+:", output, re.M))
     print(f"offset {values['offset_mv']:.3f} mV against {threshold * 1e3:.3f} mV in {steps} steps")
     assert values["offset_mv"] == pytest.approx(threshold * 1e3, abs=0.3)
-    # seven steps inside the first probe's 8.5 mV, nine beyond it
-    assert steps == (7 if abs(threshold) < 8e-3 else 9)
+    # seven steps inside the first probe's 8.3 mV, ten beyond it
+    assert steps == (7 if abs(threshold) < 8e-3 else 10)
 
 
 def test_offset_search_outside_range_prints_no_offset(tmp_path):
     output = run_ngspice(comparator_case(0.5), tmp_path)
     assert "offset_mv" not in figures(output)
     assert "never changed" in output
+
+
+def start_value(output):
+    match = re.search(r"^start state: read 1, write 0, value (\S+), idle 1 cycles, seed (\S+)$", output, re.M)
+    assert match, output[-2000:]
+    return float(match.group(1)), float(match.group(2))
+
+
+@pytest.mark.parametrize("seed, value", [(3, 1), (2, 0), (50, 0), (49, 1)])
+def test_offset_prior_value_follows_the_seed(tmp_path, seed, value):
+    output = run_ngspice(comparator_case(3e-3, [f".option seed={seed}"]), tmp_path)
+    print(f"seed {seed}: prior value {start_value(output)[0]:g}")
+    assert start_value(output) == (value, seed)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_offset_prior_value_given_holds(tmp_path, value):
+    case = comparator_case(3e-3, [".option seed=3"]).replace(
+        "alternate=1", "alternate=0").replace("prior_data=1", f"prior_data={value}")
+    output = run_ngspice(case, tmp_path)
+    assert start_value(output) == (value, 3)

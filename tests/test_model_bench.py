@@ -15,7 +15,7 @@ import devices  # noqa: E402
 import offset as model  # noqa: E402
 
 
-def bisection(tag, flip, ratio=0.07, gain=3.0, supply=1.8):
+def bisection(tag, flip, ratio=16e3, gain=3.0, supply=1.8):
     """Step lines as the search deck prints them, for a decision that flips at a bitline signal."""
     low, high = -bench.SEARCH_BOUND, bench.SEARCH_BOUND
     lines = []
@@ -32,14 +32,14 @@ def bisection(tag, flip, ratio=0.07, gain=3.0, supply=1.8):
     return lines
 
 
-def standin_circuit(flip, ratio=0.07):
-    """A path whose bitline signal is ratio times the source step from 5 ns after the start, and
+def standin_circuit(flip, ratio=16e3):
+    """A path whose bitline signal is ratio times the cell current from 5.5 ns after the start, and
     whose DOUT is set where that signal exceeds flip."""
     return "\n".join([
-        ".param step=0",
+        ".param current=0",
         "vdd vdd 0 1.8",
         "vstart start_time 0 1n",
-        f"bbitline bl 0 v = {{step * {ratio}}} * u(time - 6n)",
+        f"bbitline bl 0 v = {{current * {ratio}}} * u(time - 6.5n)",
         "vbitline_bar blb 0 0",
         ".subckt stage input",
         "boutput outp 0 v = 3 * v(input)",
@@ -64,8 +64,8 @@ def test_probes_stop_a_search_in_the_nominal_bracket(tmp_path, monkeypatch):
     nominal = run_search_deck(tmp_path, monkeypatch, "nominal", [("nominal", None, 0.0)], 0.0003)
     probes = bench.nominal_probes(nominal, 1.8)
     print(f"nominal bracket {probes}")
-    assert probes[0] < 0.0003 / 0.07 < probes[1]
-    # the source is printed to six digits
+    assert probes[0] < 0.0003 / 16e3 < probes[1]
+    # the current is printed to six digits
     assert probes[1] - probes[0] == pytest.approx(2 * bench.SEARCH_BOUND / 2 ** bench.SEARCH_STEPS, rel=1e-4, abs=0)
     same = run_search_deck(tmp_path, monkeypatch, "same", [("same", None, 0.0)], 0.0003, probes)
     moved = run_search_deck(tmp_path, monkeypatch, "moved", [("moved", None, 0.0)], 0.0033, probes)
@@ -79,13 +79,13 @@ def test_probes_stop_a_search_in_the_nominal_bracket(tmp_path, monkeypatch):
 
 
 def test_probe_only_search_wider_than_the_resolution_fails():
-    lines = ["step xlatch.xinp 0 0.004 0.00028 0.00084 1e-06", "step xlatch.xinp 1 0.005 0.00035 0.00105 1.8"]
+    lines = ["step xlatch.xinp 0 4e-08 0.00064 0.00192 1e-06", "step xlatch.xinp 1 5e-08 0.0008 0.0024 1.8"]
     with pytest.raises(bench.BenchError, match="wider than the search"):
         bench.read_searches("\n".join(lines), 1.8)
 
 
 def test_probe_only_search_that_never_flips_fails():
-    lines = ["step xlatch.xinp 0 0.004 0.00028 0.00084 1.8", "step xlatch.xinp 1 0.0043 0.000301 0.000903 1.8"]
+    lines = ["step xlatch.xinp 0 4e-08 0.00064 0.00192 1.8", "step xlatch.xinp 1 4.3e-08 0.000688 0.002064 1.8"]
     with pytest.raises(bench.BenchError, match="never changed"):
         bench.read_searches("\n".join(lines), 1.8)
 
@@ -168,7 +168,7 @@ def test_search_flip_in_either_order(reverse):
     flips, between = bench.read_searches("\n".join(lines), 1.8)
     print(f"flips {flips}")
     assert between == {"nominal": 0, "xlatch.xinp": 0}
-    # the bracket closes to 0.3 V / 2^10 of source, 20 uV of signal, and the flip lies in it
+    # the bracket closes to 2 uA / 2^10 of cell current, 31 uV of signal, and the flip lies in it
     assert flips["nominal"][0] == pytest.approx(0.0003, rel=0.04, abs=0)
     assert flips["xlatch.xinp"][0] == pytest.approx(0.0033, rel=0.004, abs=0)
     assert flips["xlatch.xinp"][1] == pytest.approx(3 * 0.0033, rel=0.004, abs=0)
@@ -205,7 +205,7 @@ def test_short_search_fails():
 
 def test_crossed_decisions_fail():
     lines = bisection("nominal", 0.0003)
-    lines[-1] = "step nominal 12 -0.2 -0.014 -0.042 1.8"
+    lines[-1] = "step nominal 12 -8e-07 -0.0128 -0.0384 1.8"
     with pytest.raises(bench.BenchError, match="set at"):
         bench.read_searches("\n".join(lines), 1.8)
 
