@@ -33,8 +33,26 @@ cdummyb blb1 0 10.3f  $ same as cbitline
 xcolmux bl blb bl1 blb1 sel0 sel0_n low high sbl sblb vdd 0 colmux
 xsense sbl sblb isolate az pa_en eq sae dout dout_n vdd 0 sense_amp
 
+* gate holds for the amplify phase
+* The gates float while AZ is open, so a DC solution would put them wherever the switches' and
+* junctions' leakage balances. Hold each at its auto-zero level through 1 GOhm instead, set from
+* the operating point below; at 1 MHz that is under 1 % of the gate node's admittance.
+vhold_p hold_p 0 0
+vhold_n hold_n 0 0
+rhold_p xsense.inp hold_p 1g
+rhold_n xsense.inn hold_n 1g
+
 .control
 let supply = @vdd[dc]
+alter rhold_p noisy = 0
+alter rhold_n noisy = 0
+
+* hold each gate at its auto-zero level
+op
+let level_p = v(xsense.inp)
+let level_n = v(xsense.inn)
+alter vhold_p dc = $&level_p
+alter vhold_n dc = $&level_n
 
 * Integrate from 1 MHz: auto-zero cancels what changes little between the store and the decision,
 * 4 ns apart, so slower flicker noise leaves no error.
@@ -43,7 +61,7 @@ let supply = @vdd[dc]
 noise v(xsense.inp, xsense.inn) vbitline dec 20 1meg 100g
 set sampled_v = "$&onoise_total"
 
-* amplify: the switches are open, their leakage holds the operating point far below 1 kHz
+* amplify: the switches are open, and the holds keep the gates at their auto-zero levels
 alter vaz_input dc = $&supply
 ac dec 20 1k 100g
 

@@ -28,16 +28,16 @@ vidle idle_cycles 0 {idle}
 vdd vdd 0 {vdd}
 
 * controls as the sequencer gives them, each through a kit buf_4 as its outputs are
-* The preamplifier is always on, and in idle and reset AZ is closed. EQ is low only in a read's
-* amplify phase, and shorts the outputs while AZ is open. ISOLATE falls at 0.5 T of a read and
-* stays low until the next write.
+* The preamplifier is always on, and in idle and reset AZ is closed. AZ opens at 1.5 T of a read
+* and closes at 5.0 T of the last read of a run. EQ is low only in a read's amplify phase, and
+* shorts the outputs while AZ is open. ISOLATE is low from 0.5 T to 4.0 T of every read.
 vpa_en_source pa_en_source 0 {vdd}
 visolate_source isolate_source 0 pwl(0 {vdd} {first+0.5*t} {vdd} {first+0.5*t+50p} {vdd*(1-read_before)}
-+ {start+0.5*t} {vdd*(1-read_before)} {start+0.5*t+50p} 0)
++ {first+4*t} {vdd*(1-read_before)} {first+4*t+50p} {vdd} {start+0.5*t} {vdd} {start+0.5*t+50p} 0)
 vpre_n_source pre_n_source 0 pwl(0 0 {first+t} 0 {first+t+50p} {vdd*prior_op}
 + {first+4*t} {vdd*prior_op} {first+4*t+50p} 0 {start+t} 0 {start+t+50p} {vdd})
 vaz_source az_source 0 pwl(0 {vdd} {first+1.5*t} {vdd} {first+1.5*t+50p} {vdd*(1-read_before)}
-+ {first+4.5*t} {vdd*(1-read_before)} {first+4.5*t+50p} {vdd*(1-burst)} {start+1.5*t} {vdd*(1-burst)} {start+1.5*t+50p} 0)
++ {first+5*t} {vdd*(1-read_before)} {first+5*t+50p} {vdd*(1-burst)} {start+1.5*t} {vdd*(1-burst)} {start+1.5*t+50p} 0)
 vsae_source sae_source 0 pwl(0 0 {first+3*t} 0 {first+3*t+50p} {vdd*read_before}
 + {first+4.5*t} {vdd*read_before} {first+4.5*t+50p} 0 {start+3*t} 0 {start+3*t+50p} {vdd})
 veq_source eq_source 0 pwl(0 {vdd} {first+2*t} {vdd} {first+2*t+50p} {vdd*(1-read_before)}

@@ -337,3 +337,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - moderate
      - The crossings run from ``make crossings`` outside CI. The wordline search starts from a held wordline and the pair benches measure its last run, the offset search probes 8 mV before it bisects, and the model searches only the devices whose decision differs from the nominal's at the ends of its bracket (doc/notes/ci-time.md).
      - ``.ci/run`` on a clean clone; ``tests/test_benches.py``, ``tests/test_measures.py`` and ``tests/test_model_bench.py``.
+   * - 45
+     - After a full-swing read, AZ closed on a low Cs plate and split outputs, so the offset sigma at ``fs_hot`` reached 11.5 mV.
+     - serious
+     - Keepers restore the plates, AZ closes at 5.0 T, plates are clamped (doc/notes/full-swing-recovery.md).
+     - ``offset``, ``kickback``.

@@ -19,19 +19,20 @@ from vppcap import FINGER_WIDTH, PLATE_LAYERS, SPINE_WIDTH, finger, vppcap
 # StrongARM pair, split, lies as A B | A B. Every coordinate follows from these sizes.
 SENSE_SIZES = {
     # role: (generator, width, length, fingers, placement)
-    "keeper": ("pfet_01v8", 0.42, 0.15, 1, "side"),               # xkeepp, xkeepn
+    "keeper": ("pfet_01v8", 2.0, 0.15, 1, "side"),                # xkeepp, xkeepn
+    "clamp": ("pfet_01v8", 0.42, 0.15, 1, "side"),                # xclampp, xclampn
     "isolation": ("pfet_01v8", 1.0, 0.15, 1, "side"),             # xisop, xison
     "isolate_inverter_p": ("pfet_01v8", 0.84, 0.15, 2, "split"),  # xisolatep
     "isolate_inverter_n": ("nfet_01v8", 0.42, 0.15, 1, "centre"), # xisolaten
     "az_inverter_p": ("pfet_01v8", 1.68, 0.15, 2, "split"),       # xazp
     "az_inverter_n": ("nfet_01v8", 0.84, 0.15, 2, "split"),       # xazn
     "switch_n": ("nfet_01v8_lvt", 2.0, 0.15, 1, "side"),          # xazpn, xaznn
-    "switch_p": ("pfet_01v8_lvt", 1.0, 0.35, 1, "side"),          # xazpp, xaznp
+    "switch_p": ("pfet_01v8", 1.0, 0.35, 1, "side"),              # xazpp, xaznp
     "dummy_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),           # xdumpn, xdumnn
-    "dummy_p": ("pfet_01v8_lvt", 0.5, 0.35, 1, "side"),           # xdumpp, xdumnp
+    "dummy_p": ("pfet_01v8", 0.5, 0.35, 1, "side"),               # xdumpp, xdumnp
     "pair": ("nfet_01v8_lvt", 1.8, 1.0, 1, "side"),               # xinp, xinn
-    "equalizer": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),         # xequalizep, xequalizen
-    "guard": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),             # xguardp, xguardn
+    "equalizer": ("nfet_01v8_lvt", 4.0, 0.15, 1, "side"),         # xequalizep, xequalizen
+    "guard": ("nfet_01v8_lvt", 4.0, 0.15, 1, "side"),             # xguardp, xguardn
     "load": ("pfet_01v8_lvt", 1.8, 1.5, 1, "side"),               # xloadp, xloadn
     "helper": ("pfet_01v8_lvt", 1.35, 1.5, 1, "side"),             # xhelpp, xhelpn
     "tail": ("nfet_01v8", 4.5, 0.15, 2, "split"),                 # xtail
@@ -58,7 +59,8 @@ UP, DOWN = 1, -1
 SENSE_FLOOR = [
     ("channel", "bottom", [("isolate_n",), ("ISOLATE",)]),
     ("row", "isolation", [
-        [("keeper", "VDD", "isolate_n", "capp", DOWN),
+        [("clamp", "VDD", "capp", "capp", DOWN),
+         ("keeper", "VDD", "isolate_n", "capp", DOWN),
          ("isolation", "capp", "ISOLATE", "SBL", DOWN),
          ("isolate_inverter_p", "VDD", "ISOLATE", "isolate_n", DOWN)],
         [("isolate_inverter_n", "VSS", "ISOLATE", "isolate_n", DOWN)]]),
@@ -110,7 +112,7 @@ SENSE_FLOOR = [
 # the axis, the gap between a row's groups, or a pad (row, entry, side) of a left-half device. A
 # link off the axis is mirrored with its net's mirror image.
 SENSE_LINKS = [
-    ("isolate_n", "bottom", "bitlines", ("isolation", 2, "right")),
+    ("isolate_n", "bottom", "bitlines", ("isolation", 3, "right")),
     ("outn", "plates", "latch_inputs", ("switches", "gap")),
     ("AZ", "preamp", "latch_inputs", None),
     ("PA_EN", "latch_inputs", "latch_inputs", ("loads", 6, "gate")),

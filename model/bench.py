@@ -218,6 +218,14 @@ def noise_deck():
     bitline-to-output gain and the output noise in the amplify phase."""
     control = [
         "let supply = @vdd[dc]",
+        # hold the gates at their auto-zero levels for the amplify phase, as the bench does
+        "alter rhold_p noisy = 0",
+        "alter rhold_n noisy = 0",
+        "op",
+        f"let level_p = v({INSTANCE}.inp)",
+        f"let level_n = v({INSTANCE}.inn)",
+        "alter vhold_p dc = $&level_p",
+        "alter vhold_n dc = $&level_n",
         f"noise v({INSTANCE}.inp, {INSTANCE}.inn) vbitline dec 20 1meg 100g",
         "echo \"noise sampled $&onoise_total\"",
         "alter vaz_input dc = $&supply",

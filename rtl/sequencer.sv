@@ -69,7 +69,8 @@ module sequencer (
   // with an asynchronous set would be legalised with inverters around it, and an
   // inverter in front of a falling-edge flop would break its half-cycle path.
   logic precharge_off;
-  logic isolate_off_rise;
+  logic isolate_start_rise;
+  logic isolate_read_rise;
   logic offset_held_rise;
   logic wordline_lead_rise;
   logic wordline_rise;
@@ -82,20 +83,28 @@ module sequencer (
   // holds an offset. The auto-zero loop then holds the gates at V_az through writes, idle gaps
   // of any length and reset, so a read may follow the release of reset at once
   // (doc/notes/idle-and-reset.md).
-  // A read that starts in cycle 3 of a read, where precharge_off is high and the lock is off,
-  // keeps the offset flop high, so AZ stays open from 1.5 T of the first read of a
-  // back-to-back run to 4.5 T of the last. The equalize flop is high from 2.0 T to 4.0 T of a
-  // read, and the sense amplifier lets EQ short the preamplifier's outputs only while AZ is open.
-  // The isolation and wordline flops repeat `reading`, phase[1] and phase[2] on purpose, so
-  // that each flop ahead of a half-cycle copy drives the copy and at most one output gate.
-  // ISOLATE's gate takes `reading` itself and leaves the isolation flop to its copy alone,
-  // because that half-cycle path missed setup at the slow corner with the gate on it
+  // The offset flop is high from cycle 1 of a read to the cycle after the last read of a run,
+  // where precharge_off is still high, and AZ is low where both it and its half-cycle copy are
+  // high. AZ therefore stays open from 1.5 T of the first read of a back-to-back run to 5.0 T of
+  // the last. The equalize flop is high from 2.0 T to 4.0 T of a read, and the sense amplifier
+  // lets EQ short the preamplifier's outputs only while AZ is open, so the outputs of the last
+  // decision are shorted for a whole cycle before the loop closes.
+  // ISOLATE is low from 0.5 T to 4.0 T of every read and high at every other time, so that the
+  // plate keepers pull both Cs plates back to VDD from 4.0 T, while the precharge restores the
+  // bitlines, before AZ closes or the next read of a run starts
+  // (doc/notes/full-swing-recovery.md). The start flop is high in cycle 0 of a read and the read
+  // flop in cycles 1 to 3; the gate takes the start flop's half-cycle copy.
+  // The isolation and wordline flops repeat the decode of `start_read`, `reading`, phase[1] and
+  // phase[2] on purpose, so that each flop ahead of a half-cycle copy drives the copy and at
+  // most one output gate, and the isolation start flop drives its copy alone, because a
+  // half-cycle path missed setup at the slow corner with a gate on it
   // (doc/notes/flow-half-cycle-slack.md). The synthesis script keeps every flop from being
   // merged.
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       precharge_off      <= 1'b0;
-      isolate_off_rise   <= 1'b0;
+      isolate_start_rise <= 1'b0;
+      isolate_read_rise  <= 1'b0;
       offset_held_rise   <= 1'b0;
       wordline_lead_rise <= 1'b0;
       wordline_rise      <= 1'b0;
@@ -105,8 +114,9 @@ module sequencer (
       write_data         <= 1'b0;
     end else begin
       precharge_off      <= locked;
-      isolate_off_rise   <= reading_next;
-      offset_held_rise   <= reading && (locked || (precharge_off && start_read));
+      isolate_start_rise <= start_read;
+      isolate_read_rise  <= reading && locked;
+      offset_held_rise   <= reading && (locked || precharge_off);
       wordline_lead_rise <= phase[0];
       wordline_rise      <= phase[1];
       sense_rise         <= reading && phase[2];
@@ -118,7 +128,7 @@ module sequencer (
 
   // Delay by half a cycle
   // Each falling-edge flop takes the Q of its rising-edge flop with no gate between.
-  logic isolate_off_fall;
+  logic isolate_start_fall;
   logic offset_held_fall;
   logic wordline_lead_fall;
   logic sense_fall;
@@ -126,13 +136,13 @@ module sequencer (
 
   always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
-      isolate_off_fall   <= 1'b0;
+      isolate_start_fall <= 1'b0;
       offset_held_fall   <= 1'b0;
       wordline_lead_fall <= 1'b0;
       sense_fall         <= 1'b0;
       write_fall         <= 1'b0;
     end else begin
-      isolate_off_fall   <= isolate_off_rise;
+      isolate_start_fall <= isolate_start_rise;
       offset_held_fall   <= offset_held_rise;
       wordline_lead_fall <= wordline_lead_rise;
       sense_fall         <= sense_rise;
@@ -147,8 +157,8 @@ module sequencer (
   // copy of the flop one cycle ahead, because the wordline flop AND NOT its own
   // copy can pulse when reset clears the copy first.
   assign PRE_N   = precharge_off;
-  assign ISOLATE = !(reading && isolate_off_fall);
-  assign AZ      = !offset_held_fall;
+  assign ISOLATE = !(isolate_start_fall || isolate_read_rise);
+  assign AZ      = !(offset_held_rise && offset_held_fall);
   assign PA_EN   = 1'b1;
   assign EQ      = !equalize_off;
   assign WL_EN   = wordline_rise && wordline_lead_fall;

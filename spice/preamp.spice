@@ -14,8 +14,17 @@ xisop CAPP ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xison CAPN ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ same as xisop
 
 * plate keepers
-xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the plate against junction leakage only
-xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xkeepp
+* ISOLATE rises at 4.0 T of every read, so each keeper pulls its plate back to VDD after a
+* full-swing read before AZ closes or the next read starts (doc/notes/full-swing-recovery.md).
+xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ brings a plate 0.6 V down to within 1 mV of VDD in 0.4 T at ss_cold; 4 um gave the same offsets
+xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xkeepp
+
+* plate clamps
+* Stop a plate about a PMOS threshold below VDD, so that a full-swing read cannot pull its gate
+* below ground, where the auto-zero switch leaks the stored charge away. Each clamp is off while
+* its plate is within a few hundred millivolts of VDD, as in every read at the searched swing.
+xclampp CAPP CAPP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum device; 1 um clamped no better
+xclampn CAPN CAPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as xclampp
 
 * input pair
 xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 10.7 uA/um at tt, gm/ID 7 (gm/ID table, L 1); 1.8 um, 1.5 times the first cut, for the gain at SAE that the extracted column's lighter bitline needs (doc/notes/offset-margin.md)
@@ -34,23 +43,23 @@ xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1.5 ad=0.3915 as=0
 * decision nor the preamplifier's own offset at its outputs reaches the next one. The az_n device
 * in each stack keeps the outputs apart while AZ is closed, whatever the order of the two edges
 * (doc/notes/idle-and-reset.md).
-xequalizep OUTP EQ equalize_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ lvt; 1 um stacks gave 4.85 mV offset sigma at fs_hot, where 0.5 um gave 5.14 mV and 2 um no better (doc/notes/idle-and-reset.md)
-xguardp equalize_p az_n OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58    $ same as xequalizep
-xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ mirror image of xequalizep
-xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58    $ same as xequalizep
+xequalizep OUTP EQ equalize_p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=5.2   $ lvt; 4 um clears the outputs of a full-swing read by 5.0 T at fs_hot, and gave 4.49 mV offset sigma there against 4.95 mV with 2 um (doc/notes/full-swing-recovery.md)
+xguardp equalize_p az_n OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.6 as=1.16 pd=5.2 ps=8.58    $ same as xequalizep
+xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=5.2   $ mirror image of xequalizep
+xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.6 as=1.16 pd=5.2 ps=8.58    $ same as xequalizep
 
 * switched tail
 xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=6.58 ps=6.58   $ triode switch, VDS 13.7 mV at ff_hot
 
 * auto-zero switches
 xazpn INP AZ FBP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, conducts at V_az of 0.6 V at the cold corners; 2 um settles the loop at ss_cold before AZ opens
-xazpp INP az_n FBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt, keeps the switch under 25 kOhm at ff_hot's high V_az
+xazpp INP az_n FBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ standard threshold, so that an output left at VDD by a full-swing read does not leak into the floating gate; the NMOS half sets the resistance
 xaznn INN AZ FBN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xazpn
-xaznp INN az_n FBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xazpp
+xaznp INN az_n FBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xazpp
 
 * charge injection dummies
 xdumpn INP az_n INP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of xazpn, takes back the channel charge it leaves on INP
-xdumpp INP AZ INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ half of xazpp
+xdumpp INP AZ INP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ half of xazpp
 xdumnn INN az_n INN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as xdumpn
-xdumnp INN AZ INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ same as xdumpp
+xdumnp INN AZ INN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ same as xdumpp
 .ends preamp

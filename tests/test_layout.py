@@ -101,6 +101,7 @@ def test_colmux_is_mirrored_and_labels_every_port(tmp_path):
 # schematic instances of each drawn role
 ROLES = {
     "keeper": ("preamp", ["xkeepp", "xkeepn"]),
+    "clamp": ("preamp", ["xclampp", "xclampn"]),
     "isolation": ("preamp", ["xisop", "xison"]),
     "isolate_inverter_p": ("preamp", ["xisolatep"]),
     "isolate_inverter_n": ("preamp", ["xisolaten"]),

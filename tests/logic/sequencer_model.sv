@@ -18,7 +18,7 @@ module sequencer_model (
 );
 
   // An operation is kept as its age in half cycles since the rising edge that
-  // started it. The previous one matters until 4.5 T, after the next has started.
+  // started it. The previous one matters until 5.0 T, after the next has started.
   // A read that starts at 4.0 T of a read joins its run, and AZ stays open through it.
   localparam int NONE = -1;
 
@@ -41,7 +41,7 @@ module sequencer_model (
   endfunction
 
   function automatic bit offset_held(int age, bit read, bit joined);
-    return read && in_window(age, joined ? 0 : 3, 9);
+    return read && in_window(age, joined ? 0 : 3, 10);
   endfunction
 
   task automatic clear();
@@ -79,7 +79,7 @@ module sequencer_model (
     WL_EN = either(4, 5, 1, 1);
     SAE   = either(6, 9, 1, 0);
     WE    = either(2, 7, 0, 1);
-    if (current_read && current_age == 1) ISOLATE = 0;
+    ISOLATE = !either(1, 8, 1, 0);
   endtask
 
   initial begin
@@ -104,10 +104,7 @@ module sequencer_model (
         current_joined  = READ && current_read && current_age == 8;
         current_age     = 0;
         current_read    = READ;
-        if (!READ) begin
-          ISOLATE = 1;
-          WDATA   = DIN;
-        end
+        if (!READ) WDATA = DIN;
       end
       update();
     end

@@ -130,7 +130,7 @@ module sequencer_reset_tb;
       end
     end
 
-    // AZ is open until 4.5 T of the read, in half cycle 1 of the next operation
+    // AZ is open until 5.0 T of the read, 1.0 T into the next operation
     begin_section("reset in every half cycle of a read and the operation after it");
     for (int half_cycle = 0; half_cycle <= 17; half_cycle++) begin
       for (int read = 0; read <= 1; read++) begin
@@ -150,7 +150,7 @@ module sequencer_reset_tb;
       end
     end
 
-    // AZ stays open from 1.5 T of the first read to 4.5 T of the last, and EQ is low from 2.0 T
+    // AZ stays open from 1.5 T of the first read to 5.0 T of the last, and EQ is low from 2.0 T
     // to 4.0 T of each. The follower is a write back to back, a read after one idle cycle, or
     // nothing.
     begin_section("reset in every half cycle of a run of reads and what follows it");

@@ -263,7 +263,7 @@ module sequencer_tb;
     operation(1, 0);
     idle(2);
 
-    // AZ closes at 4.5 T of a read unless another read starts at 4.0 T
+    // AZ closes at 5.0 T of a read unless another read starts at 4.0 T
     begin_section("each kind of operation after a read");
     for (int gap = 0; gap <= 2; gap++) begin
       for (int read = 0; read <= 1; read++) begin

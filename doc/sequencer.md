@@ -11,7 +11,7 @@ The sequencer in `rtl/sequencer.sv` makes the phases of the sense path from the 
 | READ, WRITE | input | | | operation request, both high is no operation |
 | DIN | input | | | write data |
 | PRE_N | output | low | low | bitline precharge, active low |
-| ISOLATE | output | low after a read, high after a write | high | opens the isolation switches |
+| ISOLATE | output | high | high | opens the isolation switches and turns on the plate keepers |
 | AZ | output | high | high | offset store |
 | PA_EN | output | high | high | preamplifier tail, tied high |
 | EQ | output | high | high | preamplifier output equalizer |
@@ -20,11 +20,11 @@ The sequencer in `rtl/sequencer.sv` makes the phases of the sense path from the 
 | WE | output | low | low | write enable |
 | WDATA | output | DIN of the last write | low | write data held for the write driver |
 
-The preamplifier runs at every time, reset included, and AZ is open only while reads hold their offset, so the auto-zero loop holds the gates at V_az through writes, idle gaps of any length and reset, and a read may start at the first edge that reset allows. ISOLATE stays low after a read until the next operation, and high after a write until the next read.
+The preamplifier runs at every time, reset included, and AZ is open only while reads hold their offset, so the auto-zero loop holds the gates at V_az through writes, idle gaps of any length and reset, and a read may start at the first edge that reset allows. ISOLATE is low only from 0.5 T to 4.0 T of a read, so the plate keepers pull both storage capacitors back to VDD while the precharge restores the bitlines, whatever the read before has done to them (`doc/notes/full-swing-recovery.md`).
 
-AZ opens at 1.5 T of a read and stays open through a run of back-to-back reads, each started at 4.0 T of the one before, so the auto-zero loop keeps settling between them. It closes at 4.5 T of the last read of the run, which is 0.5 T into the idle cycle or the write that follows. A read after an idle cycle or a write therefore starts with AZ closed and opens it at its own 1.5 T.
+AZ opens at 1.5 T of a read and stays open through a run of back-to-back reads, each started at 4.0 T of the one before, so the offset stored by the first read of the run serves them all. It closes at 5.0 T of the last read of the run, which is 1.0 T into the idle cycle or the write that follows. A read after an idle cycle or a write therefore starts with AZ closed and opens it at its own 1.5 T.
 
-EQ is low from 2.0 T to 4.0 T of every read, while the preamplifier amplifies and the latch decides, and high at every other time. The sense amplifier guards its equalizer with the inverse of AZ, so the preamplifier's outputs are shorted only where EQ is high and AZ is open. That is from 1.5 T to 2.0 T of a read that opens AZ, from 0 to 2.0 T of a read that follows another back to back, and from 4.0 T to 4.5 T of the last read of a run. The outputs of the last read are therefore shorted before AZ closes and before the next read amplifies.
+EQ is low from 2.0 T to 4.0 T of every read, while the preamplifier amplifies and the latch decides, and high at every other time. The sense amplifier guards its equalizer with the inverse of AZ, so the preamplifier's outputs are shorted only where EQ is high and AZ is open. That is from 1.5 T to 2.0 T of a read that opens AZ, from 0 to 2.0 T of a read that follows another back to back, and from 4.0 T to 5.0 T of the last read of a run. The outputs of the last read are therefore shorted for a whole cycle before AZ closes, and before the next read amplifies.
 
 ## Timing
 
@@ -34,8 +34,8 @@ Times are from the rising edge that starts the operation.
 |---|---|---|
 | PRE_N | high 1.0 T to 4.0 T | high 1.0 T to 4.0 T |
 | PA_EN | high | high |
-| AZ | low from 1.5 T, high at 4.5 T unless a read starts at 4.0 T | high |
-| ISOLATE | low at 0.5 T | high at 0 |
+| AZ | low from 1.5 T, high at 5.0 T unless a read starts at 4.0 T | high |
+| ISOLATE | low 0.5 T to 4.0 T | high |
 | WL_EN | high 2.0 T to 2.5 T | high 2.0 T to 2.5 T |
 | SAE | high 3.0 T to 4.5 T | low |
 | EQ | low 2.0 T to 4.0 T | high |
@@ -45,16 +45,18 @@ Times are from the rising edge that starts the operation.
 
 A one-hot phase register of three flops, a lock flop and a read flag hold the state. A start sets phase[0], which shifts on through phase[1] and phase[2]. The lock flop is high in phases 0 to 2, so a request is taken in the last cycle of an operation or when idle, and the read flag holds the type of the last operation. Every request decode starts from the lock flop and the ports, because a decode that first formed a ready signal from the state did not fit in a cycle at ss_n40C_1v60 (`doc/notes/flow-setup-slack.md`).
 
-Every output flop is a rising-edge flop whose D is decoded from the state and the request, so each output changes at its edge with only a clock-to-Q delay. PA_EN is a tie cell through its output buffer. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. For the same reason the flop ahead of each copy drives the copy and at most one output gate, and it is a flop of its own even where it repeats a state flop. `isolate_off_rise` drives its copy alone, and the ISOLATE gate takes `reading`, which has the same waveform, because the isolation path missed setup at ss_n40C_1v60 with the gate on it (`doc/notes/flow-half-cycle-slack.md`). A read that starts in cycle 3 of a read keeps `offset_held_rise` high, so AZ does not close between back-to-back reads. Its decode tells such a start from `reading`, `precharge_off` with the lock flop low, and `start_read`. `equalize_off` decodes cycles 2 and 3 from `reading`, phase[1] and phase[2] rather than from the wordline and sense flops, which are ahead of half-cycle copies. The synthesis script marks every flop keep, so yosys does not merge such a flop into the state. No gate has two inputs that change at the same edge, so no output can glitch in operation.
+Every output flop is a rising-edge flop whose D is decoded from the state and the request, so each output changes at its edge with only a clock-to-Q delay. PA_EN is a tie cell through its output buffer. An output that changes at a falling edge is formed by one gate from a rising-edge flop and a falling-edge copy of a rising-edge flop. Each copy takes its D straight from its rising-edge flop, because a gate on that half-cycle path would leave no setup slack at ss_n40C_1v60. For the same reason the flop ahead of each copy drives the copy and at most one output gate, and it is a flop of its own even where it repeats a state flop. `isolate_start_rise` drives its copy alone, because the isolation path missed setup at ss_n40C_1v60 with a gate on it (`doc/notes/flow-half-cycle-slack.md`). `offset_held_rise` is high from cycle 1 of a read to the cycle after the last read of a run, which its decode finds from `reading` and `precharge_off`, so AZ does not close between back-to-back reads. AZ is low where both it and its copy are high. `equalize_off` decodes cycles 2 and 3 from `reading`, phase[1] and phase[2] rather than from the wordline and sense flops, which are ahead of half-cycle copies. The synthesis script marks every flop keep, so yosys does not merge such a flop into the state. No gate has two inputs that change at the same edge, so no output can glitch in operation.
 
 | Flop | High |
 |---|---|
 | `reset_meta_n`, `reset_n` | from the first and the second rising edge after RST_N is released |
 | `phase[0]`, `phase[1]`, `phase[2]` | in cycle 0, 1 or 2 of an operation |
 | `locked` | in cycles 0 to 2 |
-| `reading`, `isolate_off_rise` | from the start of a read to the start of the next write |
+| `reading` | from the start of a read to the start of the next write |
+| `isolate_start_rise` | in cycle 0 of a read |
+| `isolate_read_rise` | in cycles 1 to 3 of a read |
 | `precharge_off` | in cycles 1 to 3 |
-| `offset_held_rise` | in cycles 1 to 3 of a read, and in cycle 0 of a read that starts in cycle 3 of a read |
+| `offset_held_rise` | from cycle 1 of a read to the cycle after the last read of a run |
 | `wordline_lead_rise` | in cycle 1 |
 | `wordline_rise` | in cycle 2 |
 | `sense_rise` | in cycle 3 of a read |
@@ -67,15 +69,15 @@ Every output flop is a rising-edge flop whose D is decoded from the state and th
 |---|---|---|
 | PRE_N | one, holding the level | none |
 | PA_EN | none, a tie cell | none |
-| ISOLATE | `reading` and `isolate_off_rise`, both holding the inverted level | NAND of `reading` and the copy of `isolate_off_rise` |
-| AZ | one, holding the inverted level | inverter of its copy |
+| ISOLATE | `isolate_start_rise` and `isolate_read_rise`, both holding the inverted level | NOR of `isolate_read_rise` and the copy of `isolate_start_rise` |
+| AZ | one, holding the inverted level | NAND of the flop and its copy |
 | EQ | `equalize_off`, holding the inverted level | inverter |
 | SAE, WE | one, holding the level | OR of the flop and its copy |
 | WL_EN | a lead flop high from 1.0 T to 2.0 T, and a wordline flop high from 2.0 T to 3.0 T | AND of the wordline flop and the lead flop's copy |
 
 Every flop resets to 0, so ISOLATE, AZ and EQ, which are high under reset, are held inverted. A flop with an asynchronous set would be mapped with inverters around a resetting flop, and the inverter would land on the half-cycle path.
 
-Reset clears the flops in no fixed order. The kit's two flops clear equally fast, so the order follows each flop's load and the wiring of the reset net. Every gate therefore moves its output only towards its reset level as its inputs clear, so a NAND or an inverter can only rise and an OR or an AND can only fall. The wordline flop AND NOT its own copy would break this rule, because it pulses when RST_N clears the copy first between 2.5 T and 3.0 T (`doc/notes/wl-en-reset-pulse.md`).
+Reset clears the flops in no fixed order. The kit's two flops clear equally fast, so the order follows each flop's load and the wiring of the reset net. Every gate therefore moves its output only towards its reset level as its inputs clear, so a NAND, a NOR or an inverter can only rise and an OR or an AND can only fall. The wordline flop AND NOT its own copy would break this rule, because it pulses when RST_N clears the copy first between 2.5 T and 3.0 T (`doc/notes/wl-en-reset-pulse.md`).
 
 ## Building the SPICE netlist
 
@@ -155,4 +157,4 @@ The gate netlist from before PA_EN was held high in idle was simulated in ngspic
 | PA_EN, SAE, WE falling at a half cycle | 445 | 796 |
 | WDATA | 305 to 345 | 503 to 595 |
 
-WL_EN is high for 1.32 ns at tt and 1.41 ns at ss_cold. Against the netlist with a busy flag and a two-bit counter, PA_EN rose 44 ps sooner at tt and 74 ps sooner at ss_cold, because its flop no longer drove the request decode, and every other edge moved by 19 ps or less. This simulation has not been repeated on the current netlist. There PA_EN is tied high. AZ falls at 1.5 T and rises at 4.5 T through `offset_held_fall`, an inverter and its buffer, and EQ moves at whole-cycle edges through `equalize_off`, an inverter and its buffer. ISOLATE rises at the start of a write from `reading`, a flop that also drives the request decode. None of these edges has been measured. In CI the sequencer acts in every whole-path bench and in the `logic` bench, and the `flow` bench places and routes it (`doc/flow.md`).
+WL_EN is high for 1.32 ns at tt and 1.41 ns at ss_cold. Against the netlist with a busy flag and a two-bit counter, PA_EN rose 44 ps sooner at tt and 74 ps sooner at ss_cold, because its flop no longer drove the request decode, and every other edge moved by 19 ps or less. This simulation has not been repeated on the current netlist. There PA_EN is tied high. AZ falls at 1.5 T through `offset_held_fall` and rises at 5.0 T through `offset_held_rise`, each through a NAND and its buffer, and EQ moves at whole-cycle edges through `equalize_off`, an inverter and its buffer. ISOLATE falls at 0.5 T through `isolate_start_fall` and rises at 4.0 T through `isolate_read_rise`, each through a NOR and its buffer. None of these edges has been measured on their own; the whole-path benches run them at every corner. In CI the sequencer acts in every whole-path bench and in the `logic` bench, and the `flow` bench places and routes it (`doc/flow.md`).

@@ -14,8 +14,9 @@ the next auto-zero restores the node.
 
 ## Fix
 
-None in the circuit for now, because the decision is already made and the next auto-zero clears
-the disturbance. The `function` bench now reports the gate's excursion over writes only, where
-the isolation switches must keep it within the rails, and the reads that the specification
-judges use the searched wordline width. A full-window read remains a case to watch once the row
-driver of the macro is designed.
+A diode-connected PMOS on each plate now stops the plate about a PMOS threshold below VDD, so a
+full-window read no longer takes the gate below ground, and the PMOS halves of the auto-zero
+switches have the standard threshold (doc/notes/full-swing-recovery.md). Back to back, where AZ
+stays open, the charge that the switches passed while the gate was low had moved the next read's
+threshold, so the next auto-zero did not clear it. The `function` bench reports the gate's
+excursion over writes only, where the isolation switches must keep it within the rails.

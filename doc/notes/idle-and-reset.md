@@ -63,7 +63,8 @@ The offset bench now drives each control through a buf_4, as the sequencer does.
 - PA_EN is high at every time, reset included, so the auto-zero loop runs through idle gaps of
   any length, writes and reset.
 - AZ is closed in idle and in writes. It opens at 1.5 T of a read and stays open through a run of
-  back-to-back reads, closing at 4.5 T of the last read of the run.
+  back-to-back reads, closing at the end of the last read of the run (5.0 T since
+  doc/notes/full-swing-recovery.md, 4.5 T in the runs of this note).
 - An output equalizer, two series stacks of lvt NMOS (EQ and the inverse of AZ) between the
   preamplifier's outputs, shorts them whenever AZ is open and no read is amplifying. EQ is low from
   2.0 T to 4.0 T of a read. The AZ guard keeps the stacks off while the loop is closed, whatever the
@@ -108,8 +109,9 @@ the read under test carries about 60 mV of bitline signal and reads 1.
 Every mean lies within 0.5 mV of the others, so within the 2 mV design target of the back-to-back
 means. A read followed by one idle cycle is the worst by the mean's size plus three sigma, because
 AZ then closes at 4.5 T after the run and opens again at 1.5 T of the next read, 2 T later, and
-the loop likely settles the disturbance of the last decision only partly in that time. The offset
-bench starts from that state.
+the loop likely settles the disturbance of the last decision only partly in that time. The
+start state of the offset bench is now a full-swing read of either value followed by one idle
+cycle (doc/notes/full-swing-recovery.md).
 
 ## Idle current and energy
 
