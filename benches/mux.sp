@@ -49,8 +49,8 @@ xprecharge1 bl1 blb1 pre_n vdd precharge
 
 * mux and the sense amplifier with the write driver on the sense bitlines
 xdut bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n sbl sblb vdd 0 colmux
-csense sbl 0 56.4f    $ extracted sense amplifier and write driver in the read phase, 56.39 fF at tt, 55.9 to 56.7 fF over the corners (scripts/bitline_load.py)
-csenseb sblb 0 56.4f  $ same as csense
+csense sbl 0 55.8f    $ extracted sense amplifier and write driver in the read phase, 55.79 fF at tt, 55.4 to 56.1 fF over the corners (scripts/bitline_load.py)
+csenseb sblb 0 55.8f  $ same as csense
 
 .control
 save v(bl0) v(blb0) v(bl1) v(blb1) v(sbl) v(sblb)

@@ -50,8 +50,8 @@ xdummy bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 column
 * far less, so the writes and the bitline restore are judged slower than they are.
 xcolmux bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n sbl sblb vdd 0 colmux
 xwdriver sbl sblb we din vdd 0 wdriver
-csense sbl 0 56.4f    $ extracted sense amplifier and write driver seen from SBL in the read phase, 56.39 fF at tt (scripts/bitline_load.py)
-csenseb sblb 0 56.4f  $ same as csense
+csense sbl 0 55.8f    $ extracted sense amplifier and write driver seen from SBL in the read phase, 55.79 fF at tt (scripts/bitline_load.py)
+csenseb sblb 0 55.8f  $ same as csense
 
 * hold the read split through 100 Ohm from 1.1 T, and release it at the end of the wordline window
 vsplit_sbl split_sbl 0 pwl(0 {vdd} {6*op} {vdd} {6*op+edge} {vdd-swing})
@@ -68,8 +68,8 @@ xcolumn_reference bl0_reference blb0_reference 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 p
 xdummy_reference bl1_reference blb1_reference 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 column
 xcolmux_reference bl0_reference blb0_reference bl1_reference blb1_reference sel0 sel0_n sel1 sel1_n
 + sbl_reference sblb_reference vdd 0 colmux
-csense_reference sbl_reference 0 56.4f    $ as csense
-csenseb_reference sblb_reference 0 56.4f  $ as csense
+csense_reference sbl_reference 0 55.8f    $ as csense
+csenseb_reference sblb_reference 0 55.8f  $ as csense
 bhold_sbl_reference sbl_reference 0 i=v(connect)*(v(sbl_reference)-v(split_sbl))*0.01
 bhold_sblb_reference sblb_reference 0 i=v(connect)*(v(sblb_reference)-v(split_sblb))*0.01
 

@@ -19,7 +19,7 @@ from vppcap import FINGER_WIDTH, PLATE_LAYERS, SPINE_WIDTH, finger, vppcap
 # StrongARM pair, split, lies as A B | A B. Every coordinate follows from these sizes.
 SENSE_SIZES = {
     # role: (generator, width, length, fingers, placement)
-    "keeper": ("pfet_01v8", 2.0, 0.15, 1, "side"),                # xkeepp, xkeepn
+    "keeper": ("pfet_01v8", 1.5, 0.15, 1, "side"),                # xkeepp, xkeepn
     "clamp": ("pfet_01v8", 0.42, 0.15, 1, "side"),                # xclampp, xclampn
     "isolation": ("pfet_01v8", 1.0, 0.15, 1, "side"),             # xisop, xison
     "isolate_inverter_p": ("pfet_01v8", 0.84, 0.15, 2, "split"),  # xisolatep
@@ -31,14 +31,14 @@ SENSE_SIZES = {
     "dummy_n": ("nfet_01v8_lvt", 1.0, 0.15, 1, "side"),           # xdumpn, xdumnn
     "dummy_p": ("pfet_01v8", 0.5, 0.35, 1, "side"),               # xdumpp, xdumnp
     "pair": ("nfet_01v8_lvt", 1.8, 1.0, 1, "side"),               # xinp, xinn
-    "equalizer": ("nfet_01v8_lvt", 4.0, 0.15, 1, "side"),         # xequalizep, xequalizen
-    "guard": ("nfet_01v8_lvt", 4.0, 0.15, 1, "side"),             # xguardp, xguardn
+    "equalizer": ("nfet_01v8_lvt", 2.0, 0.15, 1, "side"),         # xequalizep, xequalizen
+    "guard": ("nfet_01v8_lvt", 2.0, 0.15, 1, "side"),             # xguardp, xguardn
     "load": ("pfet_01v8_lvt", 1.8, 1.5, 1, "side"),               # xloadp, xloadn
     "helper": ("pfet_01v8_lvt", 1.35, 1.5, 1, "side"),             # xhelpp, xhelpn
     "tail": ("nfet_01v8", 4.5, 0.15, 2, "split"),                 # xtail
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2, "split"),           # StrongARM xtail
-    "latch_pair": ("nfet_01v8_lvt", 4.0, 0.25, 2, "split"),        # StrongARM xinp, xinn, interdigitated
-    "latch_n": ("nfet_01v8", 1.0, 0.15, 1, "side"),               # xnp, xnn
+    "latch_pair": ("nfet_01v8_lvt", 5.0, 0.25, 2, "split"),        # StrongARM xinp, xinn, interdigitated
+    "latch_n": ("nfet_01v8", 2.0, 0.3, 1, "side"),                # xnp, xnn
     "latch_p": ("pfet_01v8", 1.0, 0.15, 1, "side"),               # xpp, xpn
     "reset": ("pfet_01v8", 0.84, 0.15, 1, "side"),                # xresetop, xreseton, xresetdp, xresetdn
     "nand_n": ("nfet_01v8", 0.84, 0.15, 1, "side"),               # set-reset latch

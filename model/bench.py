@@ -133,14 +133,15 @@ def sample(tag):
 
 def gain_deck():
     """The kit's mismatch coefficients, and the bitline, gate and output differences at SAE
-    without and with a 2.5 uA cell current (about 40 mV), for alpha and the gate-to-output gain."""
+    without and with a 0.16 uA cell current (about 2.6 mV, small enough for the gain to stay
+    linear), for alpha and the gate-to-output gain."""
     control = [f"save v(bl) v(blb) v({INSTANCE}.inp) v({INSTANCE}.inn) v({INSTANCE}.outp) v({INSTANCE}.outn)",
                *time_lines()]
     for name in MODELS:
         control += [f"let value = @vcoefficient_{name}[dc]", f"echo \"coefficient {name} $&value\""]
     # sample without and with the cell current
     control += sample("nominal")
-    control += ["alterparam current = 2.5e-6", "reset", *sample("step")]
+    control += ["alterparam current = 0.16e-6", "reset", *sample("step")]
     circuit = fixture(OFFSET_DECK) + "\n* kit mismatch coefficients (V um)\n" + coefficient_sources()
     return deck("Model runs: gains at SAE", circuit, control)
 

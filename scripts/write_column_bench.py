@@ -13,7 +13,7 @@ MINIMUM_SPLIT = 0.06          # V at the end of the wordline window
 # The write source stands for the write driver's stack and the selected mux gate, 7.6 kOhm at
 # mid-rail at fs_hot, the weakest corner. A resistor of that value at every corner writes slower
 # than the real path at every other corner.
-LINE_LOAD = "68.2f"
+LINE_LOAD = "67.7f"
 WRITE_RESISTANCE = "7.6k"
 
 
@@ -118,7 +118,7 @@ def deck():
         "",
         "* column, with the mux and the sense input of the read phase on each line",
         "xdut bl blb " + " ".join(f"wl{row}" for row in range(ROWS)) + " pre_n vdd 0 column",
-        f"cload_bl bl 0 {LINE_LOAD}    $ extracted mux, sense amplifier and write driver seen from the column, 68.21 fF at tt (scripts/bitline_load.py)",
+        f"cload_bl bl 0 {LINE_LOAD}    $ extracted mux, sense amplifier and write driver seen from the column, 67.67 fF at tt (scripts/bitline_load.py)",
         f"cload_blb blb 0 {LINE_LOAD}  $ same as cload_bl",
         "",
         "* cells start at 0",

@@ -16,8 +16,8 @@ xison CAPN ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * plate keepers
 * ISOLATE rises at 4.0 T of every read, so each keeper pulls its plate back to VDD after a
 * full-swing read before AZ closes or the next read starts (doc/notes/full-swing-recovery.md).
-xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ brings a plate 0.6 V down to within 1 mV of VDD in 0.4 T at ss_cold; 4 um gave the same offsets
-xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as xkeepp
+xkeepp CAPP isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ back to back at fs_hot 0.84 um left the thresholds after a 1 and after a 0 3.1 mV apart, 1.5 um 1.8 mV; 2 um cost 6 fJ a read more
+xkeepn CAPN isolate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ same as xkeepp
 
 * plate clamps
 * Stop a plate about a PMOS threshold below VDD, so that a full-swing read cannot pull its gate
@@ -43,10 +43,10 @@ xhelpn OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1.5 ad=0.3915 as=0
 * decision nor the preamplifier's own offset at its outputs reaches the next one. The az_n device
 * in each stack keeps the outputs apart while AZ is closed, whatever the order of the two edges
 * (doc/notes/idle-and-reset.md).
-xequalizep OUTP EQ equalize_p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=5.2   $ lvt; 4 um clears the outputs of a full-swing read by 5.0 T at fs_hot, and gave 4.49 mV offset sigma there against 4.95 mV with 2 um (doc/notes/full-swing-recovery.md)
-xguardp equalize_p az_n OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.6 as=1.16 pd=5.2 ps=8.58    $ same as xequalizep
-xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=5.2   $ mirror image of xequalizep
-xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.6 as=1.16 pd=5.2 ps=8.58    $ same as xequalizep
+xequalizep OUTP EQ equalize_p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.6   $ lvt; 2 um clears the outputs of a full-swing read by 5.0 T at fs_hot, where 1 um left 2.3 mV of offset; 4 um loads the outputs, and the model's sigma at fs_hot rose from 5.27 to 5.80 mV
+xguardp equalize_p az_n OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.3 as=0.58 pd=2.6 ps=4.58    $ same as xequalizep
+xequalizen OUTN EQ equalize_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.6   $ mirror image of xequalizep
+xguardn equalize_n az_n OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.3 as=0.58 pd=2.6 ps=4.58    $ same as xequalizep
 
 * switched tail
 xtail tail PA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=6.58 ps=6.58   $ triode switch, VDS 13.7 mV at ff_hot
