@@ -38,7 +38,7 @@ SENSE_SIZES = {
     "tail": ("nfet_01v8", 4.5, 0.15, 2, "split"),                 # xtail
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2, "split"),           # StrongARM xtail
     "latch_pair": ("nfet_01v8_lvt", 5.0, 0.25, 2, "split"),        # StrongARM xinp, xinn, interdigitated
-    "latch_n": ("nfet_01v8", 2.0, 0.3, 1, "side"),                # xnp, xnn
+    "latch_n": ("nfet_01v8", 2.0, 0.15, 1, "side"),               # xnp, xnn
     "latch_p": ("pfet_01v8", 1.0, 0.15, 1, "side"),               # xpp, xpn
     "reset": ("pfet_01v8", 0.84, 0.15, 1, "side"),                # xresetop, xreseton, xresetdp, xresetdn
     "nand_n": ("nfet_01v8", 0.84, 0.15, 1, "side"),               # set-reset latch
