@@ -25,9 +25,8 @@ read or write takes four cycles.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of aa1f014, which took 2530 s in all, over
-the 30 minutes that CI aims at (`doc/notes/ci-time.md`). A run on 9e54e21 gave the same figures
-in 2332 s. Every configuration ended in SIGNOFF
+The figures below come from `.ci/run` on a clean clone of ec462d5, which took 3126 s in all, over
+the 30 minutes that CI aims at (`doc/notes/ci-time.md`). Every configuration ended in SIGNOFF
 PASS, with the stretch row offset_stretch printed as a missed note. Both misses are listed in
 `signoff/pending`. Every analog block is simulated from its extracted layout,
 with wiring capacitance: the column with its bitcells and precharge, the column mux, the write
@@ -35,7 +34,8 @@ driver and the sense amplifier. Only the sequencer's gates and the benches' own 
 simulated from their SPICE netlists. The tool's table marks each whole-path row "met on the
 schematic", because the configuration is of kind models, although its netlists hold the
 extracted cells. The worst corner is given unless the row is at typical only. The offset rows
-start from the worst legal state, a read followed by one idle cycle, and the read rows read each
+start from the worst legal state, a full-swing read of either value followed by one idle cycle
+(`doc/notes/full-swing-recovery.md`), and the read rows read each
 value after a reset, a read and a write, back to back, after one idle cycle and after a long idle
 (`doc/notes/idle-and-reset.md`).
 
@@ -43,22 +43,22 @@ value after a reset, a read and a write, back to back, after one idle cycle and 
 |---|---|---|---|---|
 | function_tt: every word written and read back, both values | 0 errors | 0 errors | tt | extraction |
 | function: four words written and read back, with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
-| offset: residual offset sigma, 50 samples | at most 5 mV | 4.22 mV | fs_hot (3.33 mV at tt) | extraction |
-| offset_stretch | at most 3 mV | 4.22 mV, missed | fs_hot | extraction |
-| noise: input-referred, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
+| offset: residual offset sigma, 50 samples | at most 5 mV | 4.55 mV | fs_hot (3.72 mV at tt) | extraction |
+| offset_stretch | at most 3 mV | 4.55 mV, missed | fs_hot | extraction |
+| noise: input-referred, estimate from .noise | at most 1.2 mV | 0.81 mV | ff_hot | extraction |
 | read: both polarities at 60 mV | 0 errors | 0 errors | all five corners | extraction |
 | read_40mv (stretch) | 0 errors | 0 errors | all five corners | extraction |
-| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
-| kickback: peak at the cell side | at most 10 mV | 1.92 mV | ff_hot | extraction |
-| energy per read | at most 1 pJ | 0.915 pJ | tt | extraction |
-| stability: auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
-| startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.012 mV | fs_hot | extraction |
-| model_offset: residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
-| model_agreement_pct: model against the 50-sample run | at most 25 % | 9.6 % | tt | model and extraction |
+| delay: SAE to DOUT at 60 mV | at most 2.0 ns | 0.86 ns | ss_cold | extraction |
+| kickback: peak at the cell side | at most 10 mV | 1.98 mV | fs_hot | extraction |
+| energy per read | at most 1 pJ | 0.978 pJ | tt | extraction |
+| stability: auto-zero loop phase margin | at least 60 deg | 100.2 deg | fs_hot | schematic devices with the extracted sense amplifier's capacitors, read at each run |
+| startup: V_az from gates at 0 V and at VDD | within 2 mV | -0.014 mV | fs_hot | extraction |
+| model_offset: residual offset sigma from the model | at most 5 mV | 3.49 mV | tt | model, from block runs on the extraction |
+| model_agreement_pct: model against the 50-sample run | at most 25 % | 6.0 % | tt | model and extraction |
 | logic: sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist in Icarus | Icarus |
 | flow_violations: routing and DRC of the sequencer | 0 | 0 | | stock OpenROAD flow |
 | flow_setup: worst setup slack, 5% derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.211 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
 The three planted faults of `signoff/bamvel.toml`, the one of `signoff/colmux.toml` and the one of
 `signoff/column.toml` were all caught in that run. The drawn cells have their own
@@ -69,7 +69,7 @@ configurations, each of which ended in SIGNOFF PASS with DRC, LVS, pex and the L
 | column_read: every cell written with each value and read back | 0 errors | 0 errors | all five corners | `signoff run signoff/column.toml` |
 | write_drive: both ends of the column written through the mux, and a read split left alone | 0 errors | 0 errors | all five corners | `signoff run signoff/wdriver.toml` |
 | mux_read: both polarities through the mux at 60 mV | 0 errors | 0 errors | all five corners | `signoff run signoff/colmux.toml` |
-| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.96 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
+| sense_delay: SAE to DOUT at a 60 mV split | at most 2.0 ns | 0.99 ns | ss_cold | `signoff run signoff/sense_amp.toml` |
 | storage_capacitance: smaller plate-to-plate Cs | at least 25 fF | 151 fF | extraction | `signoff run signoff/sense_amp.toml` |
 
 The drawn column carries 10.27 fF of cells and wire a bitline at tt, against 12.85 fF with the

@@ -78,40 +78,41 @@ Every figure names its source and run. "Extraction" means that every analog bloc
 from its extracted layout with wiring capacitance: the column with its sixteen bitcells and its
 precharge, the column mux, the write driver and the sense amplifier. Only the sequencer's gates
 and the testbenches' own kit cells are simulated from their SPICE netlists. The whole-path
-figures come from `signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of aa1f014 ran
+figures come from `signoff run signoff/bamvel.toml` as `.ci/run` on a clean clone of ec462d5 ran
 it, which ended in SIGNOFF PASS, and the figures of the drawn cells from the runs of their own
 configurations in the same CI run. The corner named is the worst. The offset rows start every
-search step from the worst of the start states that doc/notes/idle-and-reset.md compares, a read
-followed by one idle cycle, and the read rows read each value after a reset, a read and a write,
+search step from the worst start state that use allows: a full-swing read of either value, its
+wordline on for the whole WL_EN window, followed by one idle cycle
+(doc/notes/full-swing-recovery.md). The read rows read each value after a reset, a read and a write,
 back to back, after one idle cycle and after a long idle.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset sigma, 50 samples | at most 5 mV | 4.22 mV | fs_hot | extraction |
-| residual offset sigma at typical | at most 5 mV | 3.33 mV | tt | extraction |
-| residual offset sigma, stretch | at most 3 mV | 4.22 mV, missed | fs_hot | extraction |
-| input-referred noise, estimate from .noise | at most 1.2 mV | 0.84 mV | ff_hot | extraction |
+| residual offset sigma, 50 samples | at most 5 mV | 4.55 mV | fs_hot | extraction |
+| residual offset sigma at typical | at most 5 mV | 3.72 mV | tt | extraction |
+| residual offset sigma, stretch | at most 3 mV | 4.55 mV, missed | fs_hot | extraction |
+| input-referred noise, estimate from .noise | at most 1.2 mV | 0.81 mV | ff_hot | extraction |
 | reads at 60 mV, both polarities, every start state | 0 errors | 0 errors | all five corners | extraction |
 | reads at 40 mV, stretch | 0 errors | 0 errors | all five corners | extraction |
-| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.82 ns | ss_cold | extraction |
-| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.96 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
-| kickback at the cell side of the mux | at most 10 mV | 1.92 mV | ff_hot | extraction |
-| energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.915 pJ | tt | extraction |
-| energy per read with the whole 1.25 ns wordline window (1.37 V swing) | reported | 0.903 pJ | tt | extraction, `signoff sim signoff/bamvel.toml energy_window --corner tt` on aa1f014 |
-| auto-zero loop phase margin | at least 60 deg | 101.3 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
-| start-up: V_az from both rails | within 2 mV | -0.012 mV | fs_hot | extraction |
+| SAE to DOUT at 60 mV, whole path | at most 2.0 ns | 0.86 ns | ss_cold | extraction |
+| SAE to DOUT at a 60 mV split, sense amplifier alone | at most 2.0 ns | 0.99 ns | ss_cold | extraction, `signoff run signoff/sense_amp.toml` |
+| kickback at the cell side of the mux | at most 10 mV | 1.98 mV | fs_hot | extraction |
+| energy per read at 60 mV, sequencer excluded | at most 1 pJ | 0.978 pJ | tt | extraction |
+| energy per read with the whole 1.25 ns wordline window (1.28 V swing) | reported | 0.985 pJ | tt | extraction, `signoff sim signoff/bamvel.toml energy_window --corner tt` on ec462d5 |
+| auto-zero loop phase margin | at least 60 deg | 100.2 deg | fs_hot | schematic devices with every capacitor of the extracted sense amplifier |
+| start-up: V_az from both rails | within 2 mV | -0.014 mV | fs_hot | extraction |
 | storage capacitance, smaller of the two | at least 25 fF | 151 fF | | extraction, `signoff run signoff/sense_amp.toml` |
 | write and read of every word | 0 errors | 0 errors | tt | extraction |
 | write and read of a pattern with idle gaps and a reset | 0 errors | 0 errors | all five corners | extraction |
 | reads through the mux alone | 0 errors | 0 errors | all five corners | extraction, `signoff run signoff/colmux.toml` |
-| every cell of the column written with each value and read back, at least 60 mV in the wordline window | 0 errors | 0 errors (smallest split 514 mV, fs_hot) | all five corners | extraction, `signoff run signoff/column.toml` |
+| every cell of the column written with each value and read back, at least 60 mV in the wordline window | 0 errors | 0 errors (smallest split 504 mV, fs_hot) | all five corners | extraction, `signoff run signoff/column.toml` |
 | writes through the mux into both ends of the column, and a read split left alone while WE is low | 0 errors | 0 errors (largest shift 0.10 mV, ff_hot) | all five corners | extraction, `signoff run signoff/wdriver.toml` |
-| residual offset sigma from the model | at most 5 mV | 3.01 mV | tt | model, from block runs on the extraction |
-| model against the 50-sample run | within 25 % | 9.6 % | tt | model and extraction |
+| residual offset sigma from the model | at most 5 mV | 3.49 mV | tt | model, from block runs on the extraction |
+| model against the 50-sample run | within 25 % | 6.0 % | tt | model and extraction |
 | sequencer bench and reset test | 0 failures | 0 failures | RTL and gate netlist | Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
 | sequencer setup slack, 5 % derate | at least 0 ns | 0.037 ns | ss_n40C_1v60 | stock OpenROAD flow |
-| sequencer hold slack, 5 % derate | at least 0 ns | 0.207 ns | ff_n40C_1v95 | stock OpenROAD flow |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.211 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
 The bitline capacitances come from the extracted column and are reported, not judged.
 `scripts/bitline_load.py` probes the extracted netlists at 1 MHz, and the block benches take
@@ -122,7 +123,7 @@ their line loads from it.
 | wiring on one bitline (extraction, `column.spice`) | 6.95 fF | | 8.4 fF |
 | cells and wire of one line, precharge excluded | 10.27 fF | 9.98 to 10.78 fF | 12.85 fF |
 | column and mux seen from SBL, precharge excluded | 22.20 fF | 21.60 to 22.74 fF | 21.74 fF |
-| sense amplifier and write driver seen from SBL in a read | 54.13 fF | 53.34 to 54.31 fF | 41.42 fF |
+| sense amplifier and write driver seen from SBL in a read | 55.79 fF | 55.41 to 56.11 fF | 41.42 fF |
 | one wordline across the column | 1.92 fF | | 0.5 fF |
 
 The path draws its idle current from VDD whenever it is not reading or writing, in reset too. The
@@ -130,13 +131,13 @@ The path draws its idle current from VDD whenever it is not reading or writing, 
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Idle current (uA) | 41.7 | 14.8 | 76.1 | 15.8 | 37.6 |
+| Idle current (uA) | 41.7 | 14.8 | 76.0 | 15.8 | 37.7 |
 
 The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
 (1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
-The read figures use a searched wordline pulse of 68 to 134 ps at 60 mV and 57 to 107 ps at 40 mV
+The read figures use a searched wordline pulse of 68 to 136 ps at 60 mV and 57 to 108 ps at 40 mV
 that gives the named swing within 1 mV (`doc/notes/swing-search.md`). The write-and-read rows use
 the sequencer's own wordline window.
 
@@ -157,14 +158,14 @@ noise alone.
 
 | Corner | Offset sigma, model (mV) | Noise (mV) | Swing for one error in 10^9 reads (mV) |
 |---|---|---|---|
-| tt | 3.01 | 0.69 | 18.8 |
-| ss_cold | 3.21 | 0.59 | 20.0 |
-| ff_hot | 3.45 | 0.84 | 21.9 |
-| sf_cold | 3.18 | 0.60 | 19.5 |
-| fs_hot | 3.83 | 0.81 | 23.5 |
+| tt | 3.49 | 0.67 | 21.7 |
+| ss_cold | 4.02 | 0.57 | 24.6 |
+| ff_hot | 3.57 | 0.81 | 22.6 |
+| sf_cold | 4.04 | 0.57 | 24.6 |
+| fs_hot | 4.25 | 0.78 | 25.9 |
 
-The table and the plot come from `make error-rate` on aa1f014, whose model runs start from the
-offset bench's worst start state. The model reads 3.83 mV at fs_hot against the 4.22 mV of the
+The table and the plot come from `make error-rate` on ec462d5, whose model runs start from the
+offset bench's worst start state. The model reads 4.25 mV at fs_hot against the 4.55 mV of the
 50-sample run, which also holds the mismatch of the mux, the precharge and the set-reset latch
 that the model leaves out (doc/notes/model.md). The 60 mV swing of the read row leaves a wide margin by this
 measure, and the 40 mV stretch row read every read right at every corner in the CI run.

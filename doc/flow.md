@@ -97,25 +97,26 @@ run, on the sequencer with a busy flag and a two-bit counter, which missed setup
 
 ## Results
 
-The figures come from
+The figures come from the `flow` row of `signoff run signoff/bamvel.toml` in `.ci/run` on a clean
+clone of ec462d5, on the RTL with PA_EN tied high and the ISOLATE and AZ timing of
+doc/notes/full-swing-recovery.md. To run the flow alone:
 
     signoff sim signoff/bamvel.toml flow --corner tt -j 1
-
-on the RTL with PA_EN tied high. The flow took under a minute on two threads.
 
 | Row | Limit | Result |
 |---|---|---|
 | flow_violations | at most 0 | 0 |
-| flow_setup | at least 0 ns | 0.0367 ns at the slow corner |
-| flow_hold | at least 0 ns | 0.2068 ns at the fast corner |
+| flow_setup | at least 0 ns | 0.0370 ns at the slow corner |
+| flow_hold | at least 0 ns | 0.2107 ns at the fast corner |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow, ss_n40C_1v60 | 0.0367 | 0.5995 |
-| fast, ff_n40C_1v95 | 0.9367 | 0.2068 |
+| slow, ss_n40C_1v60 | 0.0370 | 0.6656 |
+| fast, ff_n40C_1v95 | 0.9358 | 0.2107 |
 
-The rest of this section describes the run before PA_EN was tied high, when it still came from a
-flop (setup 0.0265 ns, hold 0.2076 ns). Its endpoints were not reported again for the run above.
+The rest of this section describes an earlier RTL, before PA_EN was tied high, when it still came
+from a flop (setup 0.0265 ns, hold 0.2076 ns), and before the ISOLATE and AZ timing of
+doc/notes/full-swing-recovery.md, so some of its flop names are gone. Its endpoints were not reported again for the run above.
 
 The routed block is 51.7 um square with 96 cells apart from fill, 42 % of the core. The detailed
 router cleared the seven violations of its first pass in two more iterations, and the KLayout DRC,

@@ -35,22 +35,22 @@ Every port is a met1 or met2 shape of the top cell with a pin shape and a text l
 |---|---|---|
 | each bitline | 10.3 fF beside one precharge instance per pair | cells and wire of the extracted column, `scripts/bitline_load.py` |
 | split source | PWL through 5 kOhm on every line, 100 ps edges | leaves each line within 1 mV of its split at the decision |
-| SBL, SBLB | 54.1 fF each | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
+| SBL, SBLB | 55.8 fF each | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
 | PRE_N, SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 from 50 ps PWL edges | |
 
 The bench runs four cases of 3 ns in one transient. Each case precharges all four lines for 1 ns, splits them 0.25 ns later, and is judged 1.25 ns after the split. With SEL0 high, pair 0 is split positive and then negative. With SEL1 high, pair 1 is split the same way. The other pair always holds the opposite split, so a mux that passes the wrong pair, or both, gives the wrong sign or a small split. A case is an error when SBL - SBLB has the wrong sign or is less than half the swing (30 mV at 60 mV, six times the 5 mV offset sigma of the sense path), and a failed measure counts as an error too. The bench prints `errors` and, when every case was measured, `smallest_split_mv`. `tests/test_mux_bench.py` runs the bench's own control block on known waveforms.
 
 `signoff run signoff/colmux.toml -j 1` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, extraction, `mux_read` met at every corner on the extracted netlist, and the planted layout fault caught. The fault, `tests/faults/crossed_select_lines.patch`, wires the NMOS gates of the mirrored half to each other's select lines, and LVS reports the two devices wired differently.
 
-The table below is from `signoff run signoff/colmux.toml` as `.ci/run` ran it on a clean clone of aa1f014, with the 54.1 fF sense load of the drawn sense amplifier and write driver.
+The table below is from `signoff run signoff/colmux.toml` as `.ci/run` ran it on a clean clone of ec462d5, with the 55.8 fF sense load of the drawn sense amplifier and write driver.
 
 | Corner | errors | smallest sense split (mV) |
 |---|---|---|
-| tt | 0 | 54.74 |
-| ss_cold | 0 | 53.79 |
-| ff_hot | 0 | 55.14 |
-| sf_cold | 0 | 53.78 |
-| fs_hot | 0 | 54.47 |
+| tt | 0 | 54.44 |
+| ss_cold | 0 | 53.45 |
+| ff_hot | 0 | 54.85 |
+| sf_cold | 0 | 53.43 |
+| fs_hot | 0 | 54.15 |
 
 In `signoff/bamvel.toml` the mux has its layout and `parasitics = "c"`, so every bench of the whole path simulates the extracted mux. `signoff sim signoff/bamvel.toml read -j 2`, run before the sense amplifier was drawn, gave 0 errors for `read` and `read_40mv` at all five corners. The whole-path runs on both extracted cells are listed in doc/sense-amp-signoff.md.
 
@@ -79,7 +79,7 @@ A layout that holds the capacitor must follow these conventions:
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 
-`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.82 by 58.96 um (3350 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/sense_amp.py` draws it from three tables at the top of that script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
+`sense_amp` holds the preamplifier, both storage capacitors, the StrongARM latch and the set-reset latch of `spice/sense_amp.spice` in one cell of 56.82 by 59.96 um (3407 um2, the figure `sense_amp.area_um2` of `signoff run signoff/sense_amp.toml -j 2`). The class `SenseAmp` in `layout/sense_amp.py` draws it from three tables at the top of that script: `SENSE_SIZES` gives each device role its generator, width, length and fingers, `SENSE_FLOOR` gives the rows of devices and the channels of tracks between them, and `SENSE_LINKS` gives the vertical links between channels. Every device is a one-finger device from Magic's generator with its own guard ring, and every coordinate follows from the generated pads.
 
 The cell is mirror-symmetric about a vertical axis. The left half carries the p side (SBL, `capp`, `inp`, `outn`) and the right half is its mirror image with the p and n nets exchanged. The capacitors are the one exception, because both are placed in one orientation.
 
@@ -88,7 +88,7 @@ The parts lie bottom to top in this order:
 | Part | Contents, outer to axis in each half |
 |---|---|
 | bottom channel | ISOLATE and `isolate_n` |
-| isolation row | keeper, isolation switch and ISOLATE inverter PMOS; the inverter's NMOS on the axis |
+| isolation row | plate clamp, keeper, isolation switch and ISOLATE inverter PMOS; the inverter's NMOS on the axis |
 | bitline channel | SBL, SBLB and `isolate_n`; `capp` and `capn` run straight up to plate A |
 | capacitors | the two `vppcap` cells between three VSS shields, on a substrate tap ring |
 | plate channel | `outn` and `outp` between the two halves of each auto-zero switch; `inp` and `inn` run straight down to plate B |
@@ -106,7 +106,7 @@ Each device sends its gate to the channel on one side and both diffusion straps 
 
 ### Matching
 
-- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.8 by 1 um each. The StrongARM's pair is split into fingers of 2 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
+- The preamplifier's input pair lies as dummy, `xinp` | `xinn`, dummy across the axis, one finger of 1.8 by 1 um each. The StrongARM's pair is split into fingers of 2.5 um and lies as dummy, A, B | A, B, dummy, which interdigitates the pair and keeps the mirror image exact. The dummies have gate, source and drain on VSS, and LVS drops them.
 - The auto-zero switches and their charge-injection dummies, the loads, the helpers and every other side device are mirrored between the halves. The tails, the AZ inverter and the PMOS of the ISOLATE inverter are split into two fingers, one in each half.
 - The output equalizer is two series stacks, one in each half. The left stack lies at the outer end of the NMOS group of the load row as `xequalizep` (`outp`, EQ, `equalize_p`) and then `xguardp` (`equalize_p`, `az_n`, `outn`), and the right stack is its mirror image with `xequalizen` and `xguardn`. The inner node joins the two neighbouring straps on a short track of its own at the bottom of the latch input channel, which `equalize_p` and `equalize_n` share as the two halves of one line. Each output therefore meets an EQ device in one half and a guard in the other. No equalizer net reaches below the preamp channel, so the stacks stay clear of `inp` and `inn`.
 - Plate B of each capacitor faces the switch row, and each gate node is plate B's spine, the pair's gate stub and the switch straps' stubs straight onto it. The two routes are mirror images of the same length with the same neighbours.
@@ -129,7 +129,7 @@ Every port is a metal shape of the top cell with a pin shape and a text label.
 
 ### Extracted figures
 
-`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 579 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 587 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
 
 | Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
 |---|---|---|
@@ -154,32 +154,32 @@ Without the devices' own capacitance, the wiring alone would give an attenuation
 | AZ | -1.2 | 1.3 | 0.0 |
 | `az_n` | 0.8 | 0.1 | 0 |
 | PA_EN | 1.1 | 0.3 | -1.1 |
-| EQ | 0 | 0.3 | 0 |
-| SAE | 0 | -4.3 | -0.2 |
+| EQ | 0 | -0.1 | 0 |
+| SAE | 0 | -4.3 | -0.3 |
 | ISOLATE, `isolate_n` | 0 | 0 | 0 |
 
-A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 5.96 fF each and its outputs 14.01 and 13.92 fF. The preamplifier outputs carry 20.88 fF each, and `outp` carries 3.2 aF less than `outn`. Each net is compared with its mirror image:
+A 0.1 fF imbalance from SAE would move a gate node by about 4 mV. The gate nodes' largest imbalance is 1.2 aF, from AZ. The StrongARM's drains carry 6.54 fF each and its outputs 14.35 and 14.25 fF. The preamplifier outputs carry 21.42 fF each, and `outp` carries 2.7 aF less than `outn`. Each net is compared with its mirror image:
 
 | Coupling of `outp` to | (aF) | Coupling of `outn` to | (aF) | `outp` less `outn` (aF) |
 |---|---|---|---|---|
-| VSS | 5499.6 | VSS | 5500.7 | -1.0 |
-| SAE | 3376.9 | SAE | 3381.2 | -4.3 |
-| `outn` | 3348.8 | `outp` | 3348.8 | 0 |
-| VDD | 2813.3 | VDD | 2813.0 | 0.3 |
-| `az_n` | 1823.9 | `az_n` | 1823.8 | 0.1 |
+| VSS | 5751.2 | VSS | 5751.3 | -0.1 |
+| SAE | 3378.5 | SAE | 3382.8 | -4.3 |
+| `outn` | 3351.2 | `outp` | 3351.2 | 0 |
+| VDD | 2802.8 | VDD | 2802.4 | 0.3 |
+| `az_n` | 1837.9 | `az_n` | 1837.8 | 0.1 |
 | `inn` | 1079.5 | `inp` | 1079.5 | 0 |
-| AZ | 864.9 | AZ | 863.7 | 1.3 |
-| PA_EN | 455.3 | PA_EN | 455.0 | 0.3 |
-| EQ | 331.2 | EQ | 330.9 | 0.3 |
-| `equalize_n`, at its guard | 361.8 | `equalize_p`, at its guard | 361.5 | 0.2 |
-| `equalize_p`, at its EQ device | 356.4 | `equalize_n`, at its EQ device | 356.2 | 0.2 |
+| AZ | 855.3 | AZ | 854.0 | 1.3 |
+| PA_EN | 455.9 | PA_EN | 455.5 | 0.3 |
+| EQ | 346.5 | EQ | 346.6 | -0.1 |
+| `equalize_n`, at its guard | 479.8 | `equalize_p`, at its guard | 479.6 | 0.2 |
+| `equalize_p`, at its EQ device | 473.3 | `equalize_n`, at its EQ device | 473.1 | 0.2 |
 | `tail` | 182.9 | `tail` | 182.9 | 0.0 |
-| `latchp` | 114.2 | `latchn` | 114.6 | -0.4 |
-| StrongARM tail | 101.3 | StrongARM tail | 101.5 | -0.1 |
-| `drainp` | 90.2 | `drainn` | 90.0 | 0.2 |
-| `latchn` | 73.3 | `latchp` | 73.5 | -0.2 |
+| `latchp` | 116.2 | `latchn` | 116.6 | -0.4 |
+| StrongARM tail | 122.2 | StrongARM tail | 122.5 | -0.2 |
+| `drainp` | 110.7 | `drainn` | 110.5 | 0.1 |
+| `latchn` | 74.5 | `latchp` | 74.7 | -0.2 |
 | `inp` | 3.6 | `inn` | 3.6 | 0 |
-| total | 20877.4 | | 20880.6 | -3.2 |
+| total | 21422.0 | | 21424.7 | -2.7 |
 
 ### Sign-off of the sense amplifier
 
@@ -255,14 +255,14 @@ A wordline carries 1.92 fF (1.94 fF for WL0 and 1.91 fF for WL15), of which 0.60
 
 ### Sign-off of the column
 
-`signoff/column.toml` holds one row, `column_read`, on the extracted column. Its bench, `benches/column.sp`, is written by `scripts/write_column_bench.py`. It drives PRE_N through a sky130_fd_sc_hd__buf_4 and each wordline through a buf_2 from 50 ps edges with the sequencer's timing, writes through 7.6 kOhm to VSS (the write driver's stack and the mux at mid-rail at fs_hot, its weakest corner), and loads each bitline with 66.0 fF, the extracted mux, sense amplifier and write driver seen from the column in a read (`scripts/bitline_load.py`). It writes each value into every cell and reads it back, each read right after a write of the other value into the next cell, so that the line that must stay high was just pulled to VSS and has had only the 1.0 T of precharge before the wordline. A read is an error when the split as the wordline falls is of the wrong sign or under 60 mV.
+`signoff/column.toml` holds one row, `column_read`, on the extracted column. Its bench, `benches/column.sp`, is written by `scripts/write_column_bench.py`. It drives PRE_N through a sky130_fd_sc_hd__buf_4 and each wordline through a buf_2 from 50 ps edges with the sequencer's timing, writes through 7.6 kOhm to VSS (the write driver's stack and the mux at mid-rail at fs_hot, its weakest corner), and loads each bitline with 67.7 fF, the extracted mux, sense amplifier and write driver seen from the column in a read (`scripts/bitline_load.py`). It writes each value into every cell and reads it back, each read right after a write of the other value into the next cell, so that the line that must stay high was just pulled to VSS and has had only the 1.0 T of precharge before the wordline. A read is an error when the split as the wordline falls is of the wrong sign or under 60 mV.
 
-`signoff run signoff/column.toml` ends in SIGNOFF PASS in the CI run on a clean clone of aa1f014: DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors), the extraction, the LEF view, `column_read` at every corner, and the planted fault `tests/faults/mirrored_wordline_pin.patch`, a sign slip that puts the wordline pin of each turned-over cell on its neighbour's wordline, which LVS catches.
+`signoff run signoff/column.toml` ends in SIGNOFF PASS in the CI run on a clean clone of ec462d5: DRC in the kit's KLayout deck and in Magic's full rules, LVS (netgen matches 99 transistors), the extraction, the LEF view, `column_read` at every corner, and the planted fault `tests/faults/mirrored_wordline_pin.patch`, a sign slip that puts the wordline pin of each turned-over cell on its neighbour's wordline, which LVS catches.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
-| smallest split as the wordline falls (mV) | 924 | 725 | 1107 | 995 | 514 |
+| smallest split as the wordline falls (mV) | 905 | 711 | 1085 | 975 | 504 |
 
 ## Write driver
 
@@ -288,7 +288,7 @@ The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of
 
 | Part | Value | Source |
 |---|---|---|
-| SBL, SBLB | 54.1 fF each, kept through the writes | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
+| SBL, SBLB | 55.8 fF each, kept through the writes | extracted sense amplifier and write driver in the read phase, `scripts/bitline_load.py` |
 | PRE_N, WL_EN, WE, DIN | sky130_fd_sc_hd__buf_2 from 50 ps PWL edges | write timing of doc/sequencer.md |
 | WL0, WL15 | sky130_fd_sc_hd__and2_2 of WL_EN and a row select | |
 | SEL0, SEL0_N, SEL1, SEL1_N | sky130_fd_sc_hd__inv_1 | |
@@ -296,15 +296,15 @@ The extraction (`signoff extract signoff/wdriver.toml wdriver`) holds 17.0 fF of
 
 The bench runs seven operations of 4 T back to back. The first five are writes of 1, 0 and 1 into cell 0 (WL0, nearest the mux) and of 0 and 1 into cell 15. Each write after the first finds the cell holding the opposite value and the bitlines just after a write of that value. A write is an error when the cell's storage nodes are on the wrong side of VDD/2 as WL falls, or when either node is more than 10 % of VDD from its rail at 4.0 T. The last two operations are reads with WE low and DIN toggling every 0.5 ns. The split is held positive, then negative, and released at 2.5 T. A second mux and column without the driver hold the same split and cell states. A read is an error when the driver's path moves the split by more than 1 mV beyond what this reference path does between 2.5 T and 4.0 T. Every failed measure counts as an error. The bench prints `errors` and, when both reads were measured, `largest_drift_mv` for the driver and `path_drift_mv` for the whole path.
 
-`signoff run signoff/wdriver.toml` ends in SIGNOFF PASS in the CI run on a clean clone of aa1f014: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, the LEF view, and `write_drive` met at every corner on the extracted driver, mux and column.
+`signoff run signoff/wdriver.toml` ends in SIGNOFF PASS in the CI run on a clean clone of ec462d5: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match (10 devices and 6 ports), extraction, the LEF view, and `write_drive` met at every corner on the extracted driver, mux and column.
 
 | Corner | errors | driver's shift of the split (mV) | whole path's shift (mV) |
 |---|---|---|---|
-| tt | 0 | 0.066 | 0.066 |
-| ss_cold | 0 | 0.045 | 0.045 |
-| ff_hot | 0 | 0.098 | 0.484 |
-| sf_cold | 0 | 0.051 | 0.051 |
-| fs_hot | 0 | 0.079 | 0.559 |
+| tt | 0 | 0.064 | 0.064 |
+| ss_cold | 0 | 0.044 | 0.044 |
+| ff_hot | 0 | 0.096 | 0.474 |
+| sf_cold | 0 | 0.050 | 0.050 |
+| fs_hot | 0 | 0.077 | 0.547 |
 
 At the hot corners most of the path's shift comes from the leakage of the column's access devices. A driver without the clamps moved the split by 1.57 mV at tt, on the schematic column.
 
@@ -321,7 +321,7 @@ A PIN is the pin shape (datatype 16) under a port label of the top cell, on that
 | Cell | Layout (um) | LEF SIZE (um) | Pins |
 |---|---|---|---|
 | colmux | 6.85 by 9.345 | 6.85 by 9.345 | 12 |
-| sense_amp | 56.82 by 58.96 | 56.82 by 58.96 | 11 |
+| sense_amp | 56.82 by 59.96 | 56.82 by 59.96 | 11 |
 | column | 5.51 by 36.27 | 5.52 by 36.27 | 21 |
 | wdriver | 7.56 by 14.525 | 7.56 by 14.525 | 6 |
 

@@ -57,18 +57,19 @@ A wrong or missing decision prints an error line and no `delay_ns`. The deck pro
 `sblb`, `sae` and `dout`, which are nets of the testbench, so it runs unchanged on the extraction.
 
 The figures below are from `signoff run signoff/sense_amp.toml` as `.ci/run` ran it on a clean
-clone of aa1f014, on the extracted cell with the preamplifier widened by half for the drawn column
-(doc/notes/offset-margin.md) and the output equalizer of `doc/notes/idle-and-reset.md`. The run
-ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, pex done and the LEF view
-checked. The extraction loads each StrongARM output with about 14 fF of wiring.
+clone of ec462d5, on the extracted cell with the preamplifier widened by half for the drawn column
+(doc/notes/offset-margin.md), the output equalizer of `doc/notes/idle-and-reset.md` and the
+plate clamps and StrongARM sizes of doc/notes/full-swing-recovery.md. The run ended in SIGNOFF
+PASS, with DRC clean in KLayout and Magic, LVS matched, pex done and the LEF view checked. The
+extraction loads each StrongARM output with about 14 fF of wiring.
 
 | Corner | delay_ns |
 |---|---|
-| tt | 0.463 |
-| ss_cold | 0.955 |
-| ff_hot | 0.320 |
-| sf_cold | 0.743 |
-| fs_hot | 0.627 |
+| tt | 0.461 |
+| ss_cold | 0.991 |
+| ff_hot | 0.313 |
+| sf_cold | 0.772 |
+| fs_hot | 0.613 |
 
 ## Storage capacitance bench
 

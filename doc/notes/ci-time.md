@@ -59,4 +59,9 @@ offset search ran 27 % faster but moved samples by up to 0.25 mV (`signoff sim
 signoff/bamvel.toml offset --corner fs_hot --samples 16` on aa1f014's offset search, in a copy of
 the project with each cap), and a 200 ps cap on the `read` bench took 16 % less CPU time but moved
 the swing at 80 ps by 1 % (doc/notes/swing-search.md).
-The CI time stays in `signoff/pending` with 2332 s.
+Since doc/notes/full-swing-recovery.md each offset run simulates a full-swing read and an idle
+cycle before the read under test, and the kickback bench a full-swing read before its reads, so
+those runs are longer. `.ci/run` on a clean clone of ec462d5 took 3126 s, 3063 s of it for the
+whole path's configuration. Added up as above, `offset` took 7065 s, `read` 4630 s, `function`
+1811 s, `kickback` 1329 s, `delay` 693 s and `pattern` 954 s. The CI time stays in
+`signoff/pending` with 3126 s.

@@ -51,46 +51,87 @@ NMOS from VDD) +3.6 / -3.6 mV, standard-threshold PMOS switches alone +14.7 / -1
 with those switches within 0.15 mV either way, with the NMOS clamp and with a diode-connected PMOS
 clamp of 1 um or 0.42 um.
 
-With attempt 4, 50 samples at fs_hot gave an offset sigma of 4.95 mV after one idle cycle and
-4.70 mV back to back. The same bench started from reset gave 4.80 mV, and the landed circuit
-started from reset gave 5.72 mV: the cell current of the new bench, one-sided over the WL_EN
-window, reaches the latch later than the old bench's charge step and meets less preamplifier
-gain at SAE (1.90 at fs_hot in the model's run). A 4 um equalizer clears the outputs sooner and
-took the sigma at fs_hot after one idle cycle to 4.49 mV.
+With attempt 4 the 50-sample runs at fs_hot gave 4.95 mV after one idle cycle and 4.70 mV back
+to back, and the model of `model/bench.py`, which sums each device's sensitivity times its
+threshold sigma, put the expected sigma at 5.27 mV (`signoff sim signoff/bamvel.toml model
+--corner fs_hot`). The cell current of the new bench flows over the whole WL_EN window, so the
+signal reaches the latch later than the old charge step did and meets a preamplifier gain of
+only 1.96 at SAE, and the StrongARM's own offset (7.72 mV at its input) sets most of the residual.
+A 4 um equalizer gave 4.49 mV on 50 samples but 5.80 mV in the model, because it loads the
+outputs: every change of the layout renumbers the extracted devices and so redraws every
+device's mismatch, and the two 50-sample runs do not compare the designs. The model does. On
+the netlist of attempt 5, 50 samples at tt had a realised spread of the StrongARM pair's threshold
+difference of 6.27 mV against the kit's 7.72 mV, and each sample's offset followed the sum of the
+model's sensitivities times its own threshold draws within 1.05 mV rms (24 samples).
+
+| Attempt | Change from attempt 4 | Model sigma at fs_hot (mV) | Energy at tt (pJ) |
+|---|---|---|---|
+| 4 | | 5.27 | 0.960 |
+| 5 | 4 um equalizer | 5.80 | 0.960 |
+| 6 | StrongARM pair 8 by 0.25 um, cross-coupled NMOS 2 by 0.3 um | not run | 1.016 |
+| 7 | pair 6 by 0.25 um, cross-coupled NMOS 2 by 0.3 um, keepers 0.84 um | 3.89 | 0.984 |
+| 8 | pair 5 by 0.25 um, cross-coupled NMOS 2 by 0.3 um, keepers 1.5 um | 4.13 | 0.984 |
+| 9 | 8 with the pair at 4 by 0.25 um, cross-coupled NMOS 2 by 0.15 um and keepers 2 um | not run | not run |
+| 10 | 8 with cross-coupled NMOS 2 by 0.15 um | 4.25 | 0.978 |
+
+Back to back at fs_hot the thresholds after a 1 and after a 0 lay 3.1 mV apart with the 0.84 um
+keepers of attempt 7 and 1.8 mV apart with the 1.5 um keepers of attempt 8, whose plates are back
+at VDD sooner. The cross-coupled NMOS of 1 by 0.15 um had given half of the latch's input offset.
+Attempt 8 met every row in `.ci/run` on a clean clone of 2126866 but missed the 40 mV stretch row
+`read_40mv`, which had held: at ss_cold two reads of 0 back to back after a 1 read 1, because the
+2 by 0.3 um NMOS slowed the decision (0.90 ns at ss_cold in `delay`) and DOUT was still moving at
+the bench's check, 2 ns after the clock edge that raises SAE. Attempt 9 missed `read_40mv` as
+well. Attempt 10 read every 40 mV read right at every corner, with a decision delay of 0.86 ns at
+ss_cold, in `.ci/run` on a clean clone of ec462d5, where every configuration ended in SIGNOFF
+PASS with the offset row at 4.55 mV (fs_hot) and kickback at 1.98 mV (fs_hot).
 
 ## Fix
 
-- ISOLATE is low only from 0.5 T to 4.0 T of a read, and the plate keepers are 2 um, so both
-  plates are back at VDD by about 4.4 T while the precharge restores the bitlines alone.
-- AZ closes at 5.0 T of the last read of a run, so the 4 um output equalizer has shorted the
+Attempt 10 is the design.
+
+- ISOLATE is low only from 0.5 T to 4.0 T of a read, and the plate keepers are 1.5 um, so both
+  plates are back at VDD before AZ closes or the next read of a run starts.
+- AZ closes at 5.0 T of the last read of a run, so the 2 um output equalizer has shorted the
   outputs for a whole cycle before the loop closes.
 - A 0.42 um diode-connected PMOS holds each plate within about a PMOS threshold of VDD, so the gate
   stays above ground, and the PMOS halves of the auto-zero switches and their dummies have the
   standard threshold, so an output near VDD does not leak into a floating gate.
+- The StrongARM's input pair is 5 by 0.25 um and its cross-coupled NMOS 2 by 0.15 um.
 - The noise bench held the floating gates' operating point by the switches' leakage, which the
   standard-threshold PMOS halves changed: its amplify-phase gain at fs_hot fell from 5.9 to 0.04.
   The bench now holds each gate at its auto-zero level through a noiseless 1 GOhm.
+- The model's gain deck steps the cell current by 0.16 uA (about 2.6 mV). A 2.5 uA step
+  compressed the gain at SAE and put the latch's share 4 % high.
 
-With the fix, without mismatch, every corner's threshold moves by about 1 mV at most with the
-previous value after one idle cycle. Back to back it moves by 0.75 mV at ff_hot and fs_hot and by
-4.8 mV at ss_cold (+1.90 / -2.91 mV), where the StrongARM regenerates slowly and the set-reset
-latch's state, coupled into the StrongARM's outputs, tips a marginal decision towards the
-previous value. The preamplifier's state before the wordline is the same after either value there,
-within 0.05 mV.
+With the fix, without mismatch (`signoff sim signoff/bamvel.toml offset --corner C --samples 0
+--at alternate=0 --at prior_data=1,0 --at idle=1,0`), the threshold after a full-swing read of 1 /
+of 0 is, in mV:
+
+| Corner | One idle cycle | Back to back |
+|---|---|---|
+| tt | -0.38 / -0.13 | -0.38 / -0.13 |
+| ss_cold | -0.38 / +0.13 | -1.15 / +0.64 |
+| ff_hot | -0.63 / +0.12 | -0.63 / +0.12 |
+| sf_cold | -0.13 / -0.13 | -0.13 / -0.13 |
+| fs_hot | -0.13 / -0.37 | -1.13 / +0.64 |
+
+The search resolves 0.25 mV. Back to back at ss_cold and fs_hot the threshold moves by 1.8 mV
+with the previous value, where the StrongARM regenerates slowly and the set-reset latch's state,
+coupled into the StrongARM's outputs, tips a marginal decision towards the previous value.
 
 ## Start state
 
 Offset sigma over the row's 50 samples, the previous value alternating with the seed
-(`signoff sim signoff/bamvel.toml offset --corner C --samples 50 --at idle=1,0`):
+(`signoff sim signoff/bamvel.toml offset --corner C --samples 50`, and `--at idle=0` for back to
+back):
 
 | Corner | One idle cycle (mV) | Back to back (mV) |
 |---|---|---|
-| tt | 3.50 | 3.22 |
-| ss_cold | 4.06 | 4.36 |
-| ff_hot | 4.18 | 3.80 |
-| sf_cold | 4.01 | 3.54 |
-| fs_hot | 4.49 | 4.11 |
+| tt | 3.72 | 3.38 |
+| ss_cold | 4.41 | 3.85 |
+| ff_hot | 3.78 | 3.50 |
+| sf_cold | 4.36 | 3.78 |
+| fs_hot | 4.55 | 4.37 |
 
-One idle cycle gives the row's worst corner figure, so the bench starts from a full-swing read of
-either value and one idle cycle. Back to back is worse at ss_cold alone, and stays under the
-row's figure there.
+One idle cycle is the worse start state at every corner, so the bench starts from a full-swing
+read of either value and one idle cycle.

@@ -41,7 +41,8 @@ gates, that of a StrongARM device at the StrongARM's inputs:
                  + sum_latch (l_i sigma_i)^2 / (alpha A)^2
 
 Alpha is the gate difference over the bitline difference at SAE, and A the output difference over
-the gate difference at SAE, both from a 40 mV source step against the nominal run.
+the gate difference at SAE, both from a cell current of 0.16 uA (about 2.6 mV of bitline signal)
+against the nominal run.
 
 The noise is that of the `noise` bench, the gates' noise in the auto-zero phase over alpha and
 the amplify phase's output noise over the bitline-to-output gain G, both integrated from 1 MHz to
@@ -73,12 +74,12 @@ deck gives as the source `vstart`.
 |---|---|---|---|
 | `gains` | `benches/offset.sp` without its control section | extracted sense amplifier and mux | alpha, A and the kit coefficients |
 | `search_nominal` | the same | the same | the nominal flip |
-| `search0` to `search18` | the same | the same | one search for each of the 38 devices of the preamplifier and the StrongARM, two to a deck |
+| `search0` to `search19` | the same | the same | one search for each of the 40 devices of the preamplifier and the StrongARM, two to a deck |
 | `noise` | `benches/noise.sp` without its control section | the same | v_gate, v_out, alpha_n and G |
 
 The searches run on the extraction, because the mismatch run that the model is compared with
 does, and the wiring and coupling capacitance of the drawn cell move alpha, A and the
-StrongARM's decision. The extraction's instances are named X0 to X56 and each finger is its own
+StrongARM's decision. The extraction's instances are named X0 to X58 and each finger is its own
 instance, so `model/devices.py` takes the cell's level from `spice/sense_amp.spice` and its parts
 from the netlist, names each part's inner net as the extraction does (`xlatch_drainp`), and
 matches every schematic device to the extracted devices of the same model, length, gate, bulk and
@@ -87,16 +88,17 @@ gate and source share one net are the layout's dummies and are left out. Any oth
 matches nothing fails the run. The threshold step is an `alter` of `delvto` on each finger of the
 device, made again after each `reset` of the search.
 
-Each search is the binary search of `benches/offset.sp`, with the source step bracketed by
-+-0.15 V (+-10 mV of bitline signal) and 10 steps, which close it to 20 uV of bitline signal.
+Each search is the binary search of `benches/offset.sp` on the cell current of the read under
+test, bracketed by +-1 uA (about +-16 mV of bitline signal), with 10 steps, which close it to
+2 nA, about 30 uV of bitline signal.
 The device searches start once the nominal search is done. Each device is first run at both
 ends of the nominal's last bracket. Where both decisions are the nominal's, the device's flip
 lies in that bracket, which its own search would have closed on with the same two runs, and the
 search stops there. Otherwise the whole search follows. At tt this took 306 runs in place of 390,
 with every figure equal in the six digits printed (`signoff sim signoff/bamvel.toml model
---corner tt` before and after).
-Sensitivities under about 0.001 at the gates or 0.003 at the StrongARM's inputs are below that
-resolution. DOUT is counted against half the supply 10.9 ns after the read starts, as in `benches/offset.sp`
+--corner tt` before and after, on the design of that time). On the present design it took 350
+runs in place of 410 at tt. Sensitivities under about 0.002 at the gates or 0.006 at the
+StrongARM's inputs are below that resolution. DOUT is counted against half the supply 10.9 ns after the read starts, as in `benches/offset.sp`
 (`doc/notes/model-cold-decisions.md`). A 20 mV and a -10 mV step on the StrongARM's pair and
 cross-coupled NMOS gave the slope of the 10 mV step within 1.5 % at tt. The bench fails, and
 prints no figure, when ngspice reports an error or a failed measurement, when a search never
@@ -114,7 +116,7 @@ To run the bench at one corner:
 
     signoff sim signoff/bamvel.toml model --corner tt -j 1 --out build/runs/model.model
 
-It runs two ngspice processes at a time, prints each deck's start and end, then each device's
+It runs eight ngspice processes at a time, prints each deck's start and end, then each device's
 sigma, sensitivity and share, and finally its figures:
 
 | Figure | Meaning |
@@ -127,35 +129,75 @@ sigma, sensitivity and share, and finally its figures:
 | `noise_mv` | sigma_n |
 | `swing_1e9_mv` | the least swing whose worse polarity errs once in 10^9 reads |
 
-At tt its runs take about 130 s on two cores. `make error-rate` runs the bench at the five locked
+In `make error-rate` its runs took 296 to 382 s a corner, 382 s at tt. `make error-rate` runs the bench at the five locked
 corners and then `model/error_rate.py`, which writes the table below and the plot.
 
 ## Results
 
-At tt on the extraction (`make error-rate`, folder `build/runs/error-rate/spec/model/tt`) alpha is
-0.801 and A is 3.52. The devices with a share of more than 0.1 mV are:
+At tt on the extraction (`make error-rate` on ec462d5, folder `build/runs/error-rate/spec/model/tt`)
+alpha is 0.794 and A is 2.40. The devices with a share of more than 0.1 mV are:
 
 | Device | Group | sigma_vth (mV) | Sensitivity | Share (mV) |
 |---|---|---|---|---|
-| `xlatch.xinp`, `xlatch.xinn` | latch | 5.46 | +0.842, -0.848 | 4.60, 4.63 |
-| `xlatch.xnp`, `xlatch.xnn` | latch | 20.41 | +0.121, -0.127 | 2.47, 2.58 |
-| `xlatch.xpp`, `xlatch.xpn` | latch | 15.12 | +0.011, -0.017 | 0.17, 0.25 |
-| `xpreamp.xinp`, `xpreamp.xinn` | preamplifier | 4.98 | +0.230, -0.230 | 1.14, 1.14 |
-| `xpreamp.xloadp`, `xpreamp.xloadn` | preamplifier | 8.12 | +0.050, -0.052 | 0.41, 0.42 |
-| `xpreamp.xhelpp`, `xpreamp.xhelpn` | preamplifier | 9.37 | +0.039, -0.041 | 0.37, 0.38 |
-| `xpreamp.xdumpp`, `xpreamp.xdumnp` | switches | 26.03 | +0.010, -0.012 | 0.27, 0.31 |
-| `xpreamp.xazpn`, `xpreamp.xaznn` | switches | 9.96 | -0.013, +0.011 | 0.13, 0.11 |
-| `xpreamp.xdumnn` | switches | 14.09 | -0.009 | 0.12 |
+| `xlatch.xinp`, `xlatch.xinn` | latch | 4.88 | +0.836, -0.829 | 4.08, 4.05 |
+| `xlatch.xnp`, `xlatch.xnn` | latch | 11.21 | +0.115, -0.109 | 1.28, 1.22 |
+| `xlatch.xpp`, `xlatch.xpn` | latch | 15.12 | +0.012, -0.012 | 0.18, 0.18 |
+| `xpreamp.xinp`, `xpreamp.xinn` | preamplifier | 4.07 | +0.163, -0.163 | 0.67, 0.67 |
+| `xpreamp.xloadp`, `xpreamp.xloadn` | preamplifier | 6.63 | +0.044, -0.044 | 0.29, 0.29 |
+| `xpreamp.xhelpp`, `xpreamp.xhelpn` | preamplifier | 7.65 | +0.034, -0.031 | 0.26, 0.24 |
+| `xpreamp.xazpn`, `xpreamp.xaznn` | switches | 9.96 | -0.021, +0.023 | 0.21, 0.23 |
+| `xpreamp.xdumpn`, `xpreamp.xdumnn` | switches | 14.09 | +0.016, -0.016 | 0.22, 0.22 |
 
 Sensitivities are in volts per volt of threshold, and shares in mV at the node of the device's
-group. The auto-zero leaves 0.23 of a preamplifier pair device's threshold step at the gates. The
-StrongARM's input offset of 7.44 mV is divided by alpha times A, 2.82. Its cross-coupled NMOS
-pair gives 3.57 mV of it in quadrature, because the kit's nfet_01v8 geometry term raises their
-sigma at 1 by 0.15 um from 8.67 mV to 20.41 mV. Referred to the bitline, the switches give
-0.61 mV, the preamplifier 2.25 mV and the StrongARM 2.64 mV.
+group. The auto-zero leaves 0.16 of a preamplifier pair device's threshold step at the gates. The
+StrongARM's input offset of 6.02 mV is divided by alpha times A, 1.90. Referred to the bitline,
+the switches give 0.57 mV, the preamplifier 1.37 mV and the StrongARM 3.16 mV, so the StrongARM
+sets the offset.
 
-The model against the 50-sample mismatch runs on the same extraction
-(`doc/notes/offset-margin.md`):
+The model against the 50-sample mismatch run of the offset row on the same extraction
+(`signoff sim signoff/bamvel.toml offset --corner C --samples 50` on ec462d5, which draws the
+samples of `signoff run`):
+
+| Corner | Model (mV) | Mismatch run (mV) | Model over run | alpha | A | Switches (mV) | Preamplifier (mV) | StrongARM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.49 | 3.72 | -6.0 % | 0.794 | 2.40 | 0.57 | 1.37 | 3.16 |
+| ss_cold | 4.02 | 4.41 | -8.8 % | 0.800 | 1.59 | 0.48 | 1.52 | 3.69 |
+| ff_hot | 3.57 | 3.78 | -5.5 % | 0.792 | 2.62 | 0.69 | 1.50 | 3.17 |
+| sf_cold | 4.04 | 4.36 | -7.4 % | 0.803 | 1.70 | 0.60 | 1.49 | 3.71 |
+| fs_hot | 4.25 | 4.55 | -6.7 % | 0.794 | 1.93 | 0.58 | 1.65 | 3.87 |
+
+The model reads 5 to 9 % under the run at every corner. The run also holds the mismatch of the
+mux, the precharge, the set-reset latch and the bench's kit cells, which the model leaves out,
+and a spread of 50 samples has a sampling error of about 10 %. At tt the goal
+`model_agreement_pct` is |3.494 / 3.716 - 1|, 6.0 %, against its bound of 25 %.
+
+The gain A at SAE is lower than on earlier designs (2.40 at tt against 3.61 on the drawn column
+below), because the read under test is a cell current over the whole WL_EN window, as in
+`benches/offset.sp`, so the signal reaches the preamplifier later than the charge step of earlier
+benches did (doc/notes/full-swing-recovery.md).
+
+## Read error against swing
+
+![Read error against swing](../plots/read_error.png)
+
+| Corner | Offset sigma (mV) | Noise (mV) | Mean offset (mV) | P at 20 mV | P at 30 mV | P at 40 mV | P at 60 mV | Swing for 1e-9 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.49 | 0.67 | -0.33 | 1.6e-08 | 3.8e-17 | 3.7e-29 | 2.1e-63 | 21.7 |
+| ss_cold | 4.02 | 0.57 | -0.30 | 6.0e-07 | 1.2e-13 | 6.6e-23 | 2.6e-49 | 24.6 |
+| ff_hot | 3.57 | 0.81 | -0.62 | 6.1e-08 | 5.2e-16 | 2.9e-27 | 2.1e-59 | 22.6 |
+| sf_cold | 4.04 | 0.57 | -0.18 | 5.9e-07 | 1.3e-13 | 8.2e-23 | 5.4e-49 | 24.6 |
+| fs_hot | 4.25 | 0.78 | -0.05 | 1.9e-06 | 2.0e-12 | 1.1e-20 | 3.8e-44 | 25.9 |
+
+The table and the plot are from `make error-rate` on ec462d5, which took 29 minutes with
+`signoff sim ... -j 1` and eight ngspice processes in the bench. By offset and noise alone a
+swing of 26 mV reads with fewer than one error in 10^9 at every corner. The model covers offset
+and noise only; the `read_40mv` stretch row, run without mismatch, also holds the decision's
+timing.
+
+## Earlier designs
+
+On the first landed design, whose runs started from a write, the model against the 50-sample
+mismatch runs on the same extraction (`doc/notes/offset-margin.md`) was:
 
 | Corner | Model (mV) | Mismatch run (mV) | Model over run | alpha | A | Switches (mV) | Preamplifier (mV) | StrongARM (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -172,34 +214,16 @@ signoff/bamvel.toml`. At tt the goal `model_agreement_pct` is then |3.520 / 3.53
 against its bound of 25 %. The sampling error of a sigma from 50 samples is about 10 %, so the
 differences at the cold corners are within about one such error.
 
-## Read error against swing
-
-![Read error against swing](../plots/read_error.png)
-
-| Corner | Offset sigma (mV) | Noise (mV) | Mean offset (mV) | P at 20 mV | P at 30 mV | P at 40 mV | P at 60 mV | Swing for 1e-9 (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.52 | 0.72 | +0.28 | 2.0e-08 | 6.6e-17 | 1.0e-28 | 2.4e-62 | 21.8 |
-| ss_cold | 3.86 | 0.61 | +0.34 | 2.4e-07 | 1.6e-14 | 1.6e-24 | 6.0e-53 | 23.8 |
-| ff_hot | 3.67 | 0.88 | +0.34 | 9.6e-08 | 2.0e-15 | 4.2e-26 | 1.6e-56 | 23.0 |
-| sf_cold | 3.74 | 0.62 | +0.27 | 9.5e-08 | 2.1e-15 | 4.9e-26 | 2.6e-56 | 23.0 |
-| fs_hot | 4.34 | 0.85 | +0.29 | 4.2e-06 | 9.2e-12 | 1.3e-19 | 7.4e-42 | 26.8 |
-
-By offset and noise alone a swing of 27 mV reads with fewer than one error in 10^9 at every
-corner. Note that the model covers offset and noise only. The `read_40mv` stretch row, which is
-run without mismatch, missed with one wrong read at ss_cold at 40 mV, where the model gives
-1.6e-24, so that miss has another cause than the ones modelled here.
-
 `make error-rate` was run three times. The first run gave no figure at ss_cold and sf_cold
 (`doc/notes/model-cold-decisions.md`). The second gave every corner, but that version of the
 model, with the preamplifier's shares taken at SAE, was up to 32 % high at the cold corners
-(`doc/notes/model-preamplifier-shares.md`). The table and the plot are from the third run, after
-both fixes, which took 11 min 54 s with `signoff sim ... -j 1` and two ngspice processes in the
+(`doc/notes/model-preamplifier-shares.md`). The figures of the first landed design are from the
+third run, after both fixes, which took 11 min 54 s with `signoff sim ... -j 1` and two ngspice processes in the
 bench, 134 to 155 s of runs a corner.
 
-## Results with the idle and reset states
+### With the idle and reset states
 
-The sections above describe the model on the landed design, whose runs started from a write. With
-the preamplifier kept on in idle, the output equalizer and the offset bench's worst start state (a
+With the preamplifier kept on in idle, the output equalizer and the offset bench's worst start state (a
 read, then one idle cycle; doc/notes/idle-and-reset.md), `make error-rate` on 8c34bc9 gave the
 figures below, against the mismatch run of `.ci/run` on a clean clone of the same commit. It took
 23 min 35 s with `signoff sim ... -j 1`.
@@ -217,7 +241,7 @@ preamplifier's own output offset before each wordline, and the StrongARM's share
 3.47 mV, as the gain at SAE that divides it fell from 3.52 to 2.94. The cause of that fall was not
 isolated. The StrongARM now sets the offset at every corner.
 
-## Results on the drawn column
+### On the drawn column
 
 With every analog block drawn, the preamplifier 1.5 times as wide (doc/notes/offset-margin.md)
 and the device probes above, `make error-rate` on aa1f014 gave the figures below, against the
@@ -240,18 +264,20 @@ out. The agreement row, at most 25 %, is met at 9.6 % at tt.
 ## Planted fault
 
 `tests/faults/small_latch_pair.patch` draws the StrongARM's input pair at the kit's minimum size,
-two fingers of 0.42 by 0.15 um where 4 by 0.25 um is meant, in both `spice/strongarm.spice` and
+two fingers of 0.42 by 0.15 um where 5 by 0.25 um is meant, in both `spice/strongarm.spice` and
 `layout/sense_amp.py`. Its `[[fault]]` entry in `signoff/bamvel.toml` rebuilds the layout and expects
 `spec:model_offset` to fail. The patch was applied to a copy of the project, where `make layout`
 built the cell and `signoff run signoff/sense_amp.toml --only lvs` passed. In that copy
-`signoff sim signoff/bamvel.toml model --corner tt -j 1` gave 6.33 mV, a missed row, with each
-pair device's sigma at 15.37 mV and a sensitivity of 0.799, so that the StrongARM's input offset
-rose from 7.44 mV to 17.72 mV. On the clean project the same command gave 3.52 mV.
+`signoff sim signoff/bamvel.toml model --corner tt -j 1` on ec462d5 gave 8.22 mV, a missed row,
+with each pair device's sigma at 15.37 mV and a sensitivity of 0.751, so that the StrongARM's
+input offset rose from 6.02 mV to 16.32 mV. On the clean project `make error-rate` gave 3.49 mV
+at tt.
 
-`signoff run signoff/bamvel.toml --only faults -j 2 --out build/signoff/model-faults` applied the
-patch, rebuilt the layout and ran `model_offset` on the faulted copy to the same 6.33 mV, a failed
-row. The check itself ended in ERROR for both faults, because the clean spec run that it makes
+On an earlier design, with the pair at 4 by 0.25 um, `signoff run signoff/bamvel.toml --only
+faults -j 2 --out build/signoff/model-faults` applied the patch, rebuilt the layout and ran
+`model_offset` on the faulted copy to 6.33 mV, a failed row. The check itself ended in ERROR for both faults, because the clean spec run that it makes
 first, with one job, had not finished after 60 minutes. That run had reached the `read` bench
 and not yet run the `model` bench, so the faults check did not compare the two runs itself. In the whole
-`signoff run signoff/bamvel.toml` of `.ci/run` on a clean clone, whose clean pass is its own spec
-run, the faults check passed with all three faults caught, this one included.
+`signoff run signoff/bamvel.toml` of `.ci/run` on a clean clone of ec462d5, whose clean pass is its
+own spec run, the faults check passed with all three faults caught, this one by `model_offset` at
+8.22 mV.

@@ -174,3 +174,20 @@ For the stretch row this is a fourth attempt, 4.22 mV at fs_hot against 3 mV. At
 3.69 mV but drew 1.13 pJ a read, so the stretch row is out of reach within the energy limit by
 widening the preamplifier alone, and it stays in `signoff/pending` with 4.22 mV.
 
+
+## Full-swing start state
+
+Since doc/notes/full-swing-recovery.md the offset rows start from a full-swing read of either
+value, its wordline on for the whole WL_EN window, and one idle cycle, and the read under test is
+a cell current over the WL_EN window. With the StrongARM pair at 5 by 0.25 um and its
+cross-coupled NMOS at 2 by 0.15 um, `signoff sim signoff/bamvel.toml offset --corner C --samples
+50` on ec462d5, which draws the samples of `signoff run`, gives:
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Offset sigma (mV) | 3.72 | 4.41 | 3.78 | 4.36 | 4.55 |
+
+The stretch row reads 4.55 mV at fs_hot from this start state, against 3 mV, and stays in
+`signoff/pending`. The model (`make error-rate` on the same commit) puts the StrongARM's share at
+3.87 mV of 4.25 mV at fs_hot, so the latch alone is over 3 mV. The 4.22 mV above came from the earlier start state, a read of a 60 mV charge
+step of one sign.
