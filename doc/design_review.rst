@@ -342,3 +342,8 @@ worst corner for anything set by a PMOS threshold and ``fs_hot`` for the preampl
      - serious
      - Keepers restore the plates, AZ closes at 5.0 T, plates are clamped (doc/notes/full-swing-recovery.md).
      - ``offset``, ``kickback``.
+   * - 46
+     - The datasheet put fs_hot at 1.98 V and gave ISOLATE and AZ timing from before the full-swing repair.
+     - minor
+     - Corner sentence, timing rows and idle paragraph corrected.
+     - Read against ``signoff/bamvel.limits.toml`` and ``rtl/sequencer.sv``.

@@ -46,8 +46,8 @@ next one can start 4 T later. Times are from that edge.
 | Signal | Read | Write |
 |---|---|---|
 | PRE_N (precharge off) | high 1.0 T to 4.0 T | high 1.0 T to 4.0 T |
-| ISOLATE | low from 0.5 T | high |
-| AZ (offset store) | high at 0, low from 1.5 T to 4.5 T, or on through a following read | high |
+| ISOLATE | low 0.5 T to 4.0 T | high |
+| AZ (offset store) | high at 0, low from 1.5 T to 5.0 T, or on through a following read | high |
 | EQ (output equalizer) | low 2.0 T to 4.0 T | high |
 | PA_EN | high, also in reset | high, also in reset |
 | WL_EN | high 2.0 T to 2.5 T | high 2.0 T to 2.5 T |
@@ -58,8 +58,8 @@ DOUT is valid at SAE plus the decision delay, at most 2.0 ns, and holds until th
 decision. During a read the selected bitline pair must reach at least 60 mV of difference at SAE.
 
 Between operations the path is idle: PA_EN and AZ stay high, so the preamplifier keeps its
-auto-zero loop running, EQ is high and PRE_N is low. ISOLATE stays low after a read and high
-after a write until the next operation. A read may follow a read or a write back to
+auto-zero loop running, EQ is high and PRE_N is low. ISOLATE is high, so the plate keepers hold
+both storage plates at VDD. A read may follow a read or a write back to
 back, or any number of idle cycles. In a run of back-to-back reads AZ stays low, and the offset
 stored by the first read of the run serves every read of it. The equalizer, guarded inside the
 sense amplifier by AZ, shorts the preamplifier's outputs from the end of each decision until 2.0 T
@@ -133,8 +133,8 @@ The path draws its idle current from VDD whenever it is not reading or writing, 
 |---|---|---|---|---|---|
 | Idle current (uA) | 41.7 | 14.8 | 76.0 | 15.8 | 37.7 |
 
-The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), and ff_hot and fs_hot
-(1.98 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
+The corners are tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, -40 C), ff_hot (1.98 V, 105 C)
+and fs_hot (1.62 V, 105 C). In this PDK, sf is fast NMOS with slow PMOS. `doc/notes/crossings.md` gives the
 shortest bench of each block at the crossings of these ranges.
 
 The read figures use a searched wordline pulse of 68 to 136 ps at 60 mV and 57 to 108 ps at 40 mV
