@@ -518,17 +518,23 @@ def control(bench):
     return lines
 
 
-def measure_swings(operations):
-    """Print the swing that each read's cell develops from its wordline to SAE, in mV, for the
-    reads at the searched swing."""
-    lines = ["let bitline_difference = v(xdut.bl0) - v(xdut.blb0)"]
+def searched_reads(operations):
+    """(rise, start) of each read at the searched swing, where rise counts SAE's rising edges over
+    every read, full-swing reads included."""
     rise = 0
     for operation, start in zip(operations, start_times(operations)):
         if operation.kind != "read":
             continue
         rise += 1
-        if operation.full:
-            continue
+        if not operation.full:
+            yield rise, start
+
+
+def measure_swings(operations):
+    """Print the swing that each read's cell develops from its wordline to SAE, in mV, for the
+    reads at the searched swing."""
+    lines = ["let bitline_difference = v(xdut.bl0) - v(xdut.blb0)"]
+    for rise, start in searched_reads(operations):
         lines += [
             f"meas tran sae_time_{rise} when v(xdut.sae)=half rise={rise}",
             f"meas tran swing_{rise} find bitline_difference at=$&sae_time_{rise}",
@@ -632,13 +638,7 @@ def measure_kickback(operations):
         "let sensing = 0",
         "let edges_found = 1",
     ]
-    rise = 0
-    for operation, start in zip(operations, start_times(operations)):
-        if operation.kind != "read":
-            continue
-        rise += 1
-        if operation.full:
-            continue
+    for rise, start in searched_reads(operations):
         wordline = wordline_time(start)
         lines += [
             f"let released_{rise} = -1",
