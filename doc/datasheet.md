@@ -115,8 +115,8 @@ back to back, after one idle cycle and after a long idle.
 | sequencer hold slack, 5 % derate | at least 0 ns | 0.211 ns | ff_n40C_1v95 | stock OpenROAD flow |
 
 The bitline capacitances come from the extracted column and are reported, not judged.
-`scripts/bitline_load.py` probes the extracted netlists at 1 MHz, and the block benches take
-their line loads from it.
+`scripts/bitline_load.py --corner C` probes the extracted netlists of ec462d5 at 1 MHz, and the
+block benches take their line loads from it.
 
 | Figure | tt | Over the corners | Estimate before the layout |
 |---|---|---|---|

@@ -129,7 +129,7 @@ Every port is a metal shape of the top cell with a pin shape and a text label.
 
 ### Extracted figures
 
-`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. It holds 587 fF of wiring capacitance. The two gate nodes carry the same load to within 1 aF:
+`signoff extract signoff/sense_amp.toml sense_amp` writes the flat extraction to `build/extracted/sense_amp.spice`. On ec462d5 it holds 587 fF of wiring capacitance, and the tables below are its coupling capacitors, summed by net. The two gate nodes carry the same load to within 1 aF:
 
 | Coupling of the gate node to | `inp` (aF) | `inn` (aF) |
 |---|---|---|
